@@ -1,0 +1,196 @@
+# Drawing procs shared by the cell scripts, run inside Magic
+namespace eval cinder {
+    variable here [file dirname [file normalize [info script]]]
+
+    # Kit rules the placement relies on, um
+    variable kit [dict create \
+        contact        0.17 \
+        diff_over      0.04 \
+        diff_over_end  0.06 \
+        li_over_end    0.08 \
+        poly_over      0.05 \
+        poly_over_end  0.08 \
+        gate_to_contact 0.055 \
+        endcap         0.13 \
+        contact_to_ndiff 0.19 \
+        contact_to_pdiff 0.235 \
+        poly_space     0.21 \
+        diff_space     0.27 \
+        tap_over       0.12 \
+        m1_over        0.03 \
+        m1_over_end    0.06 \
+        via            0.26 \
+        via_over_end   0.03 \
+        m1_width       0.14 \
+        m1_space       0.14]
+}
+source [file join $cinder::here .. rules rules.tcl]
+
+proc cinder::kit {key} {
+    variable kit
+    return [dict get $kit $key]
+}
+
+proc cinder::on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc cinder::rect {layer x0 y0 x1 y1} {
+    foreach value [list $x0 $y0 $x1 $y1] {
+        if {![string is double -strict $value]} {
+            error "rect $layer: '$value' is not a coordinate"
+        }
+    }
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "rect $layer: empty box $x0 $y0 $x1 $y1"
+    }
+    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    paint $layer
+}
+
+# A box centred on x, y
+proc cinder::centred {layer x y halfwidth halfheight} {
+    rect $layer [expr {$x - $halfwidth}] [expr {$y - $halfheight}] \
+        [expr {$x + $halfwidth}] [expr {$y + $halfheight}]
+}
+
+# Widths from the cell's CDL, so that layout and schematic can't disagree
+proc cinder::cdl_widths {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set widths [dict create]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+.*\mW=([0-9.]+)} $line -> name width]} {
+            dict set widths $name $width
+        }
+    }
+    if {[dict size $widths] == 0} {
+        error "no device widths in $path"
+    }
+    return $widths
+}
+
+proc cinder::start {name} {
+    drc off
+    cellname rename (UNNAMED) $name
+}
+
+# Rails and n-well of an N slice of width W. The rail contacts sit inside the
+# bit at the given x, so that they stay the mcon space from the next row's.
+proc cinder::rails {rules width contacts} {
+    set pitch [dict get $rules pitch]
+    set half [expr {[dict get $rules rail_width] / 2.0}]
+    set lihalf [expr {[dict get $rules li_rail_width] / 2.0}]
+    set inset [dict get $rules rail_contact_y]
+    set half_contact [expr {[kit contact] / 2.0}]
+    foreach y [list 0 $pitch] side {1 -1} {
+        rect metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
+        rect li 0 [expr {$y - $lihalf}] $width [expr {$y + $lihalf}]
+        foreach x $contacts {
+            set centre [expr {$y + $side * $inset}]
+            centred mcon $x $centre $half_contact $half_contact
+            li_column $x $y $centre
+            centred metal1 $x $centre [expr {$half_contact + [kit m1_over_end]}] \
+                [expr {$half_contact + [kit m1_over]}]
+        }
+    }
+    rect nwell 0 [dict get $rules nwell_bottom] $width \
+        [expr {$pitch + [dict get $rules nwell_over]}]
+}
+
+# Tap column: p-tap to VGND below, n-tap to VPWR above
+proc cinder::taps {rules {left ""}} {
+    if {$left eq ""} {
+        set left [dict get $rules tap_left]
+    }
+    set right [expr {$left + [dict get $rules tap_width]}]
+    set middle [expr {($left + $right) / 2.0}]
+    set tall [dict get $rules tap_height]
+    set half [expr {[kit contact] / 2.0}]
+    set bottom [dict get $rules ndiff_bottom]
+    set top [dict get $rules pdiff_top]
+    set pitch [dict get $rules pitch]
+
+    rect psubdiff $left $bottom $right [expr {$bottom + $tall}]
+    set contact_y [expr {$bottom + $tall / 2.0}]
+    centred psc $middle $contact_y $half $half
+    rect li [expr {$middle - $half}] 0 [expr {$middle + $half}] \
+        [expr {$contact_y + $half + [kit li_over_end]}]
+
+    rect nsubdiff $left [expr {$top - $tall}] $right $top
+    set contact_y [expr {$top - $tall / 2.0}]
+    centred nsc $middle $contact_y $half $half
+    rect li [expr {$middle - $half}] [expr {$contact_y - $half - [kit li_over_end]}] \
+        [expr {$middle + $half}] $pitch
+}
+
+# Metal-2 strip from spine_end to the top, less spine_end
+proc cinder::strip {rules x} {
+    set half [expr {[dict get $rules met2_width] / 2.0}]
+    set end [dict get $rules spine_end]
+    rect metal2 [expr {$x - $half}] $end [expr {$x + $half}] [expr {[dict get $rules pitch] - $end}]
+}
+
+# Via from met1 to met2; each metal's pad is long along x or y
+proc cinder::via {x y {m1_along x} {m2_along y}} {
+    set half [expr {[kit via] / 2.0}]
+    set long [expr {$half + [kit via_over_end]}]
+    centred via1 $x $y $half $half
+    if {$m1_along eq "x"} {
+        centred metal1 $x $y $long $half
+    } else {
+        centred metal1 $x $y $half $long
+    }
+    if {$m2_along eq "y"} {
+        centred metal2 $x $y $half $long
+    } else {
+        centred metal2 $x $y $long $half
+    }
+}
+
+# Contact from li to met1, its met1 pad long along the track
+proc cinder::mcon {x y} {
+    set half [expr {[kit contact] / 2.0}]
+    centred mcon $x $y $half $half
+    centred li $x $y $half $half
+    centred metal1 $x $y [expr {$half + [kit m1_over_end]}] [expr {$half + [kit m1_over]}]
+}
+
+# Met1 track between two pad centres
+proc cinder::track {y x0 x1} {
+    set half [expr {[kit m1_width] / 2.0}]
+    rect metal1 [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
+# Vertical li from y0 to y1 at x
+proc cinder::li_column {x y0 y1} {
+    set half [expr {[kit contact] / 2.0}]
+    rect li [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# Gate contact: licon on a poly pad, with its li pad
+proc cinder::gate_contact {x y} {
+    set half [expr {[kit contact] / 2.0}]
+    centred pc $x $y $half $half
+    centred poly $x $y [expr {$half + [kit poly_over]}] [expr {$half + [kit poly_over_end]}]
+    centred li $x $y $half [expr {$half + [kit li_over_end]}]
+}
+
+proc cinder::pin {rules name layer x0 y0 x1 y1 index class use} {
+    box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    label $name c $layer
+    port make $index
+    port class $class
+    port use $use
+}
+
+# LEF properties of a row cell
+proc cinder::row_cell {rules width} {
+    set scale 100.0
+    property FIXED_BBOX "0 0 [expr {round($width * $scale)}] [expr {round([dict get $rules pitch] * $scale)}]"
+    property LEFclass CORE
+    property LEFsite [dict get $rules site_name]
+    property LEFsymmetry "X Y"
+}
