@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 set rules [cinder::rules::load]
 set widths [cinder::cdl_widths [file join $cinder::here .. cells cinder_tgff_1b.cdl]]
 foreach key {grid pitch gate_pitch ndiff_bottom pdiff_top width_min nfet_width_max pfet_width_max
-             side_margin pin_inset pin_track clk_x reset_x tap_left tap_width} {
+             side_margin pin_inset clk_x reset_x tap_left tap_width} {
     set $key [dict get $rules $key]
 }
 set half_contact [expr {[cinder::kit contact] / 2.0}]
@@ -174,7 +174,8 @@ foreach {index nfet pfet ntrack ptrack} $gates {
     }
 }
 
-# Spines and pins
+# Spines and pins. The pin vias sit half a met1 space in from the sides, so a
+# mirrored neighbour's pads stay a whole space away.
 set d_x $pin_inset
 set q_x [expr {$width - $pin_inset}]
 set pad_in [expr {[cinder::kit m1_space] / 2.0 + [cinder::kit via] / 2.0}]
@@ -186,7 +187,8 @@ cinder::via $pad_in [track_y $pin_track] y y
 cinder::via [expr {$width - $pad_in}] [track_y $pin_track] y y
 cinder::via $clk_x [track_y $clk_track] x y
 
-# Met1 tracks
+# Met1 tracks. CKB reaches the second clock inverter on track 5, because a
+# contact on track 1 there would crowd the rail contact beside it.
 cinder::track [track_y 1] [column_x -1] [gate_x 10]
 cinder::track [track_y 2] [column_x 1] [gate_x 9]
 cinder::track [track_y 7] [column_x 1] [gate_x 10]
@@ -204,9 +206,9 @@ cinder::track [track_y 6] [column_x 2] [gate_x 12]
 set end [dict get $rules spine_end]
 set met2_half [expr {[dict get $rules met2_width] / 2.0}]
 set rail_half [expr {[dict get $rules rail_width] / 2.0}]
-cinder::pin $rules D metal2 [expr {$d_x - $met2_half}] $end [expr {$d_x + $met2_half}] [expr {$pitch - $end}] 1 input signal
-cinder::pin $rules CLK metal2 [expr {$clk_x - $met2_half}] $end [expr {$clk_x + $met2_half}] [expr {$pitch - $end}] 2 input clock
-cinder::pin $rules Q metal2 [expr {$q_x - $met2_half}] $end [expr {$q_x + $met2_half}] [expr {$pitch - $end}] 3 output signal
-cinder::pin $rules VPWR metal1 0 [expr {$pitch - $rail_half}] $width [expr {$pitch + $rail_half}] 4 inout power
-cinder::pin $rules VGND metal1 0 -$rail_half $width $rail_half 5 inout ground
+cinder::pin D metal2 [expr {$d_x - $met2_half}] $end [expr {$d_x + $met2_half}] [expr {$pitch - $end}] 1 input signal
+cinder::pin CLK metal2 [expr {$clk_x - $met2_half}] $end [expr {$clk_x + $met2_half}] [expr {$pitch - $end}] 2 input clock
+cinder::pin Q metal2 [expr {$q_x - $met2_half}] $end [expr {$q_x + $met2_half}] [expr {$pitch - $end}] 3 output signal
+cinder::pin VPWR metal1 0 [expr {$pitch - $rail_half}] $width [expr {$pitch + $rail_half}] 4 inout power
+cinder::pin VGND metal1 0 -$rail_half $width $rail_half 5 inout ground
 cinder::row_cell $rules $width

@@ -10,13 +10,10 @@ namespace eval cinder {
         li_over_end    0.08 \
         poly_over      0.05 \
         poly_over_end  0.08 \
-        gate_to_contact 0.055 \
         endcap         0.13 \
         contact_to_ndiff 0.19 \
         contact_to_pdiff 0.235 \
-        poly_space     0.21 \
         diff_space     0.27 \
-        tap_over       0.12 \
         m1_over        0.03 \
         m1_over_end    0.06 \
         via            0.26 \
@@ -178,7 +175,7 @@ proc cinder::gate_contact {x y} {
     centred li $x $y $half [expr {$half + [kit li_over_end]}]
 }
 
-proc cinder::pin {rules name layer x0 y0 x1 y1 index class use} {
+proc cinder::pin {name layer x0 y0 x1 y1 index class use} {
     box [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
     label $name c $layer
     port make $index

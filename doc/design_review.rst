@@ -1,0 +1,305 @@
+Design review findings
+======================
+
+The plan was handed to reviewers who had no part in writing it, and each of
+them worked out failing cases against it. The plan was changed for every case
+that held. This table keeps each case with its fix and the test or run that
+covers it, so we can see what is still open.
+
+Findings R1 to R11 come from the first design review and S1 to S3 from the
+second. Decks of the second review are in ``doc/review/`` and every command
+below is run from the project root.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Moving bit 2's clock via adds about 13 ohm of met1 in front of 3 to
+       4 fF of clocked gate, which is 0.05 ps. With capacitance-only
+       extraction the clock net is a single node, so the detour moves all four
+       bits together and the offset row cannot fail.
+     - high
+     - Flip-flop cells and registers are extracted with parasitics = "rc".
+       The planted fault routes bit 2's clock tap through at least 8 um of li1
+       (about 600 ohm), and one tt run must show bit 2 past 1 ps with the
+       other bits under it.
+     - Flip-flop cells use parasitics = "rc" in signoff/cinder.toml from this
+       step. The moved-via fault is not yet covered, part not built
+       (four-bit register).
+   * - R2
+     - A cell sized to balance rise and fall at tt lands near 10 % at
+       another corner. The kit's dfxtp_1 reads 4.5 % at tt and 9.4 % at
+       ss_100C_1v60.
+     - high
+     - A sizing sweep at all five corners of the 5 % rows picks the sizes
+       with the least worst-corner imbalance, and the result is rechecked on
+       the extracted netlist. The limit stays at 5 %.
+     - Covered for the TGFF schematic by the sweep sizing/tgff_sweep.tcl
+       and the TGFF sizing report. The recheck on the extracted netlist is not
+       yet run. Other topologies are not yet covered, part not built.
+   * - R3
+     - Routed rows leave gaps of one to three sites between slices, which
+       puts n-wells closer than the kit's 1.27 um spacing. The kit's fill
+       cells are 2.72 um tall and do not fit a 3.40 um row.
+     - high
+     - A filler row cell (cinder_fill, one site and wider) carries the
+       n-well, implants and rails, and the block runs filler placement after
+       detailed placement.
+     - Not yet covered, part not built.
+   * - R4
+     - With orientation taken from the bit index, bit 2 (N) sat on the
+       driver row (N), so their rails overlapped and the n-well met the
+       substrate.
+     - medium
+     - Orientation follows the row (even rows N, odd rows FS) and the
+       register's bit-to-row map lives in the rule table. S3 changed the map
+       again.
+     - rules/template.tcl gives orientation by row and the map. The register
+       that uses them is not yet covered, part not built.
+   * - R5
+     - ``make`` wrote the comparison from a report that only ``signoff run``
+       writes, later and under another target. The dfxtp_1 columns had no
+       source either.
+     - medium
+     - The comparison is its own target after the benches and reads our own
+       runs. dfxtp_1 runs from the kit's netlist and from ``signoff extract``
+       under distinct subcircuit names, and its area comes from the kit's LEF.
+     - Not yet covered, part not built.
+   * - R6
+     - OpenROAD on this machine has no GDS writer, so the routed check would
+       find no block GDS.
+     - medium
+     - A Magic batch step run by tclsh reads the routed DEF with our cells
+       and writes the GDS.
+     - Not yet covered, part not built.
+   * - R7
+     - ngspice's default gmin of 1e-12 S puts about 1.8 pA across every
+       reverse-biased junction. dfxtp_1 reads 57 to 62 pW at tt with CLK low
+       against 13 to 18 pW with the floors at 1e-15.
+     - medium
+     - One set of simulator options, with gmin and abstol at least ten times
+       under the smallest leakage state reported, is shared by signoff and
+       every deck of ours.
+     - Covered by the simulator options note. The decks of S1 and S2 use
+       gmin = 1e-15 and abstol = 1e-15.
+   * - R8
+     - At 90 s per cell and corner, nine cells at two corners need 13.5 min
+       on 2 cores against a 12 min stage, before the registers.
+     - low
+     - The first characterisation step times cinder_lrff_1b and
+       cinder_lrff_4b, runs a register's bits as parallel copies in one
+       transient and rebalances the stage table.
+     - Not yet covered, part not built.
+   * - R9
+     - Without a reset, dfxtp_1 powered up holding 1 at tt, ff and sf and 0
+       at ss and fs, so a bench that assumes a stored value measures the wrong
+       edge at some corners.
+     - low
+     - Every bench loads a known value with capture cycles before it
+       measures.
+     - No bench built yet. The decks of S1 and S2 load their value with
+       capture cycles.
+   * - R10
+     - In the LRFF candidate Q closes the slave loop, so a capture that is
+       still running when CLK falls is undone. The CLK-high width needed at
+       tt grows from 150 ps at 5 fF to 1000 ps at 160 fF.
+     - high
+     - The study measures the CLK-high width at the largest load the tables
+       claim, publishes a max_capacitance and a min_pulse_width that agree,
+       and measures a separate keeper inverter on S for comparison.
+     - Not yet covered, part not built.
+   * - R11
+     - After a missed setup, or at power-up with CLK high and D = 1, the
+       LRFF candidate leaves M at about 0.58 V because only P2 into Y can
+       discharge it. N9 is then partly on and the cell draws about 300 nA.
+     - medium
+     - The hold-state check covers every way into each state. M is held low
+       by an nfet while CLK is high, which after S1 has its own clocked
+       footer (21 devices), or a 19-device circuit without the hole is shown.
+     - Not yet covered, part not built. The S1 runs reach each state by a
+       normal capture only.
+   * - S1
+     - The 20-device repair for R11 (M to F, gate MB) connects VPWR to VGND
+       through P3, P5, NY, the new nfet and N2 while CLK is low and D = 0. The
+       cell draws 57 uA, and a stored 1 is lost.
+     - high
+     - The new nfet returns to a clocked footer of its own (gate CLK), as
+       the TCFF's N3 and N5 do. The cell then has 21 devices, four of them
+       clocked, and the count row stays open.
+     - The LRFF is not drawn or studied yet, so the study must take this
+       fix. Runs: ``ngspice -b doc/review/case1_lrff_candidate.sp``,
+       ``ngspice -b doc/review/case1_lrff_m_to_f.sp`` and
+       ``ngspice -b doc/review/case1_lrff_m_footer.sp``.
+   * - S2
+     - A static-hold bench that leaves D at the stored value lets a flip-flop
+       with an open loop pass, because leakage from a master that holds the
+       same value keeps the floating node at its rail.
+     - high
+     - The bench stops the clock in all eight CLK, D and Q states. D is
+       moved to its final value, against the stored one in four states, after
+       the hold time, and the bench reports the worst of the eight.
+     - The static-hold bench is not built yet. Run:
+       ``ngspice -b doc/review/case2_tgff_static_hold.sp``.
+   * - S3
+     - With the driver in the middle row the bits sit at 0, 3.40, 10.20 and
+       13.60 um, which breaks the 3.40 um bit pitch of the datapath column.
+     - medium
+     - Bits 0 to 3 go in rows 0 to 3 and the driver in row 4, with
+       orientation still following the row and the spine fed from its end.
+     - Fixed in the map of rules/template.tcl. The register is not built
+       yet. Elmore estimate only, below.
+
+S1. Short through the M repair
+------------------------------
+
+The decks hold the candidate of the first derivation run with nfets at
+0.42 um, pfets at 0.84 um, L = 0.15 um and 5 fF on Q, at tt, 1.8 V and 25 C.
+Two repairs are added to it. NM (M to F, gate MB) is the 20-device repair of
+R11. In the 21-device alternative NM drains into its own node G instead, and
+NG (G to VGND, gate CLK) is its footer. Each state is reached by capturing the
+opposite value, then the stored value twice, and then stopping the clock and
+moving D 0.5 ns after the last rising edge. The supply current is the average
+of VPWR's current from 0.9 us to 1.0 us.
+
+With CLK = 0 and D = 0 the DC operating point of the 20-device cell draws
+57.3 uA, with M at 0.21 V and F at 0.40 V. The current also pulls Y low enough to turn PS on, and PS then lifts S from
+X against N7 and NW. A stored 1 is lost. Q falls through half VDD 3.7 ns after
+D falls, so the cell cannot hold a 1 while CLK is low and D = 0.
+
+.. list-table:: Supply current in the eight hold states (nA)
+   :header-rows: 1
+
+   * - CLK, D, stored Q
+     - 19 devices
+     - 20 devices (NM to F)
+     - 21 devices (NM to own footer)
+   * - 0, 0, 0
+     - 0.43
+     - 57280
+     - 0.43
+   * - 0, 0, 1
+     - 0.64
+     - 57280 (Q lost)
+     - 0.64
+   * - 0, 1, 0
+     - 0.65
+     - 0.66
+     - 0.65
+   * - 0, 1, 1
+     - 0.84
+     - 0.84
+     - 0.85
+   * - 1, 0, 0
+     - 0.65
+     - 0.64
+     - 0.65
+   * - 1, 0, 1
+     - 0.64
+     - 0.64
+     - 0.64
+   * - 1, 1, 0
+     - 0.85
+     - 0.85
+     - 0.85
+   * - 1, 1, 1
+     - 0.64
+     - 0.64
+     - 0.64
+
+The 21-device cell draws the same current as the candidate in every state,
+and M, MB, S and Q end within 0.1 mV of their rails. It also fixes something in
+the candidate. With CLK = 1, D = 1 and Q = 0 stored, the candidate's M is
+at -0.15 V 1 us after D rises, because nothing but leakage holds it. The 21-device cell holds M at 0 V in that state. G
+floats while CLK is low. It is the inner node of a series stack and drives no
+gate. The missed-setup and power-up routes of R11 were not run on either
+repair.
+
+S2. Static hold with D against the stored value
+-----------------------------------------------
+
+The deck holds three copies of cinder_tgff_1b taken from its CDL. One is
+intact, one has its slave feedback gate (MN11/MP11) removed and one has its
+master keeper gate (MN7/MP7) removed. Each copy loads 1 with capture cycles,
+stops the clock, moves D at 7.5 ns and holds for 1 ms. The error is Q's
+largest distance from VDD as a share of VDD. The runs are at tt and 1.8 V.
+They were run at 125 C as well as 25 C, because at 25 C the leakage through an
+open slave is too small to move Q within 1 ms.
+
+.. list-table:: Q error over 1 ms after the clock stops, stored 1 (% of VDD)
+   :header-rows: 1
+
+   * - Clock stopped
+     - Cell
+     - D
+     - 25 C
+     - 125 C
+   * - low
+     - slave feedback removed
+     - 1
+     - 0.000
+     - 0.000
+   * - low
+     - slave feedback removed
+     - 0
+     - 0.001
+     - 100 (Q lost at 124 us)
+   * - low
+     - intact
+     - 1
+     - 0.000
+     - 0.000
+   * - low
+     - intact
+     - 0
+     - 0.004
+     - 0.004
+   * - high
+     - master keeper removed
+     - 1
+     - 0.000
+     - 0.000
+   * - high
+     - master keeper removed
+     - 0
+     - 100 (Q lost at 224 us)
+     - 100 (Q lost at 0.75 us)
+   * - high
+     - intact
+     - 1
+     - 0.000
+     - 0.000
+   * - high
+     - intact
+     - 0
+     - 0.000
+     - 0.000
+
+With D equal to the stored value, both opened copies pass at both
+temperatures. With D against it, the missing master keeper fails at 25 C and
+the open slave fails at 125 C. At 25 C the open slave node only drops from
+1.80 V to 1.61 V in 1 ms. The static-hold rows hold at every corner, so a
+missing slave keeper is still caught at the hot corners, but only with D
+against the stored value. The planted feedback-cut fault of the LRFF depends
+on this bench, so the bench must run all eight states before that fault can be
+expected to fail.
+
+S3. Register rows and spine skew
+--------------------------------
+
+Moving the driver to row 4 puts the bits on an even 3.40 um pitch and feeds
+the spine from one end. We estimated what that costs with an Elmore sum. One
+bit of met2 spine is 3.40 um / 0.14 um = 24.3 squares, or R = 3.0 ohm at
+0.125 ohm per square, and each bit loads it with C = 3 to 4 fF.
+
+Fed from row 4, bit 0 sees R(4C + 3C + 2C + C) = 10RC and bit 3 sees 4RC,
+which is a skew of 6RC = 0.055 to 0.073 ps. Fed from the middle row, the outer
+bits see 3RC and the inner bits 2RC, which is a skew of RC = 0.009 to
+0.012 ps. End feeding adds about 0.05 ps, well under the 1 ps offset row and
+the 1.5 to 2 ps that the moved-via fault must produce. Nothing was simulated
+for this case.
