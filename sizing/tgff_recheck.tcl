@@ -1,0 +1,119 @@
+#!/usr/bin/env tclsh
+# Clock-to-Q balance of the extracted TGFF at the five corners of the 5 % rows
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here tgff_sweep.tcl]
+
+namespace eval cinder::recheck {}
+
+# The extracted netlist as a subcircuit the sweep's deck can hold
+proc cinder::recheck::subckt {path} {
+    if {![file readable $path]} {
+        error "no extracted netlist at $path; run make extract first"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.subckt cinder_tgff_1b D CLK Q VPWR VGND$} $text]} {
+        error "$path has no .subckt cinder_tgff_1b D CLK Q VPWR VGND"
+    }
+    if {![regexp -line {^Rw\d+ } $text]} {
+        error "$path holds no wire resistance; the TGFF is extracted with parasitics = \"rc\""
+    }
+    return $text
+}
+
+proc cinder::recheck::deck {corner netlist options} {
+    variable ::cinder::sweep::slew
+    variable ::cinder::sweep::load
+    global env here
+    lassign $corner name process vdd temp
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set half [expr {$vdd / 2.0}]
+    set copies "X0 d clk q0 vpwr 0 cinder_tgff_1b\nC0 q0 0 $load"
+    set measures [join [list \
+        ".meas tran rise_0 TRIG v(clk) VAL=$half RISE=3 TARG v(q0) VAL=$half RISE=1 TD=2.45n" \
+        ".meas tran fall_0 TRIG v(clk) VAL=$half RISE=4 TARG v(q0) VAL=$half FALL=1 TD=3.45n" \
+        ".meas tran before_0 FIND v(q0) AT=2.45n" \
+        ".meas tran between_0 FIND v(q0) AT=3.45n" \
+        ".meas tran after_0 FIND v(q0) AT=4.45n"] \n]
+    set channel [open [file join $here tgff_edges.sp.in] r]
+    set template [read $channel]
+    close $channel
+    return [string map [list \
+        @CORNER@ $name @COUNT@ 1 @LIBRARY@ $library @PROCESS@ $process \
+        @OPTIONS@ $options @TEMP@ $temp @VDD@ $vdd @RAMP@ [expr {$slew / 0.6}] \
+        @SUBCKT@ $netlist @COPIES@ $copies @TMAXOPT@ "0 1p" @MEASURES@ $measures] $template]
+}
+
+proc cinder::recheck::main {arguments} {
+    global root env
+    if {[llength $arguments] > 0} {
+        error "usage: tgff_recheck.tcl"
+    }
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set options [cinder::spice_options [file join $root signoff cinder.toml]]
+    set netlist [subckt [file join $root build extracted cinder_tgff_1b.spice]]
+    set row [cinder::sizing::read_row [file join $root signoff cinder.limits.toml] cinder_tgff_1b_imbalance]
+    set limit [dict get $row max]
+
+    set folder [file join $root build sizing recheck]
+    file delete -force $folder
+    file mkdir $folder
+    set decks {}
+    foreach corner [dict get $row corners] {
+        set path [file join $folder [lindex $corner 0].sp]
+        set channel [open $path w]
+        puts $channel [deck $corner $netlist $options]
+        close $channel
+        lappend decks $path
+    }
+    file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
+    cinder::sweep::run_all $decks 2
+
+    set lines {}
+    set imbalances [dict create]
+    foreach corner [dict get $row corners] deck $decks {
+        lassign $corner name - vdd
+        set channel [open [file rootname $deck].log r]
+        set measures [cinder::sizing::parse_measures [read $channel]]
+        close $channel
+        lassign [cinder::sizing::copy_edges $measures 0 $vdd] rise fall imbalance
+        dict set imbalances $name $imbalance
+        set within [expr {[cinder::sizing::meets [format %.2f $imbalance] $limit] ? "yes" : "no"}]
+        lappend lines [format "| %s | %.1f | %.1f | %.2f | %s |" $name [expr {$rise * 1e12}] [expr {$fall * 1e12}] $imbalance $within]
+    }
+    lassign [cinder::sizing::worst_corner $imbalances] worst largest
+    set all [expr {[cinder::sizing::meets [format %.2f $largest] $limit]}]
+    set widths [cinder::sweep::cdl_widths [file join $root cells cinder_tgff_1b.cdl]]
+
+    set text {}
+    lappend text "<!-- Written by sizing/tgff_recheck.tcl; run make recheck to renew it. -->"
+    lappend text "# TGFF balance on the drawn cell"
+    lappend text ""
+    lappend text "The cell as drawn now (MN9 [dict get $widths MN9], MP9 [dict get $widths MP9], MN12 [dict get $widths MN12] and MP12 [dict get $widths MP12] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the five corners of the specification's cinder_tgff_1b_imbalance row. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0."
+    lappend text ""
+    lappend text "| Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Within limit |"
+    lappend text "|---|---|---|---|---|"
+    lappend text {*}$lines
+    lappend text ""
+    lappend text [format "The worst corner is %s at %.2f %%, against the limit of %s %%. %s" $worst $largest $limit \
+        [expr {$all ? "The drawn cell meets the limit at all five corners." : "The drawn cell misses the limit, so its rows stay on the pending list."}]]
+    lappend text ""
+    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d] with `make recheck` (`tclsh sizing/tgff_recheck.tcl`, options `$options`), from the project root."
+    set channel [open [file join $root doc tgff_recheck.md] w]
+    puts $channel [join $text \n]
+    close $channel
+    puts [join $lines \n]
+    puts [format "worst %s %.2f %%, limit %s %%" $worst $largest $limit]
+}
+
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {cinder::recheck::main $argv} message]} {
+        puts stderr "tgff_recheck: $message"
+        exit 1
+    }
+}

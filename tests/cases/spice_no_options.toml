@@ -1,0 +1,5 @@
+[spice]
+threads = 1
+
+[other]
+options = "gmin=1e-12"

@@ -1,0 +1,3 @@
+[spice]
+options = "gmin=1e-15"
+options = "gmin=1e-12"
