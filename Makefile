@@ -6,7 +6,7 @@ CONFIG := signoff/cinder.toml
 
 LAYOUT_INPUTS := layout/draw.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
-.PHONY: all views extract count test unit signoff sizing clean fresh
+.PHONY: all views extract count test unit signoff sizing recheck clean fresh
 
 all: views extract
 
@@ -41,9 +41,14 @@ test: unit
 	$(MAKE) views extract count
 	$(MAKE) signoff
 
-# The TGFF sizing sweep of the five balance corners; slow, not part of test
-sizing:
-	$(TCLSH) sizing/tgff_sweep.tcl
+# The TGFF sizing sweep on the extracted cell at the five balance corners. Its
+# pick is written into the CDL by an edit, and recheck then runs the cell drawn
+# at those sizes. Both are slow and not part of test.
+sizing: extract
+	$(TCLSH) sizing/tgff_sweep.tcl -jobs 4 -extracted build/extracted/cinder_tgff_1b.spice
+
+recheck: extract
+	$(TCLSH) sizing/tgff_recheck.tcl
 
 clean:
 	rm -rf build

@@ -12,8 +12,9 @@ set column_half [expr {$half_contact + [cinder::kit diff_over]}]
 set half_pitch [expr {$gate_pitch / 2.0}]
 
 # Met1 tracks are numbered up from the VGND side: track 1 is the first one
-# clear of the rail. Clocks for the nfet halves of the transmission gates run
-# on tracks 1 and 2, for the pfet halves on 7 and 8, signals in between.
+# clear of the rail. The transmission gates' nfet halves take CKB on track 1
+# and CKI on track 3, their pfet halves CKI on 6 and CKB on 8. The two clocks
+# switch against each other, so they never share a pair of neighbouring tracks.
 proc track_y {index} {
     return [expr {[dict get $::rules track_offset] + $index * [dict get $::rules grid]}]
 }
@@ -24,38 +25,41 @@ set clk_track [track_of [dict get $rules clk_track]]
 set pin_track [track_of [dict get $rules pin_track]]
 
 # Gates, left to right: index, nfet, pfet, and the track of each gate half.
-# There is no gate 2, which splits the clock inverters from the flip-flop's chain.
+# Gates 2 and 12 are left out, which breaks the diffusion three ways: the clock
+# inverters, the flip-flop, and the output inverter on its own so that the
+# slave inverter can sit beside the slave node.
 set gates [list \
     0  MN1  MP1  $clk_track $clk_track \
     1  MN2  MP2  5 5 \
-    3  MN9  MP9  5 5 \
-    4  MN3  MP3  $pin_track $pin_track \
-    5  MN4  MP4  1 7 \
-    6  MN7  MP7  2 8 \
-    7  MN6  MP6  4 4 \
-    8  MN5  MP5  3 3 \
-    9  MN8  MP8  2 8 \
-    10 MN11 MP11 1 7 \
-    11 MN10 MP10 6 6 \
-    12 MN12 MP12 6 6]
+    3  MN3  MP3  $pin_track $pin_track \
+    4  MN4  MP4  1 6 \
+    5  MN7  MP7  3 8 \
+    6  MN6  MP6  4 4 \
+    7  MN5  MP5  2 2 \
+    8  MN8  MP8  3 8 \
+    9  MN11 MP11 1 6 \
+    10 MN10 MP10 6 6 \
+    11 MN9  MP9  5 5 \
+    13 MN12 MP12 6 6]
 
 # Diffusion columns: the gate index they follow, their net, and their tracks.
 # A rail column is tied to VGND below and VPWR above.
 set columns [list \
     -1 CKB  {1 5 8} \
     0  rail {} \
-    1  CKI  {2 7} \
-    2  SB   {6} \
-    3  rail {} \
-    4  DB   {} \
-    5  MA   {3} \
-    6  MF   {} \
-    7  rail {} \
-    8  MB   {4} \
-    9  SA   {5} \
-    10 SF   {} \
-    11 rail {} \
-    12 Q    [list $pin_track]]
+    1  CKI  {3 6} \
+    2  rail {} \
+    3  DB   {} \
+    4  MA   {2} \
+    5  MF   {} \
+    6  rail {} \
+    7  MB   {4} \
+    8  SA   {5} \
+    9  SF   {} \
+    10 rail {} \
+    11 SB   {6} \
+    12 rail {} \
+    13 Q    [list $pin_track]]
 
 # First column clears the tap column by the diffusion space
 set first [expr {$tap_left + $tap_width + [cinder::kit diff_space] + $column_half + $half_pitch}]
@@ -66,7 +70,7 @@ proc column_x {index} {
     return [expr {[gate_x $index] + $::half_pitch}]
 }
 
-set last_diffusion [expr {[column_x 12] + $column_half}]
+set last_diffusion [expr {[column_x 13] + $column_half}]
 set width [expr {ceil(($last_diffusion + $side_margin) / $grid - 1e-6) * $grid}]
 
 # Widths from the schematic, held to the template's bands
@@ -189,18 +193,22 @@ cinder::via $clk_x [track_y $clk_track] x y
 
 # Met1 tracks. CKB reaches the second clock inverter on track 5, because a
 # contact on track 1 there would crowd the rail contact beside it.
-cinder::track [track_y 1] [column_x -1] [gate_x 10]
-cinder::track [track_y 2] [column_x 1] [gate_x 9]
-cinder::track [track_y 7] [column_x 1] [gate_x 10]
-cinder::track [track_y 8] [column_x -1] [gate_x 9]
+cinder::track [track_y 1] [column_x -1] [gate_x 9]
+cinder::track [track_y 3] [column_x 1] [gate_x 8]
+cinder::track [track_y 6] [column_x 1] [gate_x 9]
+cinder::track [track_y 8] [column_x -1] [gate_x 8]
 cinder::track [track_y $clk_track] $clk_x [gate_x 0]
 cinder::track [track_y 5] [column_x -1] [gate_x 1]
-cinder::track [track_y 3] [column_x 5] [gate_x 8]
-cinder::track [track_y $pin_track] $pad_in [gate_x 4]
-cinder::track [track_y 4] [gate_x 7] [column_x 8]
-cinder::track [track_y $pin_track] [column_x 12] [expr {$width - $pad_in}]
-cinder::track [track_y 5] [gate_x 3] [column_x 9]
-cinder::track [track_y 6] [column_x 2] [gate_x 12]
+cinder::track [track_y $pin_track] $pad_in [gate_x 3]
+cinder::track [track_y 2] [column_x 4] [gate_x 7]
+cinder::track [track_y 4] [gate_x 6] [column_x 7]
+cinder::track [track_y 5] [column_x 8] [gate_x 11]
+cinder::track [track_y 6] [gate_x 10] [gate_x 13]
+
+# Q's strap and pin via are close enough that a plain track would leave a
+# notch between their pads, so the link is as tall as a contact pad.
+cinder::track [track_y $pin_track] [column_x 13] [expr {$width - $pad_in}] \
+    [expr {[cinder::kit contact] / 2.0 + [cinder::kit m1_over]}]
 
 # Ports, in the schematic's order
 set end [dict get $rules spine_end]

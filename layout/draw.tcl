@@ -154,9 +154,11 @@ proc cinder::mcon {x y} {
     centred metal1 $x $y [expr {$half + [kit m1_over_end]}] [expr {$half + [kit m1_over]}]
 }
 
-# Met1 track between two pad centres
-proc cinder::track {y x0 x1} {
-    set half [expr {[kit m1_width] / 2.0}]
+# Met1 track between two pad centres, half tall around y
+proc cinder::track {y x0 x1 {half ""}} {
+    if {$half eq ""} {
+        set half [expr {[kit m1_width] / 2.0}]
+    }
     rect metal1 [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
 }
 
