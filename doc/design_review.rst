@@ -40,9 +40,13 @@ below is run from the project root.
      - A sizing sweep at all five corners of the 5 % rows picks the sizes
        with the least worst-corner imbalance, and the result is rechecked on
        the extracted netlist. The limit stays at 5 %.
-     - Covered for the TGFF schematic by the sweep sizing/tgff_sweep.tcl
-       and the TGFF sizing report. The recheck on the extracted netlist is not
-       yet run. Other topologies are not yet covered, part not built.
+     - TGFF: the sweep first ran on the schematic (worst 2.74 %), and the
+       cell drawn at that pick read 5.9 to 6.9 % once extracted. The sweep
+       now runs on the extracted netlist (``make sizing``, the TGFF sizing
+       report), and ``make recheck`` runs the cell drawn at its pick: 2.30 %
+       worst at tt_n40C_1v80, and 2.95 % at sf_025C_1v80 for the skewed row.
+       The edges bench under the sign-off is not built yet. Other topologies
+       are not yet covered, part not built.
    * - R3
      - Routed rows leave gaps of one to three sites between slices, which
        puts n-wells closer than the kit's 1.27 um spacing. The kit's fill

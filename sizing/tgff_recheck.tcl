@@ -57,58 +57,69 @@ proc cinder::recheck::main {arguments} {
     }
     set options [cinder::spice_options [file join $root signoff cinder.toml]]
     set netlist [subckt [file join $root build extracted cinder_tgff_1b.spice]]
-    set row [cinder::sizing::read_row [file join $root signoff cinder.limits.toml] cinder_tgff_1b_imbalance]
-    set limit [dict get $row max]
+    set rows {}
+    foreach name {cinder_tgff_1b_imbalance cinder_tgff_1b_imbalance_skewed} {
+        lappend rows $name [cinder::sizing::read_row [file join $root signoff cinder.limits.toml] $name]
+    }
 
     set folder [file join $root build sizing recheck]
     file delete -force $folder
     file mkdir $folder
     set decks {}
-    foreach corner [dict get $row corners] {
-        set path [file join $folder [lindex $corner 0].sp]
-        set channel [open $path w]
-        puts $channel [deck $corner $netlist $options]
-        close $channel
-        lappend decks $path
+    foreach {name row} $rows {
+        foreach corner [dict get $row corners] {
+            set path [file join $folder [lindex $corner 0].sp]
+            set channel [open $path w]
+            puts $channel [deck $corner $netlist $options]
+            close $channel
+            lappend decks $path
+        }
     }
     file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
     cinder::sweep::run_all $decks 2
 
     set lines {}
-    set imbalances [dict create]
-    foreach corner [dict get $row corners] deck $decks {
-        lassign $corner name - vdd
-        set channel [open [file rootname $deck].log r]
-        set measures [cinder::sizing::parse_measures [read $channel]]
-        close $channel
-        lassign [cinder::sizing::copy_edges $measures 0 $vdd] rise fall imbalance
-        dict set imbalances $name $imbalance
-        set within [expr {[cinder::sizing::meets [format %.2f $imbalance] $limit] ? "yes" : "no"}]
-        lappend lines [format "| %s | %.1f | %.1f | %.2f | %s |" $name [expr {$rise * 1e12}] [expr {$fall * 1e12}] $imbalance $within]
+    set verdicts {}
+    set all 1
+    foreach {name row} $rows {
+        set limit [dict get $row max]
+        set imbalances [dict create]
+        foreach corner [dict get $row corners] {
+            lassign $corner corner_name - vdd
+            set channel [open [file join $folder $corner_name.log] r]
+            set measures [cinder::sizing::parse_measures [read $channel]]
+            close $channel
+            lassign [cinder::sizing::copy_edges $measures 0 $vdd] rise fall imbalance
+            dict set imbalances $corner_name $imbalance
+            set within [cinder::sizing::meets [format %.2f $imbalance] $limit]
+            lappend lines [format "| %s | %s | %.1f | %.1f | %.2f | %s | %s |" $name $corner_name \
+                [expr {$rise * 1e12}] [expr {$fall * 1e12}] $imbalance $limit [expr {$within ? "yes" : "no"}]]
+        }
+        lassign [cinder::sizing::worst_corner $imbalances] worst largest
+        set within [cinder::sizing::meets [format %.2f $largest] $limit]
+        set all [expr {$all && $within}]
+        lappend verdicts [format "For %s the worst corner is %s at %.2f %%, against the limit of %s %%." $name $worst $largest $limit]
     }
-    lassign [cinder::sizing::worst_corner $imbalances] worst largest
-    set all [expr {[cinder::sizing::meets [format %.2f $largest] $limit]}]
     set widths [cinder::sweep::cdl_widths [file join $root cells cinder_tgff_1b.cdl]]
 
     set text {}
     lappend text "<!-- Written by sizing/tgff_recheck.tcl; run make recheck to renew it. -->"
     lappend text "# TGFF balance on the drawn cell"
     lappend text ""
-    lappend text "The cell as drawn now (MN9 [dict get $widths MN9], MP9 [dict get $widths MP9], MN12 [dict get $widths MN12] and MP12 [dict get $widths MP12] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the five corners of the specification's cinder_tgff_1b_imbalance row. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0."
+    lappend text "The cell as drawn now (MN9 [dict get $widths MN9], MP9 [dict get $widths MP9], MN12 [dict get $widths MN12] and MP12 [dict get $widths MP12] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the corners of the specification's two balance rows. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0."
     lappend text ""
-    lappend text "| Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Within limit |"
-    lappend text "|---|---|---|---|---|"
+    lappend text "| Row | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Limit (%) | Within limit |"
+    lappend text "|---|---|---|---|---|---|---|"
     lappend text {*}$lines
     lappend text ""
-    lappend text [format "The worst corner is %s at %.2f %%, against the limit of %s %%. %s" $worst $largest $limit \
-        [expr {$all ? "The drawn cell meets the limit at all five corners." : "The drawn cell misses the limit, so its rows stay on the pending list."}]]
+    lappend text "[join $verdicts { }] [expr {$all ? "The drawn cell meets both rows." : "The drawn cell misses a row, so that row stays on the pending list."}]"
     lappend text ""
     lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d] with `make recheck` (`tclsh sizing/tgff_recheck.tcl`, options `$options`), from the project root."
     set channel [open [file join $root doc tgff_recheck.md] w]
     puts $channel [join $text \n]
     close $channel
     puts [join $lines \n]
-    puts [format "worst %s %.2f %%, limit %s %%" $worst $largest $limit]
+    puts [join $verdicts \n]
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

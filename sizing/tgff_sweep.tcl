@@ -367,7 +367,8 @@ proc cinder::sweep::main {arguments} {
         set pfet [axis 0.42 1.26 0.12]
         set axes [dict create MN9 [list [dict get $start MN9]] MP9 $pfet MN12 $nfet MP12 [list [dict get $start MP12]]]
         lassign [pass extracted $corners [points $axes] $options 5p $jobs] best edges count
-        set grids [list [list "extracted, MN9 and MP12 held" "[dict get $start MN9], [join $nfet {, }]" "[join $pfet {, }], [dict get $start MP12]" $count 5 [label $best] [worst $edges]]]
+        set grids [list [list "extracted" "MN9 [dict get $start MN9], MN12 [lindex $nfet 0] to [lindex $nfet end] by 0.07" \
+            "MP9 [lindex $pfet 0] to [lindex $pfet end] by 0.12, MP12 [dict get $start MP12]" $count 5 [label $best] [worst $edges]]]
         set refinements {0.03 0.03 5p 0.01 0.01 5p}
         set command "tclsh sizing/tgff_sweep.tcl -options \"$options\" -extracted [file join build extracted cinder_tgff_1b.spice]"
     }
