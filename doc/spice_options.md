@@ -12,19 +12,19 @@ ngspice puts gmin across every junction and takes abstol as the smallest branch 
 
 ## Smallest leakage state
 
-Leakage is reported per cell in pW in the eight CLK, D and Q states, as the power drawn from VPWR and from the CLK and D sources at a DC operating point. The states below are named cCdDqQ (c1d0q1 is CLK high, D low, Q high). Each copy of the cell is steered into its state with nodesets on the storage nodes, and the run fails if Q is not at its rail. This run used the TGFF schematic as it now stands (with the sizes in the TGFF sizing note) and floors far below anything of interest (gmin=1e-18 abstol=1e-18).
+Leakage is reported per cell in pW in the eight CLK, D and Q states, as the power drawn from VPWR and from the CLK and D sources at a DC operating point. The states below are named cCdDqQ (c1d0q1 is CLK high, D low, Q high). Each copy of the cell is steered into its state with nodesets on the storage nodes, and the run fails if Q is not at its rail. This run used the TGFF schematic with the sizes of its current CDL and floors far below anything of interest (gmin=1e-18 abstol=1e-18).
 
 | Corner | c0d0q0 | c0d0q1 | c0d1q0 | c0d1q1 | c1d0q0 | c1d0q1 | c1d1q0 | c1d1q1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 941.3 | 747.1 | 986.7 | 751.1 | 941.3 | 585.2 | 1148.6 | 751.1 |
-| ss_100C_1v60 | 5759.5 | 5036.3 | 6143.0 | 5037.6 | 5759.5 | 3867.7 | 7311.6 | 5037.6 |
-| ff_n40C_1v95 | 213.0 | 143.3 | 222.4 | 149.3 | 213.0 | 114.9 | 250.8 | 149.3 |
-| tt_n40C_1v80 | 16.2 | 11.4 | 20.4 | 15.6 | 16.2 | 10.8 | 21.0 | 15.6 |
-| tt_125C_1v80 | 107578.8 | 85657.4 | 117646.8 | 85609.5 | 107578.8 | 68990.6 | 134303.6 | 85609.5 |
-| sf_025C_1v80 | 105.8 | 66.2 | 110.6 | 68.0 | 105.8 | 56.6 | 120.2 | 68.0 |
-| fs_025C_1v80 | 6660.0 | 6180.0 | 7872.8 | 6184.0 | 6660.0 | 5141.4 | 8911.4 | 6184.0 |
+| tt_025C_1v80 | 1501.7 | 1673.8 | 1436.0 | 1223.1 | 1578.4 | 1134.2 | 1785.7 | 1300.1 |
+| ss_100C_1v60 | 8164.1 | 9391.6 | 8571.6 | 6970.3 | 8445.8 | 6081.4 | 9998.0 | 7251.3 |
+| ff_n40C_1v95 | 366.5 | 386.3 | 324.4 | 287.0 | 387.4 | 280.7 | 425.1 | 315.0 |
+| tt_n40C_1v80 | 19.0 | 15.2 | 22.3 | 17.4 | 18.8 | 12.7 | 23.6 | 17.5 |
+| tt_125C_1v80 | 159147.2 | 177658.2 | 160483.3 | 133693.1 | 170239.8 | 128167.1 | 196979.7 | 144786.0 |
+| sf_025C_1v80 | 183.8 | 194.1 | 160.4 | 146.0 | 202.3 | 153.4 | 216.7 | 164.8 |
+| fs_025C_1v80 | 8621.5 | 9705.4 | 9932.0 | 7642.5 | 8751.3 | 6729.9 | 11002.7 | 7772.5 |
 
-All figures are in pW. The smallest state is c1d0q1 at tt_n40C_1v80, 10.77 pW, which is 5.98 pA from VDD. At that corner the cell's leakage is set by its off pfets.
+All figures are in pW. The smallest state is c1d0q1 at tt_n40C_1v80, 12.71 pW, which is 7.06 pA from VDD. At that corner the cell's leakage is set by its off pfets.
 
 The schematic has no drain and source areas, so it carries no junction leakage. The extracted netlist will leak more, never less, so the smallest state found here is the one the floors must clear.
 
@@ -32,12 +32,12 @@ The schematic has no drain and source areas, so it carries no junction leakage. 
 
 | Options | Floor per junction at 1.8 V | abstol | Cell, c1d0q1 at tt_n40C_1v80 | Over the tight run | Margin |
 |---|---|---|---|---|---|
-| defaults | 1.8 pA | 1 pA | 62.61 pW | 51.84 pW | 0.2 times |
-| gmin=1e-14 abstol=1e-13 | 18 fA | 0.1 pA | 11.28 pW | 0.518 pW | 21 times |
-| gmin=1e-15 abstol=1e-14 (chosen) | 1.8 fA | 10 fA | 10.82 pW | 0.051 pW | 210 times |
-| gmin=1e-18 abstol=1e-18 (tight) | | | 10.77 pW | | |
+| defaults | 1.8 pA | 1 pA | 64.55 pW | 51.84 pW | 0.2 times |
+| gmin=1e-14 abstol=1e-13 | 18 fA | 0.1 pA | 13.23 pW | 0.518 pW | 25 times |
+| gmin=1e-15 abstol=1e-14 (chosen) | 1.8 fA | 10 fA | 12.76 pW | 0.052 pW | 240 times |
+| gmin=1e-18 abstol=1e-18 (tight) | | | 12.71 pW | | |
 
-The margin is the smallest state divided by what the floors add to it. abstol had no visible effect on these DC operating points, but as a current floor it must clear the state too (10 fA against 5.98 pA).
+The margin is the smallest state divided by what the floors add to it. abstol had no visible effect on these DC operating points, but as a current floor it must clear the state too (10 fA against 7.06 pA).
 
 The one-device run shows the same floors on single devices at tt_n40C_1v80, each W=0.42 um and L=0.15 um, off, with VDS = VDD (gate, source and bulk at the rail).
 
@@ -52,11 +52,11 @@ Under the defaults the nfet reads the gmin floor across its drain junction (1e-1
 
 ## Why one decade tighter than the TGFF needs
 
-gmin=1e-14 with abstol=1e-13 already clears the TGFF's smallest state 21 times. We take one decade more because the dual-threshold LRFF is designed to leak less than the TGFF. Its slow pfets are pfet_01v8_hvt, and off pfets are what sets the TGFF's leakage at this corner. Its smallest state is not known yet, and the looser set would fail the factor of ten for any state under about 5 pW. When the dual-threshold cell's leakage run exists, its smallest state must be checked against the 0.051 pW that the chosen floors add here.
+gmin=1e-14 with abstol=1e-13 already clears the TGFF's smallest state 25 times. We take one decade more because the dual-threshold LRFF is designed to leak less than the TGFF. Its slow pfets are pfet_01v8_hvt, and off pfets are what sets the TGFF's leakage at this corner. Its smallest state is not known yet, and the looser set would fail the factor of ten for any state under about 5 pW. When the dual-threshold cell's leakage run exists, its smallest state must be checked against the 0.052 pW that the chosen floors add here.
 
 ## Convergence
 
-The tighter floors did not cost convergence. One TGFF transient at tt_n40C_1v80 (chosen sizes, 50 ps clock transition, 5 fF on Q, 1 ps time step limit) gives a rise of 187.446 ps and a fall of 182.601 ps under both the chosen options and the defaults. The whole sizing sweep (262 sizing points at five corners, 35 ngspice sessions) ran with the chosen options without a convergence failure.
+The tighter floors did not cost convergence. One TGFF transient at tt_n40C_1v80 (chosen sizes, 50 ps clock transition, 5 fF on Q, 1 ps time step limit) gives a rise of 153.262 ps and a fall of 158.888 ps under both the chosen options and the defaults (schematic, so without the wiring of the drawn cell). The whole sizing sweep (262 sizing points at five corners, 35 ngspice sessions) ran with the chosen options without a convergence failure.
 
 Every run folder also holds the PDK's ngspice init file, which selects HSPICE compatibility. That is not part of the options string, but our decks and signoff's should both run with it, because the kit's init file asks for it so that ngspice treats W and nf the way the models expect.
 
