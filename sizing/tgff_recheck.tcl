@@ -7,7 +7,7 @@ source [file join $here tgff_sweep.tcl]
 
 namespace eval cinder::recheck {}
 
-# The extracted netlist as a subcircuit the sweep's deck can hold
+# The extracted netlist, refused unless it is the TGFF with its wire resistance
 proc cinder::recheck::subckt {path} {
     if {![file readable $path]} {
         error "no extracted netlist at $path; run make extract first"
@@ -24,27 +24,11 @@ proc cinder::recheck::subckt {path} {
     return $text
 }
 
-proc cinder::recheck::deck {corner netlist options} {
-    variable ::cinder::sweep::slew
-    variable ::cinder::sweep::load
-    global env here
-    lassign $corner name process vdd temp
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set half [expr {$vdd / 2.0}]
-    set copies "X0 d clk q0 vpwr 0 cinder_tgff_1b\nC0 q0 0 $load"
-    set measures [join [list \
-        ".meas tran rise_0 TRIG v(clk) VAL=$half RISE=3 TARG v(q0) VAL=$half RISE=1 TD=2.45n" \
-        ".meas tran fall_0 TRIG v(clk) VAL=$half RISE=4 TARG v(q0) VAL=$half FALL=1 TD=3.45n" \
-        ".meas tran before_0 FIND v(q0) AT=2.45n" \
-        ".meas tran between_0 FIND v(q0) AT=3.45n" \
-        ".meas tran after_0 FIND v(q0) AT=4.45n"] \n]
-    set channel [open [file join $here tgff_edges.sp.in] r]
-    set template [read $channel]
-    close $channel
-    return [string map [list \
-        @CORNER@ $name @COUNT@ 1 @LIBRARY@ $library @PROCESS@ $process \
-        @OPTIONS@ $options @TEMP@ $temp @VDD@ $vdd @RAMP@ [expr {$slew / 0.6}] \
-        @SUBCKT@ $netlist @COPIES@ $copies @TMAXOPT@ "0 1p" @MEASURES@ $measures] $template]
+# The sweep's deck of one point, the widths the CDL has now
+proc cinder::recheck::deck {corner options} {
+    global root
+    set widths [cinder::sweep::cdl_widths [file join $root cells cinder_tgff_1b.cdl]]
+    return [cinder::sweep::deck $corner [list $widths] $options 1p]
 }
 
 proc cinder::recheck::main {arguments} {
@@ -56,7 +40,9 @@ proc cinder::recheck::main {arguments} {
         error "PDK_ROOT is not set"
     }
     set options [cinder::spice_options [file join $root signoff cinder.toml]]
-    set netlist [subckt [file join $root build extracted cinder_tgff_1b.spice]]
+    set path [file join $root build extracted cinder_tgff_1b.spice]
+    subckt $path
+    set cinder::sweep::netlist $path
     set rows {}
     foreach name {cinder_tgff_1b_imbalance cinder_tgff_1b_imbalance_skewed} {
         lappend rows $name [cinder::sizing::read_row [file join $root signoff cinder.limits.toml] $name]
@@ -70,7 +56,7 @@ proc cinder::recheck::main {arguments} {
         foreach corner [dict get $row corners] {
             set path [file join $folder [lindex $corner 0].sp]
             set channel [open $path w]
-            puts $channel [deck $corner $netlist $options]
+            puts $channel [deck $corner $options]
             close $channel
             lappend decks $path
         }
