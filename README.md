@@ -43,7 +43,8 @@ Sizes come from the LEF that the views step writes, and counts from `make count`
 | `make count` | transistors and clocked transistors of each CDL |
 | `make unit` | the tcltest unit tests (tests/all.tcl) |
 | `make test` | unit tests, a clean rebuild, extraction and the whole sign-off run |
-| `make sizing` | the TGFF sizing sweep at the five corners of the balance rows (not part of test) |
+| `make sizing` | the TGFF sizing sweep on the extracted cell at the five corners of the 5 % balance row (slow, not part of test) |
+| `make recheck` | the drawn TGFF's clock-to-Q balance at the corners of both balance rows, written to doc/tgff_recheck.md |
 | `make clean` | removes build/ |
 
 ## Files
@@ -57,5 +58,5 @@ Sizes come from the LEF that the views step writes, and counts from `make count`
 | scripts/ | the views step, the device counter and the site LEF writer |
 | sizing/ | the TGFF sizing sweep and the simulator-floor decks |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
-| doc/ | the design review table, the sizing report and the simulator options note |
+| doc/ | the design review table, the sizing report, the balance recheck and the simulator options note |
 | tests/ | unit tests; inputs written here are in tests/cases, inputs taken from elsewhere in tests/fixtures |
