@@ -2,7 +2,8 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 set rules [cinder::rules::load]
-set widths [cinder::cdl_widths [file join $cinder::here .. cells cinder_tgff_1b.cdl]]
+# Widths from the schematic, so that layout and schematic can't disagree
+set widths [cinder::count::widths [file join $cinder::here .. cells cinder_tgff_1b.cdl] cinder_tgff_1b]
 foreach key {grid pitch gate_pitch ndiff_bottom pdiff_top width_min nfet_width_max pfet_width_max
              side_margin pin_inset clk_x reset_x tap_left tap_width} {
     set $key [dict get $rules $key]

@@ -22,6 +22,7 @@ namespace eval cinder {
         m1_space       0.14]
 }
 source [file join $cinder::here .. rules rules.tcl]
+source [file join $cinder::here .. scripts count_devices.tcl]
 
 proc cinder::kit {key} {
     variable kit
@@ -49,23 +50,6 @@ proc cinder::rect {layer x0 y0 x1 y1} {
 proc cinder::centred {layer x y halfwidth halfheight} {
     rect $layer [expr {$x - $halfwidth}] [expr {$y - $halfheight}] \
         [expr {$x + $halfwidth}] [expr {$y + $halfheight}]
-}
-
-# Widths from the cell's CDL, so that layout and schematic can't disagree
-proc cinder::cdl_widths {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set widths [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(M\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+.*\mW=([0-9.]+)} $line -> name width]} {
-            dict set widths $name $width
-        }
-    }
-    if {[dict size $widths] == 0} {
-        error "no device widths in $path"
-    }
-    return $widths
 }
 
 proc cinder::start {name} {

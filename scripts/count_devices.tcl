@@ -336,6 +336,21 @@ proc cinder::count::count {cells name} {
     return [list [llength $devices] $clocked]
 }
 
+# Widths of a cell's own transistors, device name -> W in um
+proc cinder::count::widths {path cell} {
+    set cells [parse [list $path]]
+    if {![dict exists $cells $cell]} {
+        fail "$path has no .SUBCKT $cell"
+    }
+    set widths [dict create]
+    foreach item [dict get $cells $cell items] {
+        if {[lindex $item 0] eq "M"} {
+            dict set widths [lindex $item 1] [lindex $item 7]
+        }
+    }
+    return $widths
+}
+
 proc cinder::count::report {paths} {
     set cells [parse $paths]
 

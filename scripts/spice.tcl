@@ -1,13 +1,15 @@
 # Simulator options shared by our decks and by signoff
 
-namespace eval cinder {}
+namespace eval cinder {
+    variable spice_root [file dirname [file dirname [file normalize [info script]]]]
+}
 
 # Reads options = "..." from the [spice] table of a TOML file. Only the
 # plain one-line string form is accepted, because that is all the sign-off
 # configuration uses; anything else is an error rather than a guess.
 proc cinder::spice_options {{toml ""}} {
     if {$toml eq ""} {
-        set toml [file join [file dirname [file dirname [file normalize [info script]]]] signoff cinder.toml]
+        set toml [file join $cinder::spice_root signoff cinder.toml]
     }
     if {![file readable $toml]} {
         error "spice options: cannot read $toml"

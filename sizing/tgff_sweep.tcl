@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here sizing.tcl]
 source [file join $root scripts spice.tcl]
+source [file join $root scripts count_devices.tcl]
 
 namespace eval cinder::sweep {
     variable swept {MN9 wn9 MP9 wp9 MN12 wn12 MP12 wp12}
@@ -398,15 +399,13 @@ proc cinder::sweep::main {arguments} {
 # Widths of the swept devices in the CDL
 proc cinder::sweep::cdl_widths {cdl} {
     variable swept
-    set channel [open $cdl r]
-    set text [read $channel]
-    close $channel
+    set all [cinder::count::widths $cdl cinder_tgff_1b]
     set widths [dict create]
     dict for {device param} $swept {
-        if {![regexp -line -nocase "^\\s*$device\\s.*\\mW=(\[0-9.\]+)" $text -> width]} {
-            error "no width of $device in $cdl"
+        if {![dict exists $all $device]} {
+            error "no device $device in $cdl"
         }
-        dict set widths $device [snap $width]
+        dict set widths $device [snap [dict get $all $device]]
     }
     return $widths
 }

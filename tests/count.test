@@ -251,3 +251,23 @@ test count-6.2 "a failure exits non-zero with one line on stderr" -body {
 } -result {1 CHILDSTATUS 1 1}
 
 cleanupTests
+
+# Widths for the layout and the sizing sweep
+
+test count-widths-1 "the TGFF's widths come from its CDL" -body {
+    set widths [cinder::count::widths [file join $root cells cinder_tgff_1b.cdl] cinder_tgff_1b]
+    list [dict size $widths] [dict get $widths MN9] [dict get $widths MP12]
+} -result {24 0.43 1.22}
+
+test count-widths-2 "a cell the file does not define fails" -body {
+    cinder::count::widths [file join $root cells cinder_tgff_1b.cdl] nokit_cell
+} -returnCodes error -match glob -result "count: * has no .SUBCKT nokit_cell"
+
+test count-widths-3 "a width under the least width fails here too" -body {
+    file mkdir [file join $root build tests count]
+    set path [file join $root build tests count narrow.cdl]
+    set channel [open $path w]
+    puts $channel ".SUBCKT narrow A Y VPWR VGND\nMN1 Y A VGND VGND nfet_01v8 W=0.41 L=0.15\n.ENDS narrow"
+    close $channel
+    cinder::count::widths $path narrow
+} -returnCodes error -match glob -result "count: *W=0.41, under the least width 0.42"

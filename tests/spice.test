@@ -23,3 +23,13 @@ tcltest::test spice-options-4 {options given twice are an error} -body {
 tcltest::test spice-options-5 {a missing file is an error} -body {
     cinder::spice_options [file join $spice_cases spice_absent.toml]
 } -returnCodes error -match glob -result {spice options: cannot read *}
+
+tcltest::test spice-options-caller {the default file is the project's, whichever script calls} -body {
+    set folder [file join $spice_root build tests spice deep nested]
+    file mkdir $folder
+    set script [file join $folder caller.tcl]
+    set channel [open $script w]
+    puts $channel {return [cinder::spice_options]}
+    close $channel
+    string equal [source $script] [cinder::spice_options [file join $spice_root signoff cinder.toml]]
+} -result 1
