@@ -49,3 +49,58 @@ proc cinder::spice_options {{toml ""}} {
     }
     return [string trim $options]
 }
+
+# Runs ngspice -b on each deck in its own folder, at most jobs at a time,
+# one thread each, and writes DECK.log beside it. Any failed run fails all.
+proc cinder::spice_run {decks jobs} {
+    global env
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "spice run: jobs must be a positive count, not '$jobs'"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "spice run: ngspice is not on PATH"
+    }
+    set env(OMP_NUM_THREADS) 1
+    variable run_pending $decks
+    variable run_active 0
+    variable run_failures {}
+    variable run_done 0
+    while {[llength $run_pending] > 0 || $run_active > 0} {
+        while {$run_active < $jobs && [llength $run_pending] > 0} {
+            set deck [lindex $run_pending 0]
+            set run_pending [lrange $run_pending 1 end]
+            set previous [pwd]
+            cd [file dirname $deck]
+            set channel [open "|ngspice -b [list [file tail $deck]] 2>@1" r]
+            cd $previous
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list cinder::spice_finished $channel $deck]
+            incr run_active
+        }
+        vwait cinder::run_done
+    }
+    if {[llength $run_failures] > 0} {
+        error "ngspice failed: [join $run_failures {; }]"
+    }
+}
+
+proc cinder::spice_finished {channel deck} {
+    variable run_active
+    variable run_failures
+    variable run_done
+    variable run_output
+    append run_output($deck) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    set log [open [file rootname $deck].log w]
+    puts -nonewline $log $run_output($deck)
+    close $log
+    unset run_output($deck)
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend run_failures "$deck: [lindex [split $message \n] 0]"
+    }
+    incr run_active -1
+    incr run_done
+}

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Five-corner width sweep of the TGFF slave and output inverters
+# Five-corner width sweep of a register cell's clock-to-Q balance
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -8,11 +8,127 @@ source [file join $root scripts spice.tcl]
 source [file join $root scripts count_devices.tcl]
 
 namespace eval cinder::sweep {
-    variable swept {MN9 wn9 MP9 wp9 MN12 wn12 MP12 wp12}
-    variable range {MN9 {0.42 0.84} MP9 {0.42 1.26} MN12 {0.42 0.84} MP12 {0.42 1.26}}
     variable slew 50e-12
     variable load 5e-15
     variable netlist ""
+    variable cell ""
+    variable swept {}
+    variable range {}
+    variable kinds {}
+    variable cells [dict create]
+}
+
+# Cells
+
+dict set cinder::sweep::cells cinder_tgff_1b {
+    name TGFF
+    swept {MN9 wn9 MP9 wp9 MN12 wn12 MP12 wp12}
+    roles {
+        MN9 "slave inverter, pull-down"
+        MP9 "slave inverter, pull-up"
+        MN12 "output inverter, pull-down"
+        MP12 "output inverter, pull-up"
+    }
+    coarse {nfet 0.21 pfet 0.42}
+    refinements {0.10 0.21 5p 0.05 0.10 5p 0.02 0.05 5p 0.01 0.02 5p 0.01 0.01 5p}
+    extracted {
+        held {MN9 MP12}
+        steps {nfet 0.07 pfet 0.12}
+        refinements {0.03 0.03 5p 0.01 0.01 5p}
+    }
+    design {The TGFF's clock-to-Q edges are balanced with four widths: the slave forward inverter (MN9 and MP9, SA to SB) and the output inverter (MN12 and MP12, SB to Q). A rising Q is set by MN9 pulling SB down and MP12 pulling Q up, and a falling Q by MP9 and MN12, so the four widths trade the two edges against each other. Every other device keeps its size in the CDL.}
+    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the four widths turned into parameters. A swept device keeps its wiring and its diffusion areas scale with its width, which is how the layout script grows a device. The chosen sizes were then drawn, extracted again and checked with `make recheck`.}
+    schematic_note {This is a schematic result, and the recheck on the extracted netlist has not been run yet.}
+    reading_note {That mode also halves the time ngspice takes to read a deck with many copies (64 copies took 45 s with it and 93 s without).}
+}
+
+dict set cinder::sweep::cells cinder_lrff_1b {
+    name LRFF
+    skewed cinder_lrff_1b_imbalance_skewed
+    swept {MN9 wn9 MP9 wp9 MPS wps MP3 wp3 MN12 wn12}
+    roles {
+        MN9 "slave pull-down, S low for a 1"
+        MP9 "output inverter, pull-up"
+        MPS "slave pull-up, S high from X for a 0"
+        MP3 "X pull-up, feeds MPS"
+        MN12 "output inverter, pull-down"
+    }
+    coarse {nfet 0.21 pfet 0.42}
+    refinements {0.10 0.21 5p 0.05 0.10 5p 0.02 0.05 5p 0.01 0.02 5p 0.01 0.01 5p}
+    design {The LRFF's two clock-to-Q edges take different paths. A captured 1 pulls S low through MN9 and the clocked footer MNF, and Q then rises through MP9. A captured 0 pulls Y low through MNY and MNF, Y turns on MPS, MPS pulls S high from X (held at VPWR through MP3), and Q then falls through MN12. The fall has one more stage and two pfets in series (MP3 and MPS), so at the CDL's first sizes (nfets 0.42 um, pfets 0.84 um) it is by far the slower edge, 184 ps against 110 ps at tt_025C_1v80. We sweep MN9 and MP9 on the rise path and MPS, MP3 and MN12 on the fall path. MNY and MNF keep 0.42 um. In a trial run of each candidate alone at its bounds, MNY at 0.84 um shortened the fall by only 2 ps at tt_025C_1v80, where MP3 at 1.26 um shortened it by 13 ps and MN12 at 0.84 um by 18 ps. MNF at 0.84 um shortened both edges by about 14 ps and adds clock load, so it does not help the balance. Every other device keeps its size in the CDL, and MNM, MNG, MPK, MNK and the master are not swept.}
+    schematic_note {This is a schematic result. The LRFF is not drawn yet, so the sizes have not been run on an extracted netlist.}
+}
+
+# Sets the cell that deck, cdl_widths and the report work on, with each
+# swept device's kind and width range taken from the CDL and the template.
+proc cinder::sweep::select {name} {
+    variable cells
+    variable cell
+    variable swept
+    variable range
+    variable kinds
+    global root
+    if {![dict exists $cells $name]} {
+        error "no sweep settings for cell $name (known: [join [dict keys $cells] {, }])"
+    }
+    set settings [dict get $cells $name]
+    set devices [cdl_devices [file join $root cells $name.cdl] $name [dict keys [dict get $settings swept]]]
+    set rules [cinder::count::rules]
+    set low [dict get $rules width_min]
+    set range [dict create]
+    set kinds [dict create]
+    dict for {device entry} $devices {
+        lassign $entry model width
+        set kind [string index $model 0]fet
+        dict set kinds $device $kind
+        dict set range $device [list $low [dict get $rules ${kind}_width_max]]
+    }
+    set cell $name
+    set swept [dict get $settings swept]
+}
+
+proc cinder::sweep::setting {key {default ""}} {
+    variable cells
+    variable cell
+    set settings [dict get $cells $cell]
+    if {[dict exists $settings $key]} {
+        return [dict get $settings $key]
+    }
+    return $default
+}
+
+# Swept devices of one kind, nfet or pfet, in sweep order
+proc cinder::sweep::of_kind {kind} {
+    variable kinds
+    set devices {}
+    dict for {device value} $kinds {
+        if {$value eq $kind} {
+            lappend devices $device
+        }
+    }
+    return $devices
+}
+
+# Model and width of each named device of a cell's CDL
+proc cinder::sweep::cdl_devices {cdl name devices} {
+    set cells [cinder::count::parse [list $cdl]]
+    if {![dict exists $cells $name]} {
+        error "$cdl has no .SUBCKT $name"
+    }
+    set found [dict create]
+    foreach item [dict get $cells $name items] {
+        if {[lindex $item 0] eq "M"} {
+            dict set found [lindex $item 1] [list [lindex $item 6] [lindex $item 7]]
+        }
+    }
+    set result [dict create]
+    foreach device $devices {
+        if {![dict exists $found $device]} {
+            error "no device $device in $cdl"
+        }
+        dict set result $device [dict get $found $device]
+    }
+    return $result
 }
 
 # Widths
@@ -23,6 +139,9 @@ proc cinder::sweep::snap {value} {
 
 # Values from low to high on step, plus high itself, all on the 0.01 um grid.
 proc cinder::sweep::axis {low high step} {
+    if {![string is double -strict $step] || $step <= 0} {
+        error "axis: step '$step' is not a positive width"
+    }
     set values {}
     set count [expr {int(floor(($high - $low) / $step + 1e-9))}]
     for {set i 0} {$i <= $count} {incr i} {
@@ -37,6 +156,9 @@ proc cinder::sweep::axis {low high step} {
 # Values within span of centre on step, clipped to the device's range.
 proc cinder::sweep::around {device centre span step} {
     variable range
+    if {![string is double -strict $step] || $step <= 0} {
+        error "around: step '$step' is not a positive width"
+    }
     lassign [dict get $range $device] low high
     set values {}
     for {set offset [expr {-$span}]} {$offset <= $span + 1e-9} {set offset [expr {$offset + $step}]} {
@@ -48,10 +170,14 @@ proc cinder::sweep::around {device centre span step} {
     return $values
 }
 
-# Every combination of the four axes, as dicts device -> width.
+# Every combination of the swept axes, as dicts device -> width.
 proc cinder::sweep::points {axes} {
+    variable swept
     set points {{}}
-    foreach device {MN9 MP9 MN12 MP12} {
+    foreach device [dict keys $swept] {
+        if {![dict exists $axes $device]} {
+            error "points: no axis for $device"
+        }
         set next {}
         foreach point $points {
             foreach value [dict get $axes $device] {
@@ -82,6 +208,7 @@ proc cinder::sweep::total {point} {
 # Deck
 
 proc cinder::sweep::deck {corner points options tmax} {
+    variable cell
     variable swept
     variable slew
     variable load
@@ -96,11 +223,11 @@ proc cinder::sweep::deck {corner points options tmax} {
     if {![file readable $library]} {
         error "cannot read the model library $library"
     }
-    set cdl [file join $root cells cinder_tgff_1b.cdl]
+    set cdl [file join $root cells $cell.cdl]
     if {$netlist eq ""} {
-        set subckt [cinder::sizing::cell_subckt $cdl cinder_tgff_1b $swept]
+        set subckt [cinder::sizing::cell_subckt $cdl $cell $swept]
     } else {
-        set subckt [cinder::sizing::extracted_subckt $netlist $cdl cinder_tgff_1b $swept]
+        set subckt [cinder::sizing::extracted_subckt $netlist $cdl $cell $swept]
     }
 
     set copies {}
@@ -111,7 +238,7 @@ proc cinder::sweep::deck {corner points options tmax} {
         dict for {device param} $swept {
             lappend params "$param=[dict get $point $device]"
         }
-        lappend copies "X$index d clk q$index vpwr 0 cinder_tgff_1b_sized [join $params]"
+        lappend copies "X$index d clk q$index vpwr 0 ${cell}_sized [join $params]"
         lappend copies "C$index q$index 0 $load"
         set half "[expr {$vdd / 2.0}]"
         lappend measures ".meas tran rise_$index TRIG v(clk) VAL=$half RISE=3 TARG v(q$index) VAL=$half RISE=1 TD=2.45n"
@@ -126,7 +253,7 @@ proc cinder::sweep::deck {corner points options tmax} {
     set template [read $channel]
     close $channel
     return [string map [list \
-        @CORNER@ $name @COUNT@ [llength $points] @LIBRARY@ $library @PROCESS@ $process \
+        @CELL@ $cell @CORNER@ $name @COUNT@ [llength $points] @LIBRARY@ $library @PROCESS@ $process \
         @OPTIONS@ $options @TEMP@ $temp @VDD@ $vdd @RAMP@ [expr {$slew / 0.6}] \
         @SUBCKT@ $subckt @COPIES@ [join $copies \n] @TMAXOPT@ [expr {$tmax eq {} ? {} : "0 $tmax"}] \
         @MEASURES@ [join $measures \n]] $template]
@@ -136,83 +263,28 @@ proc cinder::sweep::deck {corner points options tmax} {
 
 # Runs one ngspice per deck, at most jobs at a time, each on one thread.
 proc cinder::sweep::run_all {decks jobs} {
-    global env
-    set env(OMP_NUM_THREADS) 1
-    variable pending $decks
-    variable running 0
-    variable failures {}
-    variable done 0
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $pending] > 0} {
-            set deck [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set previous [pwd]
-            cd [file dirname $deck]
-            set channel [open "|ngspice -b [list $deck] 2>@1" r]
-            cd $previous
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list cinder::sweep::finished $channel $deck]
-            incr running
-            puts "started $deck"
-        }
-        vwait cinder::sweep::done
-    }
-    if {[llength $failures] > 0} {
-        error "ngspice failed: [join $failures {; }]"
-    }
+    cinder::spice_run $decks $jobs
 }
 
-proc cinder::sweep::finished {channel deck} {
-    variable running
-    variable failures
-    variable done
-    variable output
-    append output($deck) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    set log [open [file rootname $deck].log w]
-    puts -nonewline $log $output($deck)
-    close $log
-    unset output($deck)
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "$deck: $message"
-    }
-    puts "finished $deck"
-    incr running -1
-    incr done
-}
-
-# One pass: a deck per corner holding every point, then the pick.
-proc cinder::sweep::pass {name corners points options tmax jobs} {
-    global root
-    set folder [file join $root build sizing $name]
-    file mkdir $folder
-    set decks {}
-    foreach corner $corners {
-        set path [file join $folder [lindex $corner 0].sp]
-        set channel [open $path w]
-        puts $channel [deck $corner $points $options $tmax]
-        close $channel
-        lappend decks $path
-    }
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
-    run_all $decks $jobs
-
+# Rise, fall and imbalance of every point at every corner, from the logs of
+# one pass: a dict point index -> corner -> {rise fall imbalance}.
+proc cinder::sweep::edges_table {corners logs count} {
     set table [dict create]
-    foreach corner $corners deck $decks {
+    foreach corner $corners log $logs {
         lassign $corner corner_name - vdd
-        set channel [open [file rootname $deck].log r]
+        set channel [open $log r]
         set measures [cinder::sizing::parse_measures [read $channel]]
         close $channel
-        set index 0
-        foreach point $points {
+        for {set index 0} {$index < $count} {incr index} {
             dict set table $index $corner_name [cinder::sizing::copy_edges $measures $index $vdd]
-            incr index
         }
     }
+    return $table
+}
 
+# Index of the point with the least worst-corner imbalance, and one line
+# per point for the pass's record.
+proc cinder::sweep::pick {points table} {
     set candidates {}
     set rows {}
     set index 0
@@ -226,63 +298,154 @@ proc cinder::sweep::pass {name corners points options tmax jobs} {
         lappend rows [format "%s worst %s %.3f" [label $point] $worst $largest]
         incr index
     }
+    return [list [lindex [cinder::sizing::least $candidates] 0] $rows]
+}
+
+# One pass: a deck per corner holding every point, then the pick.
+proc cinder::sweep::pass {name corners points options tmax jobs} {
+    variable cell
+    global root
+    set folder [file join $root build sizing $cell $name]
+    file mkdir $folder
+    set decks {}
+    foreach corner $corners {
+        set path [file join $folder [lindex $corner 0].sp]
+        set channel [open $path w]
+        puts $channel [deck $corner $points $options $tmax]
+        close $channel
+        lappend decks $path
+    }
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
+    run_all $decks $jobs
+
+    set logs [lmap deck $decks {string cat [file rootname $deck] .log}]
+    set table [edges_table $corners $logs [llength $points]]
+    lassign [pick $points $table] best rows
     set channel [open [file join $folder points.txt] w]
     puts $channel [join $rows \n]
     close $channel
 
-    set best [lindex [cinder::sizing::least $candidates] 0]
     return [list [lindex $points $best] [dict get $table $best] [llength $points]]
 }
 
 # Report
 
-proc cinder::sweep::report {path point edges limit grids command options} {
+proc cinder::sweep::count_word {count} {
+    set words {zero one two three four five six seven eight nine ten}
+    if {$count < [llength $words]} {
+        return [lindex $words $count]
+    }
+    return $count
+}
+
+# Table rows of rise, fall and imbalance, and whether every corner is
+# within its limit. With a row name, the row and limit get columns.
+proc cinder::sweep::edge_rows {edges limit {row ""}} {
+    set lines {}
+    set all 1
+    dict for {corner values} $edges {
+        lassign $values rise fall imbalance
+        # string is double takes nan and inf, which ngspice can print
+        foreach value [list $rise $fall $imbalance] {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "edge_rows: $corner has no number ($value)"
+            }
+        }
+        set within [cinder::sizing::meets [format %.2f $imbalance] $limit]
+        if {!$within} {
+            set all 0
+        }
+        set cells [list $corner [format %.1f [expr {$rise * 1e12}]] [format %.1f [expr {$fall * 1e12}]] [format %.2f $imbalance]]
+        if {$row ne ""} {
+            set cells [linsert $cells 0 $row]
+            lappend cells $limit
+        }
+        lappend cells [expr {$within ? "yes" : "no"}]
+        lappend lines "| [join $cells { | }] |"
+    }
+    return [list $lines $all]
+}
+
+# A, B and C
+proc cinder::sweep::join_and {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc cinder::sweep::report {path point edges rows grids command options} {
     variable netlist
     set extracted [expr {$netlist ne ""}]
+    set name [setting name]
+    set main [lindex $rows 0]
+    set limit [dict get $main max]
+    set skewed [lrange $rows 1 end]
+    set corner_count [count_word [dict size $edges]]
     set lines {}
-    lappend lines "# TGFF sizing"
+    lappend lines "# $name sizing"
     lappend lines ""
-    lappend lines "The TGFF's clock-to-Q edges are balanced with four widths: the slave forward inverter (MN9 and MP9, SA to SB) and the output inverter (MN12 and MP12, SB to Q). A rising Q is set by MN9 pulling SB down and MP12 pulling Q up, and a falling Q by MP9 and MN12, so the four widths trade the two edges against each other. Every other device keeps its size in the CDL."
+    lappend lines [setting design]
     lappend lines ""
     if {$extracted} {
-        lappend lines "The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = \"rc\"), with the four widths turned into parameters. A swept device keeps its wiring and its diffusion areas scale with its width, which is how the layout script grows a device. The chosen sizes were then drawn, extracted again and checked with `make recheck`."
+        lappend lines [setting extracted_note]
         lappend lines ""
     }
     lappend lines "## Chosen sizes"
     lappend lines ""
     lappend lines "| Device | Role | W (um) | L (um) |"
     lappend lines "|---|---|---|---|"
-    foreach {device role} {MN9 "slave inverter, pull-down" MP9 "slave inverter, pull-up" MN12 "output inverter, pull-down" MP12 "output inverter, pull-up"} {
+    dict for {device role} [setting roles] {
         lappend lines "| $device | $role | [dict get $point $device] | 0.15 |"
     }
     lappend lines ""
     lappend lines "## Edges at the chosen sizes"
     lappend lines ""
     set kind [expr {$extracted ? "Extracted netlist" : "Schematic"}]
-    lappend lines "$kind, 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q. Each run first captures 0 twice, then captures 1 (rise) and 0 (fall). The limit is the specification's cinder_tgff_1b_imbalance row ($limit %)."
-    lappend lines ""
-    lappend lines "| Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Within limit |"
-    lappend lines "|---|---|---|---|---|"
-    set all 1
-    dict for {corner values} $edges {
-        lassign $values rise fall imbalance
-        set within [cinder::sizing::meets [format %.2f $imbalance] $limit]
-        if {!$within} {
-            set all 0
+    set bench "$kind, 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q. Each run first captures 0 twice, then captures 1 (rise) and 0 (fall)."
+    if {[llength $skewed] == 0} {
+        lappend lines "$bench The limit is the specification's [dict get $main name] row ($limit %)."
+        lappend lines ""
+        lappend lines "| Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Within limit |"
+        lappend lines "|---|---|---|---|---|"
+        lassign [edge_rows $edges $limit] table all
+    } else {
+        set names [lmap row $rows {dict get $row name}]
+        lappend lines "$bench The limits are the specification's [join $names { and }] rows. The sweep picks on the first row's $corner_count corners only, and the process-skewed corners are reported at the chosen sizes."
+        lappend lines ""
+        lappend lines "| Row | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Limit (%) | Within limit |"
+        lappend lines "|---|---|---|---|---|---|---|"
+        lassign [edge_rows $edges $limit [dict get $main name]] table all
+        foreach row $skewed {
+            lappend table {*}[lindex [edge_rows [dict get $row edges] [dict get $row max] [dict get $row name]] 0]
         }
-        lappend lines [format "| %s | %.1f | %.1f | %.2f | %s |" $corner [expr {$rise * 1e12}] [expr {$fall * 1e12}] $imbalance [expr {$within ? "yes" : "no"}]]
     }
+    lappend lines {*}$table
     lappend lines ""
     set imbalances [dict create]
     dict for {corner values} $edges {
         dict set imbalances $corner [lindex $values 2]
     }
     lassign [cinder::sizing::worst_corner $imbalances] worst_at largest
-    set verdict [expr {$all ? "meet the limit at all five corners" : "do not meet the limit at every corner, so the cell stays on the pending list"}]
+    set verdict [expr {$all ? "meet the limit at all $corner_count corners" : "do not meet the limit at every corner, so the cell stays on the pending list"}]
     if {$extracted} {
         lappend lines "On the extracted netlist the chosen sizes $verdict. The worst corner is $worst_at at [format %.2f $largest] %."
     } else {
-        lappend lines "On the schematic the chosen sizes $verdict. The worst corner is $worst_at at [format %.2f $largest] %. This is a schematic result, and the recheck on the extracted netlist has not been run yet."
+        lappend lines "On the schematic the chosen sizes $verdict. The worst corner is $worst_at at [format %.2f $largest] %. [setting schematic_note]"
+    }
+    if {!$all} {
+        lappend lines ""
+        lappend lines "The least worst-corner imbalance the sweep found is [format %.2f $largest] %, which is over the $limit % limit of [dict get $main name]. The limit is part of the locked specification and stays, so the cell misses this row with the swept devices inside their width ranges."
+    }
+    foreach row $skewed {
+        lassign [edge_rows [dict get $row edges] [dict get $row max]] - within
+        set skewed_imbalances [dict create]
+        dict for {corner values} [dict get $row edges] {
+            dict set skewed_imbalances $corner [lindex $values 2]
+        }
+        lassign [cinder::sizing::worst_corner $skewed_imbalances] skewed_at skewed_largest
+        lappend lines ""
+        lappend lines "At the process-skewed corners the worst is $skewed_at at [format %.2f $skewed_largest] %, which [expr {$within ? "is within" : "misses"}] the [dict get $row max] % limit of [dict get $row name]."
     }
     variable range
     set bounds {}
@@ -294,21 +457,21 @@ proc cinder::sweep::report {path point edges limit grids command options} {
     }
     if {[llength $bounds] > 0} {
         lappend lines ""
-        lappend lines "Note that [join $bounds { and }] [expr {[llength $bounds] > 1 ? "sit on the bounds" : "sits on a bound"}] that the cell height allows (nfet 0.42 to 0.84 um, pfet 0.42 to 1.26 um)."
+        lappend lines "Note that [join_and $bounds] [expr {[llength $bounds] > 1 ? "sit on the bounds" : "sits on a bound"}] that the cell height allows (nfet 0.42 to 0.84 um, pfet 0.42 to 1.26 um)."
     }
     lappend lines ""
     lappend lines "## Sweep"
     lappend lines ""
-    lappend lines "Each pass runs one ngspice session per corner, with every sizing point as its own copy of the cell in one transient. The pick is the point with the least worst-corner imbalance, and a tie goes to the smaller total width of the four devices. Each later pass is centred on the previous pick and clipped to the allowed widths, so the search is local to the first pass's best point."
+    lappend lines "Each pass runs one ngspice session per corner, with every sizing point as its own copy of the cell in one transient. The pick is the point with the least worst-corner imbalance, and a tie goes to the smaller total width of the [count_word [dict size $point]] devices. Each later pass is centred on the previous pick and clipped to the allowed widths, so the search is local to the first pass's best point."
     lappend lines ""
-    lappend lines "| Pass | MN9, MN12 (um) | MP9, MP12 (um) | Points | Time step limit (ps) | Pick | Worst imbalance (%) |"
+    lappend lines "| Pass | [join [of_kind nfet] {, }] (um) | [join [of_kind pfet] {, }] (um) | Points | Time step limit (ps) | Pick | Worst imbalance (%) |"
     lappend lines "|---|---|---|---|---|---|---|"
     foreach grid $grids {
-        lassign $grid name nfet pfet count tmax pick worst
-        lappend lines "| $name | $nfet | $pfet | $count | $tmax | $pick | [format %.2f $worst] |"
+        lassign $grid pass nfet pfet count tmax pick worst
+        lappend lines "| $pass | $nfet | $pfet | $count | $tmax | $pick | [format %.2f $worst] |"
     }
     lappend lines ""
-    lappend lines "The edges above come from a separate run of the chosen point alone with a 1 ps time step limit. The simulator options were `$options`, and every run folder holds the PDK's ngspice init file, which selects HSPICE compatibility. That mode also halves the time ngspice takes to read a deck with many copies (64 copies took 45 s with it and 93 s without)."
+    lappend lines [string trimright "The edges above come from a separate run of the chosen point alone with a 1 ps time step limit. The simulator options were `$options`, and every run folder holds the PDK's ngspice init file, which selects HSPICE compatibility. [setting reading_note]"]
     lappend lines ""
     lappend lines "## How it was made"
     lappend lines ""
@@ -328,14 +491,20 @@ proc cinder::sweep::report {path point edges limit grids command options} {
 proc cinder::sweep::main {arguments} {
     global root
     variable netlist
-    set usage "usage: tgff_sweep.tcl ?-options STRING? ?-jobs N? ?-extracted NETLIST?"
+    variable cell
+    variable range
+    variable kinds
+    set usage "usage: tgff_sweep.tcl ?-cell NAME? ?-options STRING? ?-jobs N? ?-extracted NETLIST?"
     set options ""
     set jobs 2
+    set chosen cinder_tgff_1b
+    set named 0
     if {[llength $arguments] % 2} {
         error $usage
     }
     foreach {key value} $arguments {
         switch -- $key {
+            -cell {set chosen $value; set named 1}
             -options {set options $value}
             -jobs {set jobs $value}
             -extracted {set netlist $value}
@@ -345,40 +514,71 @@ proc cinder::sweep::main {arguments} {
     if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 5} {
         error "jobs must be 1 to 5, one per corner at most"
     }
+    select $chosen
+    if {$netlist ne "" && [setting extracted] eq ""} {
+        error "$cell has no extracted sweep; run it on the schematic"
+    }
     if {$options eq ""} {
         set options [cinder::spice_options]
     }
-    set row [cinder::sizing::read_row [file join $root signoff cinder.limits.toml] cinder_tgff_1b_imbalance]
+    set limits [file join $root signoff cinder.limits.toml]
+    set row [cinder::sizing::read_row $limits ${cell}_imbalance]
+    dict set row name ${cell}_imbalance
     set corners [dict get $row corners]
+    set rows [list $row]
+    if {[setting skewed] ne ""} {
+        set skewed [cinder::sizing::read_row $limits [setting skewed]]
+        dict set skewed name [setting skewed]
+        lappend rows $skewed
+    }
+    set command "tclsh sizing/tgff_sweep.tcl[expr {$named ? " -cell $cell" : ""}] -options \"$options\""
 
     if {$netlist eq ""} {
         # coarse grid
-        set nfet [axis 0.42 0.84 0.21]
-        set pfet [axis 0.42 1.26 0.42]
-        set points [points [list MN9 $nfet MP9 $pfet MN12 $nfet MP12 $pfet]]
-        lassign [pass coarse $corners $points $options 10p $jobs] best edges count
-        set grids [list [list coarse "[join $nfet {, }]" "[join $pfet {, }]" $count 10 [label $best] [worst $edges]]]
-        set refinements {0.10 0.21 5p 0.05 0.10 5p 0.02 0.05 5p 0.01 0.02 5p 0.01 0.01 5p}
-        set command "tclsh sizing/tgff_sweep.tcl -options \"$options\""
+        set axes [dict create]
+        foreach kind {nfet pfet} {
+            set step [dict get [setting coarse] $kind]
+            foreach device [of_kind $kind] {
+                dict set axes $device [axis {*}[dict get $range $device] $step]
+            }
+            set coarse_values($kind) [expr {[llength [of_kind $kind]] ? [dict get $axes [lindex [of_kind $kind] 0]] : {}}]
+        }
+        lassign [pass coarse $corners [points $axes] $options 10p $jobs] best edges count
+        set grids [list [list coarse [join $coarse_values(nfet) {, }] [join $coarse_values(pfet) {, }] $count 10 [label $best] [worst $edges]]]
+        set refinements [setting refinements]
     } else {
-        # The extracted copies are slow, so the first pass holds MN9 and MP12
-        # at the CDL's widths and spans the other two.
-        set start [cdl_widths [file join $root cells cinder_tgff_1b.cdl]]
-        set nfet [axis 0.42 0.84 0.07]
-        set pfet [axis 0.42 1.26 0.12]
-        set axes [dict create MN9 [list [dict get $start MN9]] MP9 $pfet MN12 $nfet MP12 [list [dict get $start MP12]]]
+        # The extracted copies are slow, so the first pass holds some devices
+        # at the CDL's widths and spans the others.
+        set extracted [setting extracted]
+        set start [cdl_widths [file join $root cells $cell.cdl]]
+        set axes [dict create]
+        foreach kind {nfet pfet} {
+            set step [dict get $extracted steps $kind]
+            set parts {}
+            foreach device [of_kind $kind] {
+                if {$device in [dict get $extracted held]} {
+                    dict set axes $device [list [dict get $start $device]]
+                    lappend parts "$device [dict get $start $device]"
+                } else {
+                    set values [axis {*}[dict get $range $device] $step]
+                    dict set axes $device $values
+                    lappend parts "$device [lindex $values 0] to [lindex $values end] by $step"
+                }
+            }
+            set described($kind) [join $parts {, }]
+        }
         lassign [pass extracted $corners [points $axes] $options 5p $jobs] best edges count
-        set grids [list [list "extracted" "MN9 [dict get $start MN9], MN12 [lindex $nfet 0] to [lindex $nfet end] by 0.07" \
-            "MP9 [lindex $pfet 0] to [lindex $pfet end] by 0.12, MP12 [dict get $start MP12]" $count 5 [label $best] [worst $edges]]]
-        set refinements {0.03 0.03 5p 0.01 0.01 5p}
-        set command "tclsh sizing/tgff_sweep.tcl -options \"$options\" -extracted [file join build extracted cinder_tgff_1b.spice]"
+        set grids [list [list extracted $described(nfet) $described(pfet) $count 5 [label $best] [worst $edges]]]
+        set refinements [dict get $extracted refinements]
+        append command " -extracted $netlist"
     }
 
     # refinements around the pick, each on a finer step
     set step 1
     foreach {nstep pstep tmax} $refinements {
         set axes {}
-        foreach device {MN9 MP9 MN12 MP12} width [list $nstep $pstep $nstep $pstep] {
+        dict for {device kind} $kinds {
+            set width [expr {$kind eq "nfet" ? $nstep : $pstep}]
             dict set axes $device [around $device [dict get $best $device] $width $width]
         }
         lassign [pass refine$step $corners [points $axes] $options $tmax $jobs] best edges count
@@ -386,11 +586,24 @@ proc cinder::sweep::main {arguments} {
         incr step
     }
 
-    # final run of the pick alone
-    lassign [pass final $corners [list $best] $options 1p $jobs] best edges
-    set all [report [file join $root doc tgff_sizing.md] $best $edges [dict get $row max] $grids $command $options]
+    # final run of the pick alone, at the corners of every row
+    set all_corners {}
+    foreach row $rows {
+        lappend all_corners {*}[dict get $row corners]
+    }
+    lassign [pass final $all_corners [list $best] $options 1p $jobs] best final
+    set rows [lmap row $rows {
+        set row_edges [dict create]
+        foreach corner [dict get $row corners] {
+            dict set row_edges [lindex $corner 0] [dict get $final [lindex $corner 0]]
+        }
+        dict replace $row edges $row_edges
+    }]
+    set edges [dict get [lindex $rows 0] edges]
+    set path [file join $root doc [string tolower [setting name]]_sizing.md]
+    set all [report $path $best $edges $rows $grids $command $options]
     puts "chosen: [label $best]"
-    dict for {corner values} $edges {
+    dict for {corner values} $final {
         puts [format "%-14s rise %.2f ps fall %.2f ps imbalance %.2f %%" $corner {*}[lmap v [lrange $values 0 1] {expr {$v * 1e12}}] [lindex $values 2]]
     }
     puts [expr {$all ? "meets the limit at every corner" : "misses the limit at one or more corners"}]
@@ -398,14 +611,11 @@ proc cinder::sweep::main {arguments} {
 
 # Widths of the swept devices in the CDL
 proc cinder::sweep::cdl_widths {cdl} {
+    variable cell
     variable swept
-    set all [cinder::count::widths $cdl cinder_tgff_1b]
     set widths [dict create]
-    dict for {device param} $swept {
-        if {![dict exists $all $device]} {
-            error "no device $device in $cdl"
-        }
-        dict set widths $device [snap [dict get $all $device]]
+    dict for {device entry} [cdl_devices $cdl $cell [dict keys $swept]] {
+        dict set widths $device [snap [lindex $entry 1]]
     }
     return $widths
 }
@@ -417,6 +627,8 @@ proc cinder::sweep::worst {edges} {
     }
     return [lindex [cinder::sizing::worst_corner $imbalances] 1]
 }
+
+cinder::sweep::select cinder_tgff_1b
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     cinder::sweep::main $argv

@@ -21,15 +21,17 @@ proc cross_times {times values level sense} {
 }
 
 # One schematic run at tt: the sweep's measures and the waveforms of the same transient
-proc cross_run {} {
+proc cross_run {{cell cinder_tgff_1b}} {
     global cross_root env
-    set folder [file join $cross_root build tests edges_cross]
+    set folder [file join $cross_root build tests edges_cross $cell]
     file delete -force $folder
     file mkdir $folder
     set corner {tt_025C_1v80 tt 1.8 25}
-    set widths [cinder::sweep::cdl_widths [file join $cross_root cells cinder_tgff_1b.cdl]]
+    cinder::sweep::select $cell
+    set widths [cinder::sweep::cdl_widths [file join $cross_root cells $cell.cdl]]
     set cinder::sweep::netlist ""
     set deck [cinder::sweep::deck $corner [list $widths] "gmin=1e-15 abstol=1e-14" 1p]
+    cinder::sweep::select cinder_tgff_1b
     set waves [file join $folder waves.txt]
     set deck [string map [list "\nrun\n" "\nrun\nwrdata $waves v(clk) v(q0)\n"] $deck]
     set path [file join $folder cross.sp]
@@ -79,6 +81,12 @@ proc first_after {times start} {
 
 tcltest::test edges-cross-1 {rise and fall from the measures agree with the waveforms within 1 ps} -body {
     lassign [cross_run] rise fall wave_rise wave_fall
+    list [expr {abs($rise - $wave_rise) < 1e-12}] [expr {abs($fall - $wave_fall) < 1e-12}] \
+        [expr {$rise > 50e-12 && $rise < 1e-9}] [expr {$fall > 50e-12 && $fall < 1e-9}]
+} -result {1 1 1 1}
+
+tcltest::test edges-cross-2 {the same agreement for the LRFF, whose fall has one more stage} -body {
+    lassign [cross_run cinder_lrff_1b] rise fall wave_rise wave_fall
     list [expr {abs($rise - $wave_rise) < 1e-12}] [expr {abs($fall - $wave_fall) < 1e-12}] \
         [expr {$rise > 50e-12 && $rise < 1e-9}] [expr {$fall > 50e-12 && $fall < 1e-9}]
 } -result {1 1 1 1}
