@@ -1,0 +1,3 @@
+[[spec]]
+name = "cinder_lrff_1b_imbalance"
+at = {slew = "50p"}
