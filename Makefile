@@ -1,12 +1,13 @@
 # cinder-slice build
 CELLS := cinder_endtap cinder_tgff_1b
+STUDY_CELLS := cinder_lrff_1b cinder_lrffdt_1b cinder_tcff_1b
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/cinder.toml
 
 LAYOUT_INPUTS := layout/draw.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
-.PHONY: all views extract count test unit signoff sizing recheck clean fresh
+.PHONY: all views extract count test unit signoff sizing sizing-lrff recheck study clean fresh
 
 all: views extract
 
@@ -24,7 +25,7 @@ extract: views
 	$(SIGNOFF) extract $(CONFIG)
 
 count:
-	$(TCLSH) scripts/count_devices.tcl $(CELLS:%=cells/%.cdl)
+	$(TCLSH) scripts/count_devices.tcl $(CELLS:%=cells/%.cdl) $(STUDY_CELLS:%=cells/%.cdl)
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -49,6 +50,40 @@ sizing: extract
 
 recheck: extract
 	$(TCLSH) sizing/tgff_recheck.tcl
+
+# The LRFF is not drawn yet, so its sweep runs on the schematic alone
+sizing-lrff:
+	$(TCLSH) sizing/tgff_sweep.tcl -cell cinder_lrff_1b -jobs 3
+
+# The LRFF study on the schematic at tt and ss. Each bench writes its section
+# into build/study and the report joins them, so the benches may run under -j.
+# Slow, and not part of test.
+STUDY_JOBS ?= 2
+STUDY_BENCHES := function hold pulse capture setup threshold
+STUDY_INPUTS := study/study.tcl scripts/spice.tcl signoff/cinder.toml $(STUDY_CELLS:%=cells/%.cdl) study/variants/*.cdl
+
+study: doc/lrff_study.md
+
+doc/lrff_study.md: $(STUDY_BENCHES:%=build/study/%.rows) study/report.tcl cells/cinder_tgff_1b.cdl
+	$(TCLSH) study/report.tcl -command "make study"
+
+build/study/function.rows: study/function.tcl study/setup.tcl $(STUDY_INPUTS)
+	$(TCLSH) study/function.tcl -jobs $(STUDY_JOBS)
+
+build/study/hold.rows: study/hold.tcl $(STUDY_INPUTS)
+	$(TCLSH) study/hold.tcl -cells "$(STUDY_CELLS)" -jobs $(STUDY_JOBS)
+
+build/study/pulse.rows: study/pulse.tcl $(STUDY_INPUTS)
+	$(TCLSH) study/pulse.tcl -cdl lrff_q_keeper=study/variants/lrff_q_keeper.cdl -jobs $(STUDY_JOBS)
+
+build/study/capture.rows: study/capture.tcl $(STUDY_INPUTS)
+	$(TCLSH) study/capture.tcl -jobs $(STUDY_JOBS)
+
+build/study/setup.rows: study/setup.tcl $(STUDY_INPUTS)
+	$(TCLSH) study/setup.tcl -jobs $(STUDY_JOBS)
+
+build/study/threshold.rows: study/threshold.tcl $(STUDY_INPUTS)
+	$(TCLSH) study/threshold.tcl
 
 clean:
 	rm -rf build

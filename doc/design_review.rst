@@ -117,7 +117,14 @@ below is run from the project root.
      - The study measures the CLK-high width at the largest load the tables
        claim, publishes a max_capacitance and a min_pulse_width that agree,
        and measures a separate keeper inverter on S for comparison.
-     - Not yet covered, part not built.
+     - The LRFF study's pulse-width bench (``make study``) runs both at 5,
+       50 and 160 fF at tt and ss on the schematic. The keeper inverter
+       (MPK, MNK) is adopted and needs the same width at every load, 90 ps
+       at tt and 140 ps at ss up to 160 fF, where the keeper fed from Q
+       needs 2000 and 3000 ps
+       (``make -j3 study STUDY_JOBS=2`` at commit dae37be with uncommitted
+       changes, 2026-12-20).
+       The cell is not drawn, so nothing is extracted yet.
    * - R11
      - After a missed setup, or at power-up with CLK high and D = 1, the
        LRFF candidate leaves M at about 0.58 V because only P2 into Y can
@@ -126,8 +133,14 @@ below is run from the project root.
      - The hold-state check covers every way into each state. M is held low
        by an nfet while CLK is high, which after S1 has its own clocked
        footer (21 devices), or a 19-device circuit without the hole is shown.
-     - Not yet covered, part not built. The S1 runs reach each state by a
-       normal capture only.
+     - The LRFF study's hold bench (``make study``) reaches each of the eight
+       states by a normal capture, by D moving at 20 offsets around the edge
+       and by power-up, and judges each at an operating point seeded from the
+       transient. With MNM and MNG, M ends at its rail in every copy, and
+       the supply current stays under twice the summed off-state current in
+       every state (0.86 nA against 2.19 nA at tt in the worst state, same
+       run as R10). DB floats in one state, which is listed on the pending
+       list. Schematic only.
    * - S1
      - The 20-device repair for R11 (M to F, gate MB) connects VPWR to VGND
        through P3, P5, NY, the new nfet and N2 while CLK is low and D = 0. The
@@ -136,8 +149,11 @@ below is run from the project root.
      - The new nfet returns to a clocked footer of its own (gate CLK), as
        the TCFF's N3 and N5 do. The cell then has 21 devices, four of them
        clocked, and the count row stays open.
-     - The LRFF is not drawn or studied yet, so the study must take this
-       fix. Runs: ``ngspice -b doc/review/case1_lrff_candidate.sp``,
+     - cells/cinder_lrff_1b.cdl takes this fix, and the LRFF study's hold
+       bench gives the supply current of all eight states (``make study``).
+       The fix costs about 40 ps of setup for a captured 1 against the
+       candidate (setup bench). Runs of the review:
+       ``ngspice -b doc/review/case1_lrff_candidate.sp``,
        ``ngspice -b doc/review/case1_lrff_m_to_f.sp`` and
        ``ngspice -b doc/review/case1_lrff_m_footer.sp``.
    * - S2

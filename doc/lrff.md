@@ -1,0 +1,110 @@
+# LRFF reconstruction
+
+cinder_lrff_1b is our reconstruction of the logically reduced single-phase flip-flop (LRFF) of Lin et al. (IEEE Trans. VLSI Systems 25(11), 2017), which the dual-threshold paper describes in its section II. The published schematic is not in any document we hold, so the circuit is derived here from Kawai's TCFF and then repaired where our benches showed faults. It is a positive-edge D flip-flop with CLK as its only clock. No inverted clock exists anywhere in the cell.
+
+The reconstruction has 23 devices, not the published 19. Four of them see the clock, against the TGFF's twelve. The two repairs that cost the four extra devices are described below with the runs that forced them, and the count stays open on the pending list. One more row of the requirement table is missed, because DB floats in one hold state. That is also on the pending list, with the device that would close it and what the device costs.
+
+## Circuit
+
+Node names are ours. Devices are listed as drain, gate and source. The widths are in the CDL.
+
+| Group | Devices |
+|---|---|
+| input stage | MP1 DB-D-X, MN1 DB-D-VGND |
+| master | MP2 M-DB-Y, MN2 M-DB-VGND |
+| master inverter | MP6/MN6, M to MB |
+| M hold | MNM M-MB-G, MNG G-CLK-VGND |
+| shared pull-ups | MP3 X-M-VPWR, MP4 Y-MB-VPWR, MP5 X-CLK-Y |
+| hold and write | MNX X-CLK-MB, MNY Y-MB-F, MNF F-CLK-VGND, MN9 S-M-F, MPS S-Y-X, MNW W-Y-VGND |
+| slave keeper | MP7 S-QK-X, MN7 S-QK-W, MPK/MNK, S to QK |
+| output | MP9/MN12, S to Q |
+
+The clocked devices are MP5, MNX, MNF and MNG. The storage nodes are M, MB, S and QK, and Q follows S through the output inverter.
+
+## Operation
+
+While CLK is low, MP5 joins X to Y, and MP3 or MP4 holds both at VPWR whichever value M has. The master is then transparent. DB is the inverse of D and M follows D. The clocked devices MNX, MNF and MNG are off, so the slave is isolated from the master. S holds its value through MP7 from X, or through MN7 and MNW to VGND (Y is high, so MNW is on), and QK is the inverse of S.
+
+At the rising edge the master's value is written into the slave.
+
+- With M = 1 (capture of a 1), MB is low. MNX pulls X down to MB, so MP3's node is no longer a source for MP1, and DB can't rise if D falls. MN9 pulls S low through MNF, and Q rises. MP7's source is X, which is already low, so MN9 meets no pull-up.
+- With M = 0 (capture of a 0), MB is high. MNY pulls Y low through MNF, which turns MPS on, and MPS lifts S from X (held at VPWR by MP3). Y low also turns MNW off, which opens MN7's path to VGND, so the write meets no pull-down. Q falls.
+
+While CLK stays high, D is ignored because the master's pull-up source is low. With M = 1 that is X (for DB), and with M = 0 it is Y (for M). With M = 0, MNM and MNG also hold M at VGND, so a D that rises during the high phase can't lift M through MP2.
+
+## Derivation
+
+The TCFF (cinder_tcff_1b, 21 devices, three clocked) is the starting point. A first derivation run produced a 19-device candidate by five reductions, each of which our benches keep.
+
+1. The TCFF's two footers (N5 and N11) become one, MNF. Only MN9 (gate M) and MNY (gate MB) reach its node F, so while CLK is low F meets one drain at a time. The sneak path of a plain footer merge (S, N9, footer, N4, DB) does not exist.
+2. N4 is replaced by MNX, which drains X into MB while CLK is high and M = 1. DB can then never be pulled up and X never floats.
+3. N3 is replaced by MNY, which pulls Y low through the footer while CLK is high and M = 0, so MP2 can't raise M and Y never floats.
+4. The slave's second inverter (P8, N8) is removed. In the candidate, the output inverter closed the slave loop with Q fed back to MP7 and MN7.
+5. N10 is replaced by MPS, which writes S high from X while Y is low. MNW opens MN7's path to ground at the same time, so the write meets no device held on against it.
+
+These reductions were tried in the first derivation run and failed, and we did not try them again. Merging N5 and N11 into one footer that every pull-down shares opens the sneak path above. Writing the slave only by pulling X or Y low through a pfet leaves the node near a pfet threshold. Taking Q straight from SB puts the load on a storage node. Splitting MP5 into two clocked pull-ups costs a clocked device.
+
+The candidate had two faults that our benches reproduce, and each costs two devices to repair.
+
+**M near a pfet threshold (R11).** When D rises just too late for the edge, the candidate correctly keeps 0, but M is partly charged. With CLK high and D = 1, MN2 is off and M can discharge only through MP2 into Y, which stops at a pfet threshold. The design review found M at about 0.58 V, MN9 partly on and the cell drawing about 300 nA (R11 in the design review table). The repair holds M low while CLK is high and MB is high. A single nfet from M to F gated by MB shorts the supplies while CLK is low and D = 0 (through MP3, MP5, MNY and MN2, the second review's case S1), so the nfet gets a clocked footer of its own, MNM and MNG, as the TCFF's N3 and N5 do. This costs setup time for a captured 1, because MNM pulls against M while M is still rising at the edge. The setup section of the study results gives the figures.
+
+**Capture undone at the falling edge (R10).** In the candidate, Q fed the slave keeper. A capture of 0 over a stored 1 lifts S through MPS, but while Q has not yet fallen, MN7 is still on. When CLK falls, MNW turns back on and MN7 pulls S back before Q could turn MN7 off. A separate keeper inverter (MPK, MNK) driving QK takes the load out of the loop. The table gives the CLK-high width that a capture needs, with the same widths in both cells (the study run below).
+
+| Cell | Corner | 5 fF (ps) | 50 fF (ps) | 160 fF (ps) |
+|---|---|---|---|---|
+| keeper inverter on S (adopted) | tt_025C_1v80 | 90 | 90 | 90 |
+| keeper inverter on S (adopted) | ss_100C_1v60 | 140 | 140 | 140 |
+| keeper fed from Q | tt_025C_1v80 | 80 | 500 | 2000 |
+| keeper fed from Q | ss_100C_1v60 | 140 | 800 | 3000 |
+
+Each figure is the worse of the two directions. The kit's dfxtp_1 publishes 169 ps at tt and 375 ps at ss, with a max_capacitance of 0.162 pF. The tables will claim up to 160 fF, so the adopted cell's min_pulse_width is the 160 fF figure.
+
+We also measured one alternative to the footered M hold. A single nfet from M to Y gated by CLK holds M at Y while CLK is high. Y is low when M = 0 and high when M = 1, so the nfet pulls M towards its own value and helps whichever way M resolves at the edge. It is off while CLK is low, so the S1 path can't form. That variant has 22 devices and setup close to the candidate's. It is kept in study/variants with its figures in the study results. It changes the reviewed plan, so it is not adopted until it has had the same review.
+
+**DB in one hold state.** With CLK high, D = 0 and a stored 1 (c1d0q1), MNX pulls X down to MB, which is low. MP1 then has no gate drive towards a node at 0 V, and MN1 is off, so DB is held only by leakage. DB drives MP2 and MN2, so the floating-node row misses. Both leakage paths of DB lead to nodes at 0 V, and the operating point leaves DB at 43 mV at tt and 3 mV at ss, far below MN2's threshold. The TCFF holds DB in the same state with N4 into its master footer. The LRFF already has that footer (G), so one nfet MND from DB to G, gated by M, would close the row. We ran that 24-device cell through the setup search. At equal sizes its capture-0 setup is 138 ps at tt against the TCFF's 136 ps, so it trades the floating-node miss for a setup miss, and at the sized widths it costs about 55 ps of setup for a captured 1. We keep 23 devices and list the miss.
+
+## Feedback node
+
+The slave keeper's feedback node is QK, the output of MPK and MNK, which drives the gates of MP7 and MN7. It is the node that the planted fault lrff_feedback_cut cuts. With QK cut, S has no keeper while CLK is low, and only the static-hold bench with D moved against the stored value can catch the loss.
+
+## Dual-threshold variant
+
+cinder_lrffdt_1b is the same netlist with each device either fast (nfet_01v8_lvt, pfet_01v8) or slow (nfet_01v8, pfet_01v8_hvt). SKY130 has no high-threshold nfet, so a slow nfet is the ordinary nfet_01v8. Each device is made slow alone in a cell that is otherwise all fast, and it stays fast if that pushes either clock-to-Q edge by more than 2 % at tt or ss. The device types section of the study results lists the push-out of every device and the choice.
+
+The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because neither clock-to-Q edge depends on them. The dual-threshold cell keeps the LRFF's widths. Its fast nfets make its falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %), so it misses the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it, and the row stays on the pending list.
+
+The supply current of each hold state after a normal capture shows what the slow devices save (nA, the study run below).
+
+| Cell | Corner | c0d0q0 | c0d0q1 | c0d1q0 | c0d1q1 | c1d0q0 | c1d0q1 | c1d1q0 | c1d1q1 |
+|---|---|---|---|---|---|---|---|---|---|
+| cinder_lrff_1b | tt_025C_1v80 | 0.237 | 0.652 | 0.448 | 0.863 | 0.450 | 0.662 | 0.659 | 0.665 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 0.017 | 0.236 | 0.019 | 0.237 | 0.022 | 0.246 | 0.020 | 0.249 |
+| cinder_lrff_1b | ss_100C_1v60 | 1.631 | 4.256 | 3.022 | 5.644 | 3.022 | 4.277 | 4.412 | 4.278 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 0.126 | 1.500 | 0.127 | 1.497 | 0.128 | 1.518 | 0.128 | 1.518 |
+
+In the states with a stored 1 the dual-threshold cell still draws about 0.24 nA at tt, nearly all of it through one fast pfet that is off with the whole supply across it, MPS while CLK is low and MP3 while CLK is high. The state names give CLK, D and the stored Q (c1d0q1 is CLK high, D low, Q high).
+
+## Requirements
+
+The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1v60 on the schematic, for the LRFF and beside it the TCFF. Every figure comes from one run of `make study` at commit dae37be with uncommitted changes, on 2026-12-20. The study results hold each bench's method and its full tables, and the sizing figures come from the LRFF sizing report.
+
+| Requirement | Bench | LRFF, tt | LRFF, ss | TCFF, tt | TCFF, ss |
+|---|---|---|---|---|---|
+| 19 transistors | count | miss, 23 | | 21 | |
+| CLK the only clock | count | pass | | pass | |
+| fewer clocked devices than the TGFF's 12 | count | pass, 4 | | 3 | |
+| positive-edge function over D offsets | function | pass | pass | pass | pass |
+| Q still while CLK is low and at the falling edge | function | pass, 0.7 % of VDD | pass, 7.2 % | pass, 1.8 % | pass, 4.7 % |
+| no floating gate or storage node | hold | miss, DB in c1d0q1 | miss, DB in c1d0q1 | pass | pass |
+| storage nodes within 10 % of a rail, however reached | hold | pass | pass | pass | pass |
+| CLK-high width at 160 fF within min_pulse_width | pulse | pass, 90 ps | pass, 140 ps | pass, 90 ps | pass, 160 ps |
+| no ratioed write | capture | pass, 12.8 % | pass, 11.5 % | pass, 8.6 % | pass, 6.9 % |
+| no DC path in a hold state | hold | pass, 0.86 against 2.19 nA | pass, 5.64 against 14.3 nA | pass | pass |
+| setup shorter than the TCFF's at equal sizes, capture 1 and 0 | setup | pass, 186 and 108 ps | pass, 312 and 156 ps | 270 and 136 ps | 452 and 196 ps |
+| balance within 5 % at the five corners (sizing) | sizing sweep | pass, 2.48 % worst | | not sized | |
+
+The figure beside a ratioed-write verdict is the current of the device that fights the write at S's midpoint, as a share of the writer's. The capture section of the study results explains why that and not the supply current decides the row.
+
+One figure was checked against a hand calculation. In c0d0q0 at tt, reading the circuit gives three pfets that are off with the whole supply across them, MP2 (0.84 um), MPK and MP9 (0.42 um each). Their lone off currents are 211.2, 12.6 and 12.6 pA, which sum to 236.4 pA, and the cell draws 236.7 pA at its operating point. The unit test of the hand check repeats that comparison on every run of the tests.
+
+`make study` runs every bench and writes the study results again. It is slow and not part of `make test`, whose unit tests cover the benches' parsing and judging. The run above took 23 minutes under `make -j3 study STUDY_JOBS=2`, so six ngspice sessions at once, each of about 3 GB.
