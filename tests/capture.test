@@ -115,7 +115,7 @@ tcltest::test capture-role-5 {a probe that is not a number is an error} -body {
 # Judging a cut-down run of cinder_lrff_1b at tt_025C_1v80
 
 tcltest::test capture-judge-1 {charge and settle of each capture, and the row from the listing} -body {
-    set result [cinder::study::capture::judge [cinder::sizing::parse_measures [capture_case capture_ok.log]] \
+    set result [cinder::study::capture::judge [cinder::sizing::parse_measures [capture_case capture_ok.out]] \
         cinder_lrff_1b $capture_lrff 1.8]
     list [lmap capture [dict get $result captures] {
         format "%s %.2f %s" [dict get $capture kind] [expr {[dict get $capture charge] * 1e15}] \
@@ -124,7 +124,7 @@ tcltest::test capture-judge-1 {charge and settle of each capture, and the row fr
 } -result {{{0 over 0 1.67 535} {1 over 0 16.33 515} {0 over 1 8.43 none} {1 over 1 0.24 375}} {pass {MN7 fights 0 over 1 at S's midpoint with 12.8 % of MPS's current}}}
 
 tcltest::test capture-judge-2 {the device listing of both captures that move S} -body {
-    set result [cinder::study::capture::judge [cinder::sizing::parse_measures [capture_case capture_ok.log]] \
+    set result [cinder::study::capture::judge [cinder::sizing::parse_measures [capture_case capture_ok.out]] \
         cinder_lrff_1b $capture_lrff 1.8]
     lmap capture [dict get $result captures] {
         if {![dict exists $capture listing]} continue
@@ -135,26 +135,26 @@ tcltest::test capture-judge-2 {the device listing of both captures that move S} 
 } -result {{{1 over 0} MN9 {{MN9 writes 1.000} {MPS off 0.000} {MP7 writes 0.059} {MN7 off 0.000}}} {{0 over 1} MPS {{MN9 off 0.000} {MPS writes 1.000} {MP7 off 0.000} {MN7 fights 0.128}}}}
 
 tcltest::test capture-judge-3 {a copy that did not capture is an error} -body {
-    set text [regsub -line {^captured_2 .*$} [capture_case capture_ok.log] {captured_2 = 1.700000e+00}]
+    set text [regsub -line {^captured_2 .*$} [capture_case capture_ok.out] {captured_2 = 1.700000e+00}]
     cinder::study::capture::judge [cinder::sizing::parse_measures $text] cinder_lrff_1b $capture_lrff 1.8
 } -returnCodes error -result {study: copy 0 over 1 did not capture, Q is 1.700000e+00 V at the end of the high phase}
 
 tcltest::test capture-judge-4 {a missing window is an error} -body {
-    set text [regsub -line {^window_1_30 .*$} [capture_case capture_ok.log] {}]
+    set text [regsub -line {^window_1_30 .*$} [capture_case capture_ok.out] {}]
     cinder::study::capture::judge [cinder::sizing::parse_measures $text] cinder_lrff_1b $capture_lrff 1.8
 } -returnCodes error -result {measure window_1_30 is missing from the ngspice output}
 
 tcltest::test capture-judge-5 {a garbled probe is an error} -body {
-    set text [regsub -line {^id_2_mn7 .*$} [capture_case capture_ok.log] {id_2_mn7            =  7.70e-}]
+    set text [regsub -line {^id_2_mn7 .*$} [capture_case capture_ok.out] {id_2_mn7            =  7.70e-}]
     cinder::study::capture::judge [cinder::sizing::parse_measures $text] cinder_lrff_1b $capture_lrff 1.8
 } -returnCodes error -result {measure id_2_mn7 is missing from the ngspice output}
 
 tcltest::test capture-judge-6 {a crossing ngspice could not find stops the run} -body {
-    cinder::study::read_log [file join $capture_cases capture_failed.log]
-} -returnCodes error -match glob -result {study: *capture_failed.log: ngspice reported 'Error: measure*}
+    cinder::study::read_log [file join $capture_cases capture_failed.out]
+} -returnCodes error -match glob -result {study: *capture_failed.out: ngspice reported 'Error: measure*}
 
 tcltest::test capture-judge-7 {a hold current ngspice marks as failed is an error} -body {
-    set text [regsub -line {^hold_3 .*$} [capture_case capture_ok.log] {hold_3 = failed}]
+    set text [regsub -line {^hold_3 .*$} [capture_case capture_ok.out] {hold_3 = failed}]
     cinder::study::capture::judge [cinder::sizing::parse_measures $text] cinder_lrff_1b $capture_lrff 1.8
 } -returnCodes error -result {measure hold_3 failed in ngspice (failed)}
 

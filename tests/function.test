@@ -11,7 +11,7 @@ proc function_case {name} {
     return $text
 }
 
-# The copies kept in function_ok.log, with their indices in the full run
+# The copies kept in function_ok.out, with their indices in the full run
 proc function_copies {} {
     set offsets -950
     for {set offset -700} {$offset < 0} {incr offset 25} {
@@ -171,43 +171,43 @@ tcltest::test function-deck-1 {the deck reads its widths from the CDL when it is
 # Judging a cut-down run of cinder_lrff_1b at tt_025C_1v80
 
 tcltest::test function-judge-1 {both rows pass, with the windows of both values} -body {
-    set result [cinder::study::function::judge [cinder::sizing::parse_measures [function_case function_ok.log]] [function_copies] 1.8]
+    set result [cinder::study::function::judge [cinder::sizing::parse_measures [function_case function_ok.out]] [function_copies] 1.8]
     list [dict get $result function] [lindex [dict get $result falling_edge] 0] \
         [dict get $result windows 1 low] [dict get $result windows 0 low]
 } -result {{pass {setup and hold window -125 to 0 ps}} pass -125 -50}
 
 tcltest::test function-judge-2 {a swing of exactly 10 % of VDD passes} -body {
-    set text [regsub -line {^high_32_2 .*$} [function_case function_ok.log] {high_32_2 = 1.800000e-01}]
+    set text [regsub -line {^high_32_2 .*$} [function_case function_ok.out] {high_32_2 = 1.800000e-01}]
     set text [regsub -line {^low_32_2 .*$} $text {low_32_2 = 0.000000e+00}]
     lindex [dict get [cinder::study::function::judge [cinder::sizing::parse_measures $text] [function_copies] 1.8] falling_edge] 0
 } -result pass
 
 tcltest::test function-judge-3 {a swing of 10.1 % of VDD misses} -body {
-    set text [regsub -line {^high_32_2 .*$} [function_case function_ok.log] {high_32_2 = 1.818000e-01}]
+    set text [regsub -line {^high_32_2 .*$} [function_case function_ok.out] {high_32_2 = 1.818000e-01}]
     set text [regsub -line {^low_32_2 .*$} $text {low_32_2 = 0.000000e+00}]
     dict get [cinder::study::function::judge [cinder::sizing::parse_measures $text] [function_copies] 1.8] falling_edge
 } -result {miss {largest Q swing 181.8 mV (10.10 % of VDD), D=0 at -150 ps after edge 3}}
 
 tcltest::test function-judge-4 {a wrong capture far from the edge misses the function row} -body {
-    set text [function_case function_broken.log]
+    set text [function_case function_broken.out]
     lindex [dict get [cinder::study::function::judge [cinder::sizing::parse_measures $text] [function_copies] 1.8] function] 0
 } -result miss
 
 tcltest::test function-judge-5 {a measure ngspice could not take stops the run} -body {
-    cinder::study::read_log [file join $function_cases function_failed.log]
-} -returnCodes error -match glob -result {study: *function_failed.log: ngspice reported 'Error: measure*}
+    cinder::study::read_log [file join $function_cases function_failed.out]
+} -returnCodes error -match glob -result {study: *function_failed.out: ngspice reported 'Error: measure*}
 
 tcltest::test function-judge-6 {the same log without its error line still lacks the measure} -body {
-    set text [regsub -all -line {^Error:.*$} [function_case function_failed.log] {}]
+    set text [regsub -all -line {^Error:.*$} [function_case function_failed.out] {}]
     cinder::study::function::judge [cinder::sizing::parse_measures $text] [function_copies] 1.8
 } -returnCodes error -result {measure sample_111_3 is missing from the ngspice output}
 
 tcltest::test function-judge-7 {a garbled value is not taken as a sample} -body {
-    cinder::study::function::judge [cinder::sizing::parse_measures [function_case function_garbled.log]] [function_copies] 1.8
+    cinder::study::function::judge [cinder::sizing::parse_measures [function_case function_garbled.out]] [function_copies] 1.8
 } -returnCodes error -result {measure sample_33_4 is missing from the ngspice output}
 
 tcltest::test function-elapsed-1 {a log without the analysis time is an error} -body {
-    cinder::study::analysis_time [function_case function_garbled.log]
+    cinder::study::analysis_time [function_case function_garbled.out]
 } -returnCodes error -result {study: no analysis time in the ngspice output}
 
 tcltest::test function-options-1 {an unknown option is an error} -body {
@@ -237,11 +237,11 @@ tcltest::test function-inside-3 {a bound that is not a number is an error} -body
 } -returnCodes error -result {study: window bound '' is not a number}
 
 tcltest::test function-setups-1 {setup of both values from the same run's clock-to-Q} -body {
-    cinder::study::function::setups [cinder::sizing::parse_measures [function_case function_ok.log]] [function_copies]
+    cinder::study::function::setups [cinder::sizing::parse_measures [function_case function_ok.out]] [function_copies]
 } -result {0 125 1 200}
 
 tcltest::test function-setups-2 {a missing crossing is an error} -body {
-    set text [regsub -line {^cross_30 .*$} [function_case function_ok.log] {}]
+    set text [regsub -line {^cross_30 .*$} [function_case function_ok.out] {}]
     cinder::study::function::setups [cinder::sizing::parse_measures $text] [function_copies]
 } -returnCodes error -result {study: measure cross_30 is missing from the ngspice output}
 

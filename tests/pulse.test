@@ -11,7 +11,7 @@ proc pulse_case {name} {
     return $text
 }
 
-# The copies kept in pulse_ok.log: the Q-keeper variant at 160 fF and tt
+# The copies kept in pulse_ok.out: the Q-keeper variant at 160 fF and tt
 set pulse_copies {{108 160e-15 1 40} {114 160e-15 1 100} {128 160e-15 1 1000}
     {135 160e-15 0 40} {141 160e-15 0 100} {155 160e-15 0 1000}}
 
@@ -92,31 +92,31 @@ tcltest::test pulse-rail-2 {10.1 % of VDD from the rail does not} -body {
 # Judging a cut-down run
 
 tcltest::test pulse-judge-1 {needed widths of both directions} -body {
-    cinder::study::pulse::judge [cinder::sizing::parse_measures [pulse_case pulse_ok.log]] $pulse_copies 1.8
+    cinder::study::pulse::judge [cinder::sizing::parse_measures [pulse_case pulse_ok.out]] $pulse_copies 1.8
 } -result {160e-15 {{1 over 0} 1000 {0 over 1} 1000}}
 
 tcltest::test pulse-judge-2 {a value that ends 10.1 % of VDD off the rail is not captured} -body {
-    set text [regsub -line {^final_155 .*$} [pulse_case pulse_ok.log] {final_155 = 1.818000e-01}]
+    set text [regsub -line {^final_155 .*$} [pulse_case pulse_ok.out] {final_155 = 1.818000e-01}]
     cinder::study::pulse::judge [cinder::sizing::parse_measures $text] $pulse_copies 1.8
 } -result {160e-15 {{1 over 0} 1000 {0 over 1} {}}}
 
 tcltest::test pulse-judge-3 {a copy that was not loaded is an error} -body {
-    set text [regsub -line {^loaded_141 .*$} [pulse_case pulse_ok.log] {loaded_141 = 9.000000e-01}]
+    set text [regsub -line {^loaded_141 .*$} [pulse_case pulse_ok.out] {loaded_141 = 9.000000e-01}]
     cinder::study::pulse::judge [cinder::sizing::parse_measures $text] $pulse_copies 1.8
 } -returnCodes error -result {study: copy 141 (1.6e-13 F, 0 over 1, 100 ps) was not loaded, Q is 9.000000e-01 V}
 
 tcltest::test pulse-judge-4 {a missing measure is an error} -body {
-    set text [regsub -line {^settled_114 .*$} [pulse_case pulse_ok.log] {}]
+    set text [regsub -line {^settled_114 .*$} [pulse_case pulse_ok.out] {}]
     cinder::study::pulse::judge [cinder::sizing::parse_measures $text] $pulse_copies 1.8
 } -returnCodes error -result {measure settled_114 is missing from the ngspice output}
 
 tcltest::test pulse-judge-5 {a garbled value is an error} -body {
-    set text [regsub -line {^final_128 .*$} [pulse_case pulse_ok.log] {final_128           =  1.799629e+}]
+    set text [regsub -line {^final_128 .*$} [pulse_case pulse_ok.out] {final_128           =  1.799629e+}]
     cinder::study::pulse::judge [cinder::sizing::parse_measures $text] $pulse_copies 1.8
 } -returnCodes error -result {measure final_128 is missing from the ngspice output}
 
 tcltest::test pulse-judge-6 {a measure ngspice marks as failed is an error} -body {
-    set text [regsub -line {^final_128 .*$} [pulse_case pulse_ok.log] {final_128 = failed}]
+    set text [regsub -line {^final_128 .*$} [pulse_case pulse_ok.out] {final_128 = failed}]
     cinder::study::pulse::judge [cinder::sizing::parse_measures $text] $pulse_copies 1.8
 } -returnCodes error -result {measure final_128 failed in ngspice (failed)}
 
@@ -199,7 +199,7 @@ tcltest::test pulse-deck-1 {every copy has a clock of its own} -body {
 } -result {6 6 1 *}
 
 tcltest::test pulse-judge-7 {the last look is read even when the first already failed} -body {
-    set text [regsub -line {^settled_108 .*$} [pulse_case pulse_ok.log] {settled_108 = 9.000000e-01}]
+    set text [regsub -line {^settled_108 .*$} [pulse_case pulse_ok.out] {settled_108 = 9.000000e-01}]
     set text [regsub -line {^final_108 .*$} $text {}]
     cinder::study::pulse::judge [cinder::sizing::parse_measures $text] $pulse_copies 1.8
 } -returnCodes error -result {measure final_108 is missing from the ngspice output}
