@@ -42,17 +42,7 @@ namespace eval cinder::study::capture {
 proc cinder::study::capture::options {arguments} {
     variable cells
     variable corners
-    set result [dict create cells $cells corners $corners jobs 2]
-    if {[llength $arguments] % 2} {
-        cinder::study::fail "usage: capture.tcl ?-cells LIST? ?-corners LIST? ?-jobs N?"
-    }
-    foreach {key value} $arguments {
-        switch -- $key {
-            -cells - -corners - -jobs {dict set result [string range $key 1 end] $value}
-            default {cinder::study::fail "unknown option $key"}
-        }
-    }
-    return $result
+    return [cinder::study::options capture.tcl $arguments $cells $corners]
 }
 
 proc cinder::study::capture::kind_name {kind} {
@@ -475,17 +465,7 @@ proc cinder::study::capture::main {arguments} {
         lappend rows [list ratioed_write $cell $name {*}[dict get $result row]]
     }
 
-    set channel [open [file join $root build study capture.md] w]
-    puts $channel [report $results $sizes]
-    close $channel
-    set channel [open [file join $root build study capture.rows] w]
-    foreach row $rows {
-        puts $channel $row
-    }
-    close $channel
-    foreach row $rows {
-        puts $row
-    }
+    cinder::study::write_results capture [report $results $sizes] $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

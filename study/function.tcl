@@ -36,17 +36,7 @@ namespace eval cinder::study::function {
 proc cinder::study::function::options {arguments} {
     variable cells
     variable corners
-    set result [dict create cells $cells corners $corners jobs 2]
-    if {[llength $arguments] % 2} {
-        cinder::study::fail "usage: function.tcl ?-cells LIST? ?-corners LIST? ?-jobs N?"
-    }
-    foreach {key value} $arguments {
-        switch -- $key {
-            -cells - -corners - -jobs {dict set result [string range $key 1 end] $value}
-            default {cinder::study::fail "unknown option $key"}
-        }
-    }
-    return $result
+    return [cinder::study::options function.tcl $arguments $cells $corners]
 }
 
 # Stimulus
@@ -503,17 +493,7 @@ proc cinder::study::function::main {arguments} {
         }
     }
 
-    set channel [open [file join $root build study function.md] w]
-    puts $channel [report $results $sizes]
-    close $channel
-    set channel [open [file join $root build study function.rows] w]
-    foreach row $rows {
-        puts $channel $row
-    }
-    close $channel
-    foreach row $rows {
-        puts $row
-    }
+    cinder::study::write_results function [report $results $sizes] $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -31,23 +31,24 @@ namespace eval cinder::study::pulse {
 proc cinder::study::pulse::options {arguments} {
     variable cells
     variable corners
-    set result [dict create cells $cells corners $corners jobs 2 cdl {}]
     if {[llength $arguments] % 2} {
         cinder::study::fail "usage: pulse.tcl ?-cells LIST? ?-corners LIST? ?-jobs N? ?-cdl CELL=PATH ...?"
     }
+    set others {}
+    set files [dict create]
     foreach {key value} $arguments {
-        switch -- $key {
-            -cells - -corners - -jobs {dict set result [string range $key 1 end] $value}
-            -cdl {
-                if {![regexp {^(\w+)=(.+)$} $value -> cell path]} {
-                    cinder::study::fail "-cdl wants CELL=PATH, not '$value'"
-                }
-                dict set result cdl $cell [file normalize $path]
-            }
-            default {cinder::study::fail "unknown option $key"}
+        if {$key ne "-cdl"} {
+            lappend others $key $value
+            continue
         }
+        if {![regexp {^(\w+)=(.+)$} $value -> cell path]} {
+            cinder::study::fail "-cdl wants CELL=PATH, not '$value'"
+        }
+        dict set files $cell [file normalize $path]
     }
-    dict for {cell path} [dict get $result cdl] {
+    set result [cinder::study::options pulse.tcl $others $cells $corners]
+    dict set result cdl $files
+    dict for {cell path} $files {
         if {$cell ni [dict get $result cells]} {
             dict lappend result cells $cell
         }
@@ -426,17 +427,7 @@ proc cinder::study::pulse::main {arguments} {
         }
     }
 
-    set channel [open [file join $root build study pulse.md] w]
-    puts $channel [report $results $kit $sizes]
-    close $channel
-    set channel [open [file join $root build study pulse.rows] w]
-    foreach row $rows {
-        puts $channel $row
-    }
-    close $channel
-    foreach row $rows {
-        puts $row
-    }
+    cinder::study::write_results pulse [report $results $kit $sizes] $rows
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

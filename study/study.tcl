@@ -300,3 +300,36 @@ proc cinder::study::widths_table {widths} {
     }
     return $lines
 }
+
+# The -cells, -corners and -jobs options of a bench, over its defaults
+proc cinder::study::options {script arguments cells corners} {
+    set result [dict create cells $cells corners $corners jobs 2]
+    if {[llength $arguments] % 2} {
+        fail "usage: $script ?-cells LIST? ?-corners LIST? ?-jobs N?"
+    }
+    foreach {key value} $arguments {
+        switch -- $key {
+            -cells - -corners - -jobs {dict set result [string range $key 1 end] $value}
+            default {fail "unknown option $key"}
+        }
+    }
+    return $result
+}
+
+# A bench's section and requirement rows, into build/study and to stdout
+proc cinder::study::write_results {bench section rows} {
+    variable root
+    set folder [file join $root build study]
+    file mkdir $folder
+    set channel [open [file join $folder $bench.md] w]
+    puts $channel $section
+    close $channel
+    set channel [open [file join $folder $bench.rows] w]
+    foreach row $rows {
+        puts $channel $row
+    }
+    close $channel
+    foreach row $rows {
+        puts $row
+    }
+}
