@@ -22,7 +22,7 @@ namespace eval cinder::study::setup {
 }
 
 # Cases: {label cdl cell widths}. The study's cells at equal sizes, both
-# LRFF cells at their CDL sizes, and the two variants kept for comparison.
+# LRFF cells at their CDL sizes, and the variants kept for comparison.
 proc cinder::study::setup::cases {} {
     variable nfet
     variable pfet
@@ -31,6 +31,7 @@ proc cinder::study::setup::cases {} {
     set tcff [file join $root cells cinder_tcff_1b.cdl]
     set candidate [file join $root study variants lrff_candidate.cdl]
     set m_to_y [file join $root study variants lrff_m_to_y.cdl]
+    set db_hold [file join $root study variants lrff_db_hold.cdl]
     set dual [file join $root cells cinder_lrffdt_1b.cdl]
     return [list \
         [list lrff_equal $lrff cinder_lrff_1b [cinder::study::equal_widths $lrff cinder_lrff_1b $nfet $pfet]] \
@@ -38,7 +39,9 @@ proc cinder::study::setup::cases {} {
         [list lrff_sized $lrff cinder_lrff_1b {}] \
         [list lrffdt_sized $dual cinder_lrffdt_1b {}] \
         [list candidate_equal $candidate lrff_candidate [cinder::study::equal_widths $candidate lrff_candidate $nfet $pfet]] \
-        [list m_to_y_equal $m_to_y lrff_m_to_y [cinder::study::equal_widths $m_to_y lrff_m_to_y $nfet $pfet]]]
+        [list m_to_y_equal $m_to_y lrff_m_to_y [cinder::study::equal_widths $m_to_y lrff_m_to_y $nfet $pfet]] \
+        [list db_hold_equal $db_hold lrff_db_hold [cinder::study::equal_widths $db_hold lrff_db_hold $nfet $pfet]] \
+        [list db_hold_sized $db_hold lrff_db_hold {}]]
 }
 
 # Deck
@@ -244,6 +247,8 @@ proc cinder::study::setup::write {corners results options} {
         lrffdt_sized "cinder_lrffdt_1b at its CDL sizes"
         candidate_equal "19-device candidate at equal sizes"
         m_to_y_equal "22-device variant, M held to Y, at equal sizes"
+        db_hold_equal "24-device variant, DB held by MND, at equal sizes"
+        db_hold_sized "24-device variant, DB held by MND, at the LRFF's sizes"
     }
 
     set lines {}
