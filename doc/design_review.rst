@@ -122,8 +122,7 @@ below is run from the project root.
        (MPK, MNK) is adopted and needs the same width at every load, 90 ps
        at tt and 140 ps at ss up to 160 fF, where the keeper fed from Q
        needs 2000 and 3000 ps
-       (``make -j3 study STUDY_JOBS=2`` at commit dae37be with uncommitted
-       changes, 2026-12-20).
+       (``make -j3 study STUDY_JOBS=2`` at commit 3c1c306, 2026-12-20).
        The cell is not drawn, so nothing is extracted yet.
    * - R11
      - After a missed setup, or at power-up with CLK high and D = 1, the

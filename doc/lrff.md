@@ -61,7 +61,7 @@ Each figure is the worse of the two directions. The kit's dfxtp_1 publishes 169 
 
 We also measured one alternative to the footered M hold. A single nfet from M to Y gated by CLK holds M at Y while CLK is high. Y is low when M = 0 and high when M = 1, so the nfet pulls M towards its own value and helps whichever way M resolves at the edge. It is off while CLK is low, so the S1 path can't form. That variant has 22 devices and setup close to the candidate's. It is kept in study/variants with its figures in the study results. It changes the reviewed plan, so it is not adopted until it has had the same review.
 
-**DB in one hold state.** With CLK high, D = 0 and a stored 1 (c1d0q1), MNX pulls X down to MB, which is low. MP1 then has no gate drive towards a node at 0 V, and MN1 is off, so DB is held only by leakage. DB drives MP2 and MN2, so the floating-node row misses. Both leakage paths of DB lead to nodes at 0 V, and the operating point leaves DB at 43 mV at tt and 3 mV at ss, far below MN2's threshold. The TCFF holds DB in the same state with N4 into its master footer. The LRFF already has that footer (G), so one nfet MND from DB to G, gated by M, would close the row. We ran that 24-device cell through the setup search. At equal sizes its capture-0 setup is 138 ps at tt against the TCFF's 136 ps, so it trades the floating-node miss for a setup miss, and at the sized widths it costs about 55 ps of setup for a captured 1. We keep 23 devices and list the miss.
+**DB in one hold state.** With CLK high, D = 0 and a stored 1 (c1d0q1), MNX pulls X down to MB, which is low. MP1 then has no gate drive towards a node at 0 V, and MN1 is off, so DB is held only by leakage. DB drives MP2 and MN2, so the floating-node row misses. Both leakage paths of DB lead to nodes at 0 V, and the operating point leaves DB at 43 mV at tt and 3 mV at ss, far below MN2's threshold. The TCFF holds DB in the same state with N4 into its master footer. The LRFF already has that footer (G), so one nfet MND from DB to G, gated by M, would close the row. That 24-device cell is kept in study/variants and runs in the setup bench. At equal sizes its capture-0 setup is 138 ps at tt and 200 ps at ss, against the TCFF's 136 ps and 196 ps, so it trades the floating-node miss for a setup miss. At the LRFF's widths it costs 56 ps of setup for a captured 1 at tt and 72 ps at ss. The hold bench was not run on it, so that MND holds DB is known by reading the circuit only. We keep 23 devices and list the miss.
 
 ## Feedback node
 
@@ -71,7 +71,7 @@ The slave keeper's feedback node is QK, the output of MPK and MNK, which drives 
 
 cinder_lrffdt_1b is the same netlist with each device either fast (nfet_01v8_lvt, pfet_01v8) or slow (nfet_01v8, pfet_01v8_hvt). SKY130 has no high-threshold nfet, so a slow nfet is the ordinary nfet_01v8. Each device is made slow alone in a cell that is otherwise all fast, and it stays fast if that pushes either clock-to-Q edge by more than 2 % at tt or ss. The device types section of the study results lists the push-out of every device and the choice.
 
-The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because neither clock-to-Q edge depends on them. The dual-threshold cell keeps the LRFF's widths. Its fast nfets make its falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %), so it misses the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it, and the row stays on the pending list.
+The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because their slow types move neither clock-to-Q edge by more than 2 %. The dual-threshold cell keeps the LRFF's widths. Its fast nfets make its falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %), so it misses the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it, and the row stays on the pending list.
 
 The supply current of each hold state after a normal capture shows what the slow devices save (nA, the study run below).
 
@@ -86,7 +86,7 @@ In the states with a stored 1 the dual-threshold cell still draws about 0.24 nA 
 
 ## Requirements
 
-The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1v60 on the schematic, for the LRFF and beside it the TCFF. Every figure comes from one run of `make study` at commit dae37be with uncommitted changes, on 2026-12-20. The study results hold each bench's method and its full tables, and the sizing figures come from the LRFF sizing report.
+The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1v60 on the schematic, for the LRFF and beside it the TCFF. Every figure comes from one run of `make study` at commit 3c1c306, on 2026-12-20. The study results hold each bench's method and its full tables, and the sizing figures come from the LRFF sizing report.
 
 | Requirement | Bench | LRFF, tt | LRFF, ss | TCFF, tt | TCFF, ss |
 |---|---|---|---|---|---|
@@ -107,4 +107,4 @@ The figure beside a ratioed-write verdict is the current of the device that figh
 
 One figure was checked against a hand calculation. In c0d0q0 at tt, reading the circuit gives three pfets that are off with the whole supply across them, MP2 (0.84 um), MPK and MP9 (0.42 um each). Their lone off currents are 211.2, 12.6 and 12.6 pA, which sum to 236.4 pA, and the cell draws 236.7 pA at its operating point. The unit test of the hand check repeats that comparison on every run of the tests.
 
-`make study` runs every bench and writes the study results again. It is slow and not part of `make test`, whose unit tests cover the benches' parsing and judging. The run above took 23 minutes under `make -j3 study STUDY_JOBS=2`, so six ngspice sessions at once, each of about 3 GB.
+`make study` runs every bench and writes the study results again. It is slow and not part of `make test`, whose unit tests cover the benches' parsing and judging. The run above took 30 minutes under `make -j3 study STUDY_JOBS=2`, so six ngspice sessions at once, each of about 3 GB.
