@@ -33,15 +33,7 @@ proc cinder::study::hold::state_name {clk d q} {
 }
 
 proc cinder::study::hold::states {} {
-    set result {}
-    foreach clk {0 1} {
-        foreach d {0 1} {
-            foreach q {0 1} {
-                lappend result [state_name $clk $d $q]
-            }
-        }
-    }
-    return $result
+    return [lmap state [cinder::floor::states] {state_name {*}$state}]
 }
 
 # Timing

@@ -12,12 +12,7 @@ namespace eval cinder::study::report {
 # Rows of one bench, each {requirement cell corner verdict figure}
 proc cinder::study::report::rows {path} {
     variable order
-    if {![file readable $path]} {
-        cinder::study::fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [cinder::study::read_text $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -91,12 +86,7 @@ proc cinder::study::report::write {output command} {
     foreach bench $benches {
         lappend rows {*}[rows [file join $folder $bench.rows]]
         set path [file join $folder $bench.md]
-        if {![file readable $path]} {
-            cinder::study::fail "cannot read $path"
-        }
-        set channel [open $path r]
-        set text [string trim [read $channel]]
-        close $channel
+        set text [string trim [cinder::study::read_text $path]]
         if {![string match "## *" $text]} {
             cinder::study::fail "$path does not begin with a section heading"
         }

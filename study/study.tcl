@@ -19,6 +19,16 @@ proc cinder::study::fail {message} {
     return -code error -errorcode {CINDER STUDY} "study: $message"
 }
 
+proc cinder::study::read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Corners
 
 # Every [[corner]] table of a limits file as name -> {name process vdd temp}
@@ -27,12 +37,7 @@ proc cinder::study::corners {{limits ""}} {
     if {$limits eq ""} {
         set limits [file join $root signoff cinder.limits.toml]
     }
-    if {![file readable $limits]} {
-        fail "cannot read $limits"
-    }
-    set channel [open $limits r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $limits]
 
     set tables {}
     set inside 0
@@ -91,12 +96,7 @@ proc cinder::study::reference {row {limits ""}} {
     if {$limits eq ""} {
         set limits [file join $root signoff cinder.limits.toml]
     }
-    if {![file readable $limits]} {
-        fail "cannot read $limits"
-    }
-    set channel [open $limits r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $limits]
     set name ""
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -252,12 +252,7 @@ proc cinder::study::run {decks jobs} {
 }
 
 proc cinder::study::read_log {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     foreach pattern {{Error[: ]} {[Ff]atal} {Simulation interrupted} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pattern.*$" $text line]} {
             fail "$path: ngspice reported '[string trim $line]'"
