@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/cinder.toml
 
-LAYOUT_INPUTS := layout/draw.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
+LAYOUT_INPUTS := layout/draw.tcl layout/place.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
 .PHONY: all views extract count test unit signoff sizing sizing-lrff recheck study clean fresh
 

@@ -1,11 +1,11 @@
 * cinder_tgff_1b: transmission-gate master-slave D flip-flop, rising edge
 .SUBCKT cinder_tgff_1b D CLK Q VPWR VGND
 
-* local clocks, sized for the wiring of the drawn cell's clock tracks
-MN1 CKB CLK VGND VGND nfet_01v8 W=0.84 L=0.15
-MP1 CKB CLK VPWR VPWR pfet_01v8 W=1.26 L=0.15
-MN2 CKI CKB VGND VGND nfet_01v8 W=0.64 L=0.15
-MP2 CKI CKB VPWR VPWR pfet_01v8 W=0.95 L=0.15
+* local clocks, sized for the dense cell's clock wires
+MN1 CKB CLK VGND VGND nfet_01v8 W=0.64 L=0.15
+MP1 CKB CLK VPWR VPWR pfet_01v8 W=0.95 L=0.15
+MN2 CKI CKB VGND VGND nfet_01v8 W=0.42 L=0.15
+MP2 CKI CKB VPWR VPWR pfet_01v8 W=0.63 L=0.15
 
 * input inverter
 MN3 DB D VGND VGND nfet_01v8 W=0.42 L=0.15

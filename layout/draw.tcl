@@ -23,6 +23,7 @@ namespace eval cinder {
 }
 source [file join $cinder::here .. rules rules.tcl]
 source [file join $cinder::here .. scripts count_devices.tcl]
+source [file join $cinder::here place.tcl]
 
 proc cinder::kit {key} {
     variable kit
@@ -167,6 +168,38 @@ proc cinder::pin {name layer x0 y0 x1 y1 index class use} {
     port make $index
     port class $class
     port use $use
+}
+
+# Magic's name for each layer of a placed slice
+proc cinder::paint_shapes {shapes} {
+    set layers [dict create ndiff ndiff pdiff pdiff ndc ndiffc pdc pdiffc poly poly pc pc \
+        li li mcon mcon m1 metal1 via via1 m2 metal2]
+    foreach shape $shapes {
+        lassign $shape layer net x0 y0 x1 y1
+        rect [dict get $layers $layer] $x0 $y0 $x1 $y1
+    }
+}
+
+# Spines, pin strips and ports of a one-bit slice, in the schematic's order
+proc cinder::slice_ports {rules width} {
+    set pitch [dict get $rules pitch]
+    set end [dict get $rules spine_end]
+    set d_x [dict get $rules pin_inset]
+    set q_x [expr {$width - $d_x}]
+    set clk_x [dict get $rules clk_x]
+    strip $rules [dict get $rules reset_x]
+    strip $rules $clk_x
+    strip $rules $d_x
+    strip $rules $q_x
+
+    set met2_half [expr {[dict get $rules met2_width] / 2.0}]
+    set rail_half [expr {[dict get $rules rail_width] / 2.0}]
+    set top [expr {$pitch - $end}]
+    pin D metal2 [expr {$d_x - $met2_half}] $end [expr {$d_x + $met2_half}] $top 1 input signal
+    pin CLK metal2 [expr {$clk_x - $met2_half}] $end [expr {$clk_x + $met2_half}] $top 2 input clock
+    pin Q metal2 [expr {$q_x - $met2_half}] $end [expr {$q_x + $met2_half}] $top 3 output signal
+    pin VPWR metal1 0 [expr {$pitch - $rail_half}] $width [expr {$pitch + $rail_half}] 4 inout power
+    pin VGND metal1 0 -$rail_half $width $rail_half 5 inout ground
 }
 
 # LEF properties of a row cell

@@ -10,8 +10,11 @@ namespace eval cinder::rules {
         row_orient orient register_rows rows driver_row row \
         rail_width number li_rail_width number rail_contact_y number \
         gate_length number width_min number nfet_width_max number pfet_width_max number \
-        gate_pitch number ndiff_bottom number pdiff_top number nwell_bottom number \
+        ndiff_bottom number pdiff_top number nwell_bottom number \
         nwell_over number side_margin number \
+        pitch_equal number pitch_unequal number pitch_span number pitch_break number \
+        contact_gate number link_gate number contact_ndiff number contact_pdiff number \
+        pad_pitch number pair_window number pair_limit number wire_pitch number \
         tap_left number tap_width number tap_height number \
         met2_width number reset_x track clk_x track spine_end number \
         pin_inset track pin_track track clk_track track]

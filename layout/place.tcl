@@ -1,0 +1,646 @@
+# Device placement and local wiring of a slice, plain Tcl so that tests can run it
+namespace eval cinder::place {
+    # Kit rules the drawing relies on beyond the template's, um
+    variable kit [dict create \
+        contact       0.17 \
+        diff_over     0.04 \
+        diff_over_end 0.06 \
+        li_over_end   0.08 \
+        poly_over     0.05 \
+        poly_over_end 0.08 \
+        endcap        0.13 \
+        poly_past     0.25 \
+        poly_diff     0.075 \
+        gate_length   0.15 \
+        diff_space    0.27 \
+        li_width      0.17 \
+        li_space      0.17 \
+        poly_space    0.21 \
+        m1_over       0.03 \
+        m1_over_end   0.06 \
+        m1_width      0.14 \
+        m1_space      0.14 \
+        via           0.26 \
+        via_over_end  0.03]
+    variable supplies {VGND VPWR}
+}
+
+proc cinder::place::kit {key} {
+    variable kit
+    return [dict get $kit $key]
+}
+
+proc cinder::place::fail {message} {
+    return -code error -errorcode {CINDER PLACE} "place: $message"
+}
+
+proc cinder::place::snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Drain, gate, source, model and width of every device of a cell's CDL
+proc cinder::place::devices {path cell} {
+    set cells [cinder::count::parse [list $path]]
+    if {![dict exists $cells $cell]} {
+        fail "$path has no .SUBCKT $cell"
+    }
+    set devices [dict create]
+    foreach item [dict get $cells $cell items] {
+        if {[lindex $item 0] ne "M"} continue
+        lassign $item - name drain gate source body model width
+        dict set devices $name [dict create drain $drain gate $gate source $source \
+            model $model width $width kind [string index $model 0]]
+    }
+    return $devices
+}
+
+proc cinder::place::supply {net} {
+    variable supplies
+    return [expr {$net in $supplies}]
+}
+
+# A column is a link when one node reaches both rows through the band
+proc cinder::place::is_link {column} {
+    lassign $column n p
+    return [expr {$n eq $p && ![supply $n]}]
+}
+
+# Widths of a gate item, 0 where a row has no device
+proc cinder::place::gate_widths {devices gate} {
+    set widths {}
+    foreach device $gate {
+        if {$device eq "-"} {
+            lappend widths 0
+        } else {
+            lappend widths [dict get $devices $device width]
+        }
+    }
+    return $widths
+}
+
+# Distances from a column to the gates left and right of it. A link keeps a
+# gate contact beside it li.3 away; a contact column of unequal neighbours
+# spans the shorter device (supply) or the taller (node), which sets the pitch.
+# A pair too wide to stack its two gate contacts beside a supply column is
+# drawn at the pad pitch instead, so both contacts sit side by side.
+proc cinder::place::column_gaps {rules devices column left right {through {}}} {
+    set base [dict get $rules contact_gate]
+    set link [dict get $rules link_gate]
+    if {[is_link $column]} {
+        return [list $link $link]
+    }
+    set gaps [supply_gaps $rules $devices $column $left $right]
+    if {[lindex $left 0] in $through || [lindex $left 1] in $through} {
+        lset gaps 0 [expr {max([lindex $gaps 0], $link)}]
+    }
+    if {[lindex $right 0] in $through || [lindex $right 1] in $through} {
+        lset gaps 1 [expr {max([lindex $gaps 1], $link)}]
+    }
+    return $gaps
+}
+
+proc cinder::place::supply_gaps {rules devices column left right} {
+    set base [dict get $rules contact_gate]
+    if {$left eq "" || $right eq ""} {
+        return [list $base $base]
+    }
+    lassign [gate_widths $devices $left] left_n left_p
+    lassign [gate_widths $devices $right] right_n right_p
+    set node [expr {![supply [lindex $column 0]] || ![supply [lindex $column 1]]}]
+    set pitch [dict get $rules [expr {$node ? "pitch_span" : "pitch_unequal"}]]
+    set to_left $base
+    set to_right $base
+    if {$left_n > $right_n + 1e-9 || $left_p > $right_p + 1e-9} {
+        set to_right [expr {max($to_right, $pitch - $base)}]
+    }
+    if {$right_n > $left_n + 1e-9 || $right_p > $left_p + 1e-9} {
+        set to_left [expr {max($to_left, $pitch - $base)}]
+    }
+    set limit [dict get $rules pair_limit]
+    if {!$node && ($left_n + $left_p > $limit + 1e-9 || $right_n + $right_p > $limit + 1e-9)} {
+        set short [expr {[dict get $rules pad_pitch] - $to_left - $to_right}]
+        if {$short > 0} {
+            if {$to_right >= $to_left} {
+                set to_right [expr {$to_right + $short}]
+            } else {
+                set to_left [expr {$to_left + $short}]
+            }
+        }
+    }
+    return [list $to_left $to_right]
+}
+
+# Check a run's items, then place it from the left diffusion edge x0.
+# Returns the columns and gates with their x, and the right diffusion edge.
+proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
+    if {[llength $items] < 3 || [llength $items] % 2 == 0} {
+        fail "run $tag must alternate columns and gates, starting and ending with a column"
+    }
+    set edge [expr {[kit contact] / 2.0 + [kit diff_over]}]
+    foreach {column gate} $items {
+        if {[llength $column] != 2} {
+            fail "run $tag: column '$column' must name its nfet and pfet nets"
+        }
+        if {$gate eq ""} continue
+        if {[llength $gate] != 2} {
+            fail "run $tag: gate '$gate' must name its nfet and pfet"
+        }
+        foreach device $gate row {n p} {
+            if {$device eq "-"} continue
+            if {![dict exists $devices $device]} {
+                fail "run $tag: no device $device in the schematic"
+            }
+            if {[dict get $devices $device kind] ne $row} {
+                fail "run $tag: $device sits in the ${row}fet row"
+            }
+        }
+    }
+
+    # Each device's source and drain must be the columns beside it
+    set count [llength $items]
+    for {set index 1} {$index < $count} {incr index 2} {
+        set gate [lindex $items $index]
+        set left [lindex $items [expr {$index - 1}]]
+        set right [lindex $items [expr {$index + 1}]]
+        foreach device $gate row {0 1} {
+            if {$device eq "-"} continue
+            set sides [lsort [list [lindex $left $row] [lindex $right $row]]]
+            set terminals [lsort [list [dict get $devices $device drain] [dict get $devices $device source]]]
+            if {$sides ne $terminals} {
+                fail "run $tag: $device joins [join $terminals { and }], not the columns beside it ([join $sides { and }])"
+            }
+        }
+    }
+
+    set x [expr {$x0 + $edge}]
+    set columns {}
+    set gates {}
+    for {set index 0} {$index < $count} {incr index 2} {
+        set column [lindex $items $index]
+        set left [expr {$index > 0 ? [lindex $items [expr {$index - 1}]] : ""}]
+        set right [expr {$index + 1 < $count ? [lindex $items [expr {$index + 1}]] : ""}]
+        lassign [column_gaps $rules $devices $column $left $right $through] to_left to_right
+        if {$index > 0} {
+            set x [expr {$x + $to_left}]
+        }
+        lappend columns [dict create x [snap $x] n [lindex $column 0] p [lindex $column 1] \
+            link [is_link $column] left $left right $right run $tag]
+        if {$right ne ""} {
+            set x [expr {$x + $to_right}]
+            lassign $right nfet pfet
+            lappend gates [dict create x [snap $x] n $nfet p $pfet run $tag]
+        }
+    }
+    return [list $columns $gates [snap [expr {$x + $edge}]]]
+}
+
+# Gate pitch between two neighbouring gates of a run, and the least the rule
+# table allows for that pair
+proc cinder::place::least_pitch {rules devices column left right} {
+    set pitch [dict get $rules pitch_equal]
+    lassign [gate_widths $devices $left] left_n left_p
+    lassign [gate_widths $devices $right] right_n right_p
+    if {abs($left_n - $right_n) > 1e-9 || abs($left_p - $right_p) > 1e-9} {
+        set node [expr {![supply [lindex $column 0]] || ![supply [lindex $column 1]]}]
+        set pitch [dict get $rules [expr {$node ? "pitch_span" : "pitch_unequal"}]]
+    }
+    if {[is_link $column]} {
+        set pitch [expr {max($pitch, 2 * [dict get $rules link_gate])}]
+    }
+    return $pitch
+}
+
+proc cinder::place::box {layer net x0 y0 x1 y1} {
+    return [list $layer $net [snap $x0] [snap $y0] [snap $x1] [snap $y1]]
+}
+
+proc cinder::place::centred {layer net x y half_x half_y} {
+    return [box $layer $net [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]]
+}
+
+# Contact, li pad and met1 pad of an mcon, its met1 long along x
+proc cinder::place::mcon {net x y} {
+    set half [expr {[kit contact] / 2.0}]
+    return [list \
+        [centred mcon $net $x $y $half $half] \
+        [centred li $net $x $y $half $half] \
+        [centred m1 $net $x $y [expr {$half + [kit m1_over_end]}] [expr {$half + [kit m1_over]}]]]
+}
+
+# Via from met1 to met2; each metal's pad is long along x or y
+proc cinder::place::via {net x y m1_along m2_along} {
+    set half [expr {[kit via] / 2.0}]
+    set long [expr {$half + [kit via_over_end]}]
+    set shapes [list [centred via $net $x $y $half $half]]
+    if {$m1_along eq "x"} {
+        lappend shapes [centred m1 $net $x $y $long $half]
+    } else {
+        lappend shapes [centred m1 $net $x $y $half $long]
+    }
+    if {$m2_along eq "y"} {
+        lappend shapes [centred m2 $net $x $y $half $long]
+    } else {
+        lappend shapes [centred m2 $net $x $y $long $half]
+    }
+    return $shapes
+}
+
+# Resolve a wire's height: a number, or the name of a rule table track
+proc cinder::place::height {rules value} {
+    if {[string is double -strict $value]} {
+        return $value
+    }
+    if {[dict exists $rules $value]} {
+        return [dict get $rules $value]
+    }
+    fail "wire height '$value' is neither a number nor a rule table key"
+}
+
+# Shapes on one layer that touch are one piece. Pieces of different nets
+# must not touch, and two pieces must keep the layer's space in x or y.
+proc cinder::place::spacing {shapes} {
+    set space [dict create li [kit li_space] m1 [kit m1_space] poly [kit poly_space] m2 [kit m1_space]]
+    set problems {}
+    dict for {layer least} $space {
+        set members {}
+        foreach shape $shapes {
+            if {[lindex $shape 0] eq $layer} {
+                lappend members $shape
+            }
+        }
+        set count [llength $members]
+        set piece {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend piece $i
+        }
+        set close {}
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lindex $members $i] - net ax0 ay0 ax1 ay1
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                lassign [lindex $members $j] - other bx0 by0 bx1 by1
+                set dx [expr {max($ax0, $bx0) - min($ax1, $bx1)}]
+                set dy [expr {max($ay0, $by0) - min($ay1, $by1)}]
+                if {$dx <= 1e-9 && $dy <= 1e-9} {
+                    if {$net ne $other} {
+                        lappend problems "$layer of $net touches $layer of $other near [format %.3f $ax0] [format %.3f $ay0]"
+                    }
+                    set from [lindex $piece $i]
+                    set to [lindex $piece $j]
+                    for {set k 0} {$k < $count} {incr k} {
+                        if {[lindex $piece $k] == $from} {
+                            lset piece $k $to
+                        }
+                    }
+                } elseif {$dx < $least - 1e-9 && $dy < $least - 1e-9} {
+                    lappend close [list $i $j [expr {max($dx, $dy)}]]
+                }
+            }
+        }
+        foreach pair $close {
+            lassign $pair i j distance
+            if {[lindex $piece $i] == [lindex $piece $j]} continue
+            lassign [lindex $members $i] - net ax0 ay0
+            set other [lindex $members $j 1]
+            lappend problems "$layer of $net is [format %.3f $distance] from $layer of $other near [format %.3f $ax0] [format %.3f $ay0], under $least"
+        }
+    }
+    return $problems
+}
+
+# Place and wire a slice from its spec: runs of columns and gates, met1
+# wires with their members, and gate contact heights where the default
+# (the wire's height held inside the contact's window) does not serve.
+proc cinder::place::slice {rules devices spec} {
+    set pitch [dict get $rules pitch]
+    set nb [dict get $rules ndiff_bottom]
+    set pt [dict get $rules pdiff_top]
+    set edge [expr {[kit contact] / 2.0 + [kit diff_over]}]
+    set half [expr {[kit contact] / 2.0}]
+    set end [kit diff_over_end]
+    set li_end [kit li_over_end]
+    set poly_half [expr {[kit gate_length] / 2.0}]
+    set pad_x [expr {$half + [kit poly_over]}]
+    set pad_y [expr {$half + [kit poly_over_end]}]
+
+    # Runs, left to right
+    set x0 [expr {[dict get $rules tap_left] + [dict get $rules tap_width] + [kit diff_space]}]
+    set columns {}
+    set gates {}
+    set tag 0
+    set through [expr {[dict exists $spec through] ? [dict get $spec through] : {}}]
+    foreach items [dict get $spec runs] {
+        lassign [run $rules $devices $items $x0 $tag $through] run_columns run_gates right
+        lappend columns {*}$run_columns
+        lappend gates {*}$run_gates
+        set x0 [expr {$right + [kit diff_space]}]
+        incr tag
+    }
+    set last [expr {$x0 - [kit diff_space]}]
+    set grid [dict get $rules grid]
+    set width [expr {ceil(($last + [dict get $rules side_margin]) / $grid - 1e-6) * $grid}]
+    set width [snap $width]
+
+    # Every placed device once
+    set placed [dict create]
+    foreach gate $gates {
+        foreach device [list [dict get $gate n] [dict get $gate p]] {
+            if {$device eq "-"} continue
+            if {[dict exists $placed $device]} {
+                fail "$device is placed twice"
+            }
+            dict set placed $device [dict get $gate x]
+        }
+    }
+    foreach device [dict keys $devices] {
+        if {![dict exists $placed $device]} {
+            fail "$device of the schematic is not placed"
+        }
+    }
+
+    # Diffusion, one box per device over both of its columns. Beside a supply
+    # column whose contact spans a shorter neighbour, the taller box stops at
+    # poly.7 from its own gate.
+    set shapes {}
+    set boxes {}
+    set index 0
+    foreach column $columns {
+        dict set column index $index
+        lset columns $index $column
+        incr index
+    }
+    for {set index 0} {$index < [llength $columns]} {incr index} {
+        set column [lindex $columns $index]
+        set right [dict get $column right]
+        if {$right eq ""} continue
+        set next [lindex $columns [expr {$index + 1}]]
+        set gate_x [expr {([dict get $column x] + [dict get $next x]) / 2.0}]
+        foreach gate $gates {
+            if {[dict get $gate run] == [dict get $column run] && [dict get $gate n] eq [lindex $right 0]
+                && [dict get $gate p] eq [lindex $right 1]} {
+                set gate_x [dict get $gate x]
+            }
+        }
+        foreach device $right row {n p} side {0 1} {
+            if {$device eq "-"} continue
+            set w [dict get $devices $device width]
+            set x_left [expr {[dict get $column x] - $edge}]
+            set x_right [expr {[dict get $next x] + $edge}]
+            set reach [expr {$poly_half + [kit poly_past]}]
+            set before [dict get $column left]
+            if {$before ne "" && [supply [lindex [list [dict get $column n] [dict get $column p]] $side]]} {
+                set other [lindex [gate_widths $devices $before] $side]
+                if {$other < $w - 1e-9} {
+                    set x_left [expr {max($x_left, $gate_x - $reach)}]
+                }
+            }
+            set after [dict get $next right]
+            if {$after ne "" && [supply [lindex [list [dict get $next n] [dict get $next p]] $side]]} {
+                set other [lindex [gate_widths $devices $after] $side]
+                if {$other < $w - 1e-9} {
+                    set x_right [expr {min($x_right, $gate_x + $reach)}]
+                }
+            }
+            if {$row eq "n"} {
+                set box [box ndiff $device $x_left $nb $x_right [expr {$nb + $w}]]
+            } else {
+                set box [box pdiff $device $x_left [expr {$pt - $w}] $x_right $pt]
+            }
+            lappend shapes $box
+            lappend boxes $box
+        }
+    }
+
+    # Diffusion contacts and their li. A supply contact spans the shorter
+    # neighbour, a node contact the taller.
+    set straps [dict create]
+    set index 0
+    foreach column $columns {
+        set x [dict get $column x]
+        set extent {}
+        foreach row {n p} side {0 1} {
+            set net [dict get $column $row]
+            set widths {}
+            foreach neighbour [list [dict get $column left] [dict get $column right]] {
+                if {$neighbour ne "" && [lindex $neighbour $side] ne "-"} {
+                    lappend widths [dict get $devices [lindex $neighbour $side] width]
+                }
+            }
+            if {$widths eq ""} {
+                fail "column $index ($net) has no ${row}fet beside it"
+            }
+            set w [expr {[supply $net] ? [tcl::mathfunc::min {*}$widths] : [tcl::mathfunc::max {*}$widths]}]
+            if {$row eq "n"} {
+                set low [expr {$nb + $end}]
+                set high [expr {$nb + $w - $end}]
+                lappend shapes [box ndc $net [expr {$x - $half}] $low [expr {$x + $half}] $high]
+            } else {
+                set low [expr {$pt - $w + $end}]
+                set high [expr {$pt - $end}]
+                lappend shapes [box pdc $net [expr {$x - $half}] $low [expr {$x + $half}] $high]
+            }
+            lappend extent [list [expr {$low - $li_end}] [expr {$high + $li_end}]]
+        }
+        lassign $extent n_range p_range
+        if {[dict get $column link]} {
+            set strap [box li [dict get $column n] [expr {$x - $half}] [lindex $n_range 0] [expr {$x + $half}] [lindex $p_range 1]]
+            lappend shapes $strap
+            dict lappend straps [dict get $column n] [list $x [lindex $n_range 0] [lindex $p_range 1]]
+        } else {
+            foreach row {n p} range [list $n_range $p_range] {
+                set net [dict get $column $row]
+                lassign $range low high
+                if {[supply $net]} {
+                    if {$row eq "n"} {
+                        set low 0
+                    } else {
+                        set high $pitch
+                    }
+                }
+                lappend shapes [box li $net [expr {$x - $half}] $low [expr {$x + $half}] $high]
+                dict lappend straps $net [list $x $low $high]
+            }
+        }
+        incr index
+    }
+
+    # Wires and their members
+    set wires {}
+    set wanted [dict create]
+    foreach wire [dict get $spec wires] {
+        lassign $wire net y members
+        set y [height $rules $y]
+        lappend wires [list $net $y $members]
+        foreach member $members {
+            if {[dict exists $devices $member]} {
+                if {[dict get $devices $member gate] ne $net} {
+                    fail "wire $net lists $member, whose gate is [dict get $devices $member gate]"
+                }
+                if {[dict exists $wanted $member]} {
+                    fail "$member is on two wires"
+                }
+                dict set wanted $member $y
+            }
+        }
+    }
+    set overrides [expr {[dict exists $spec contacts] ? [dict get $spec contacts] : {}}]
+
+    # Gate contacts, each inside the window that licon.14 and psdm.5a leave
+    set reach_n [expr {$half + [dict get $rules contact_ndiff]}]
+    set reach_p [expr {$half + [dict get $rules contact_pdiff]}]
+    set placed_gates {}
+    foreach gate $gates {
+        set x [dict get $gate x]
+        set low -1e9
+        set high 1e9
+        foreach box $boxes {
+            lassign $box layer - bx0 by0 bx1 by1
+            if {$layer eq "ndiff" && $bx1 > $x - $reach_n + 1e-9 && $bx0 < $x + $reach_n - 1e-9} {
+                set low [expr {max($low, $by1 + $reach_n)}]
+            }
+            if {$layer eq "pdiff" && $bx1 > $x - $reach_p + 1e-9 && $bx0 < $x + $reach_p - 1e-9} {
+                set high [expr {min($high, $by0 - $reach_p)}]
+            }
+        }
+        set low [snap $low]
+        set high [snap $high]
+        set nfet [dict get $gate n]
+        set pfet [dict get $gate p]
+        set halves {}
+        if {$nfet ne "-" && $pfet ne "-" && [dict get $devices $nfet gate] eq [dict get $devices $pfet gate]} {
+            lappend halves [list $nfet both]
+        } else {
+            if {$nfet ne "-"} {lappend halves [list $nfet n]}
+            if {$pfet ne "-"} {lappend halves [list $pfet p]}
+        }
+        set contacts {}
+        foreach half_item $halves {
+            lassign $half_item device part
+            if {![dict exists $wanted $device]} {
+                fail "the gate of $device is on no wire"
+            }
+            set target [dict get $wanted $device]
+            set y [expr {min(max($target, $low), $high)}]
+            if {[dict exists $overrides $device]} {
+                set choice [dict get $overrides $device]
+                switch -- $choice {
+                    low {set y $low}
+                    high {set y $high}
+                    default {set y $choice}
+                }
+            }
+            if {$y < $low - 1e-9 || $y > $high + 1e-9} {
+                fail "gate of $device: contact at $y is outside its window $low to $high"
+            }
+            set net [dict get $devices $device gate]
+            lappend contacts [list $device $part $y]
+            lappend shapes [centred pc $net $x $y $half $half]
+            lappend shapes [centred poly $net $x $y $pad_x $pad_y]
+            lappend shapes [centred li $net $x $y $half $pad_y]
+            if {abs($target - $y) > 1e-9} {
+                lappend shapes [box li $net [expr {$x - $half}] [expr {min($y, $target) - $half}] \
+                    [expr {$x + $half}] [expr {max($y, $target) + $half}]]
+            }
+            set bottom [expr {$nb - [kit endcap]}]
+            set top [expr {$pt + [kit endcap]}]
+            switch -- $part {
+                both {lappend shapes [box poly $net [expr {$x - $poly_half}] $bottom [expr {$x + $poly_half}] $top]}
+                n {lappend shapes [box poly $net [expr {$x - $poly_half}] $bottom [expr {$x + $poly_half}] $y]}
+                p {lappend shapes [box poly $net [expr {$x - $poly_half}] $y [expr {$x + $poly_half}] $top]}
+            }
+        }
+        dict set gate contacts $contacts
+        dict set gate window [list $low $high]
+        lappend placed_gates $gate
+    }
+    set gates $placed_gates
+
+    # Met1 wires, an mcon or via at each member
+    set pad_in [expr {[kit m1_space] / 2.0 + [kit via] / 2.0}]
+    foreach wire $wires {
+        lassign $wire net y members
+        set xs {}
+        foreach member $members {
+            if {[dict exists $devices $member]} {
+                set x [dict get $placed $member]
+                lappend shapes {*}[mcon $net $x $y]
+            } elseif {$member eq "link"} {
+                set found 0
+                if {[dict exists $straps $net]} {
+                    foreach strap [dict get $straps $net] {
+                        lassign $strap x low high
+                        if {$y - $half >= $low - 1e-9 && $y + $half <= $high + 1e-9} {
+                            set found 1
+                            break
+                        }
+                    }
+                }
+                if {!$found} {
+                    fail "wire $net at $y: no strap of $net reaches that height"
+                }
+                lappend shapes {*}[mcon $net $x $y]
+            } elseif {$member eq "pin_left"} {
+                set x $pad_in
+                lappend shapes {*}[via $net $x $y y y]
+            } elseif {$member eq "pin_right"} {
+                set x [expr {$width - $pad_in}]
+                lappend shapes {*}[via $net $x $y y y]
+            } elseif {$member eq "spine"} {
+                set x [dict get $rules clk_x]
+                lappend shapes {*}[via $net $x $y x y]
+            } else {
+                fail "wire $net: unknown member $member"
+            }
+            lappend xs $x
+        }
+        # Pads too close for a plain wire between them are joined at pad
+        # height, so no notch is left between them
+        set pads {}
+        foreach shape $shapes {
+            lassign $shape layer owner sx0 sy0 sx1 sy1
+            if {$layer eq "m1" && $owner eq $net && abs(($sy0 + $sy1) / 2.0 - $y) < 1e-6} {
+                lappend pads [list $sx0 $sy0 $sx1 $sy1]
+            }
+        }
+        set pads [lsort -real -index 0 $pads]
+        foreach first [lrange $pads 0 end-1] second [lrange $pads 1 end] {
+            set gap [expr {[lindex $second 0] - [lindex $first 2]}]
+            if {$gap > 1e-9 && $gap < [kit m1_space] - 1e-9} {
+                lappend shapes [box m1 $net [lindex $first 2] [expr {max([lindex $first 1], [lindex $second 1])}] \
+                    [lindex $second 0] [expr {min([lindex $first 3], [lindex $second 3])}]]
+            }
+        }
+        set x_low [tcl::mathfunc::min {*}$xs]
+        set x_high [tcl::mathfunc::max {*}$xs]
+        set m1_half [expr {[kit m1_width] / 2.0}]
+        if {$x_high > $x_low} {
+            lappend shapes [box m1 $net $x_low [expr {$y - $m1_half}] $x_high [expr {$y + $m1_half}]]
+        }
+    }
+
+    # Rail mcons at each supply column whose pad keeps the met1 space from
+    # every other net's met1
+    set rail_contacts [list [expr {[dict get $rules tap_left] + [dict get $rules tap_width] / 2.0}]]
+    foreach column $columns {
+        if {![supply [dict get $column n]] || ![supply [dict get $column p]]} continue
+        set x [dict get $column x]
+        set clear 1
+        foreach y [list [dict get $rules rail_contact_y] [expr {$pitch - [dict get $rules rail_contact_y]}]] {
+            lassign [lindex [mcon VGND $x $y] 2] - - px0 py0 px1 py1
+            foreach shape $shapes {
+                lassign $shape layer net sx0 sy0 sx1 sy1
+                if {$layer ne "m1" || [supply $net]} continue
+                set dx [expr {max($px0, $sx0) - min($px1, $sx1)}]
+                set dy [expr {max($py0, $sy0) - min($py1, $sy1)}]
+                if {$dx < [kit m1_space] && $dy < [kit m1_space]} {
+                    set clear 0
+                }
+            }
+        }
+        if {$clear} {
+            lappend rail_contacts $x
+        }
+    }
+
+    return [dict create width $width columns $columns gates $gates shapes $shapes \
+        rail_contacts $rail_contacts last_diffusion $last]
+}
