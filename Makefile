@@ -7,7 +7,7 @@ CONFIG := signoff/cinder.toml
 
 LAYOUT_INPUTS := layout/draw.tcl layout/place.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
-.PHONY: all views extract count test unit signoff sizing sizing-lrff recheck study clean fresh
+.PHONY: all views extract count test unit signoff sizing sizing-lrff recheck clock-charge study clean fresh
 
 all: views extract
 
@@ -42,18 +42,23 @@ test: unit
 	$(MAKE) views extract count
 	$(MAKE) signoff
 
-# The TGFF sizing sweep on the extracted cell at the five balance corners. Its
-# pick is written into the CDL by an edit, and recheck then runs the cell drawn
-# at those sizes. Both are slow and not part of test.
+# The sizing sweep of a drawn cell on its extracted netlist at the balance
+# corners. Its pick is written into the CDL by an edit, and recheck then runs
+# the cell drawn at those sizes. Both are slow and not part of test.
+CELL ?= cinder_tgff_1b
 sizing: extract
-	$(TCLSH) sizing/tgff_sweep.tcl -jobs 4 -extracted build/extracted/cinder_tgff_1b.spice
+	$(TCLSH) sizing/sweep.tcl -cell $(CELL) -jobs 4 -extracted build/extracted/$(CELL).spice
 
 recheck: extract
-	$(TCLSH) sizing/tgff_recheck.tcl
+	$(TCLSH) sizing/recheck.tcl -cell $(CELL)
+
+# OLD names an extracted netlist of an earlier drawing of the same cell
+clock-charge: extract
+	$(TCLSH) sizing/clock_charge.tcl $(CELL) drawn=build/extracted/$(CELL).spice $(if $(OLD),old=$(OLD))
 
 # The LRFF is not drawn yet, so its sweep runs on the schematic alone
 sizing-lrff:
-	$(TCLSH) sizing/tgff_sweep.tcl -cell cinder_lrff_1b -jobs 3
+	$(TCLSH) sizing/sweep.tcl -cell cinder_lrff_1b -jobs 3
 
 # The LRFF study on the schematic at tt and ss. Each bench writes its section
 # into build/study and the report joins them, so the benches may run under -j.

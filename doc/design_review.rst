@@ -6,8 +6,8 @@ them worked out failing cases against it. The plan was changed for every case
 that held. This table keeps each case with its fix and the test or run that
 covers it, so we can see what is still open.
 
-Findings R1 to R11 come from the first design review and S1 to S3 from the
-second. Decks of the second review are in ``doc/review/`` and every command
+Findings R1 to R11 come from the first design review, S1 to S3 from the
+second and D1 to D4 from the review of the dense template. Decks of the second review are in ``doc/review/`` and every command
 below is run from the project root.
 
 .. list-table::
@@ -173,6 +173,47 @@ below is run from the project root.
        orientation still following the row and the spine fed from its end.
      - Fixed in the map of rules/template.tcl. The register is not built
        yet. Elmore estimate only, below.
+   * - D1
+     - At 0.46 um a transmission gate between two li1 links has no room for
+       its gate contacts: the links leave 0.29 um where a contact's li1 pad
+       and li.3 on both sides need 0.51 um.
+     - high
+     - A gate beside a link sits link_gate (0.34 um, li.1 and li.3) from it,
+       so a gate between two links is at 0.68 um on both sides. The
+       transmission gates' nfet and pfet halves are not staggered.
+     - ``place-link-1``, ``place-link-2`` and ``place-tgff-4`` in
+       tests/place.test, and the TGFF's drc in the whole ``signoff run``
+       (``make test``, DRC clean at 28 sites).
+   * - D2
+     - A hold-current limit of 100 pA lies below one off pfet's leakage, so
+       it fails every single-threshold circuit.
+     - high
+     - The dc_path row allows twice the summed off-state current of the
+       devices that are off in each state.
+     - The hold bench of the LRFF study (``make study``) judges every state
+       against that limit, and ``hold-dc-1``, ``hold-dc-2`` and
+       ``hold-state-table-1`` in tests/hold.test test it just at and just
+       past the limit.
+   * - D3
+     - MN1 (0.84 um) and MP1 (1.26 um) fill the bands, so two gate contacts
+       beside a shared supply column overlap and short CLK to CKB.
+     - medium
+     - A pair whose contacts stack beside a shared supply column keeps
+       Wn + Wp within pair_limit (1.62 um) and its contacts pair_window
+       (0.54 um) apart. A wider pair is drawn at pad_pitch (0.48 um), so its
+       two contacts sit side by side, instead of being split into fingers.
+     - ``place-pair-1`` to ``place-pair-4`` and ``place-tgff-2`` in
+       tests/place.test, and the TGFF's drc in ``make test``.
+   * - D4
+     - One gate pitch can't serve unequal neighbours or diffusion breaks:
+       0.46 um leaves poly 0.06 um from a taller diffusion, and one missing
+       gate leaves 0.21 um between diffusions.
+     - medium
+     - The rule table holds pitch_equal, pitch_unequal, pitch_span and
+       pitch_break (0.46, 0.475, 0.505 and 0.98 um), each with its rule.
+     - ``place-pitch-1`` to ``place-pitch-6`` and ``place-tgff-1`` in
+       tests/place.test, ``rules-13.1`` to ``rules-13.4`` in
+       tests/rules.test, and the TGFF's drc in ``make test``.
 
 S1. Short through the M repair
 ------------------------------

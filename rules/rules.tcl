@@ -142,6 +142,13 @@ proc cinder::rules::check {table} {
         || [dict get $table pdiff_top] >= [dict get $table pitch]} {
         fail "ndiff_bottom, nwell_bottom and pdiff_top must rise in that order inside the pitch"
     }
+    set pitches [lmap key {pitch_equal pitch_unequal pitch_span pitch_break} {dict get $table $key}]
+    if {$pitches ne [lsort -real $pitches]} {
+        fail "pitch_equal, pitch_unequal, pitch_span and pitch_break must not fall in that order"
+    }
+    if {abs(2 * [dict get $table contact_gate] - [dict get $table pitch_equal]) > 1e-9} {
+        fail "contact_gate must be half of pitch_equal"
+    }
     return $table
 }
 

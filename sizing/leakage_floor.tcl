@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here sizing.tcl]
-source [file join $here tgff_sweep.tcl]
+source [file join $here sweep.tcl]
 
 namespace eval cinder::floor {}
 

@@ -1,7 +1,7 @@
 # The sweep's clock-to-Q measures against the crossings of the same waveforms
 
 set cross_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $cross_root sizing tgff_sweep.tcl]
+source [file join $cross_root sizing sweep.tcl]
 
 # Times at which a sampled waveform crosses level in the given sense
 proc cross_times {times values level sense} {

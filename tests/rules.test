@@ -378,4 +378,26 @@ test rules-12.11 "a pitch under pdiff_top fails" -body {
     loadVariant {pitch 3.06}
 } -returnCodes error -result $order
 
+
+set falling "rules: pitch_equal, pitch_unequal, pitch_span and pitch_break must not fall in that order"
+
+test rules-13.1 "pitch_unequal just under pitch_equal fails" -body {
+    loadVariant {pitch_unequal 0.455}
+} -returnCodes error -result $falling
+
+test rules-13.2 "pitch_unequal at pitch_equal passes" -body {
+    dict get [loadVariant {pitch_unequal 0.46}] pitch_unequal
+} -result 0.46
+
+test rules-13.3 "pitch_break just under pitch_span fails" -body {
+    loadVariant {pitch_break 0.50}
+} -returnCodes error -result $falling
+
+test rules-13.4 "contact_gate off half the equal pitch fails" -body {
+    loadVariant {contact_gate 0.235}
+} -returnCodes error -result "rules: contact_gate must be half of pitch_equal"
+
+test rules-13.5 "a missing pair limit fails" -body {
+    loadText [withoutKey pair_limit]
+} -returnCodes error -result "rules: missing key pair_limit"
 cleanupTests

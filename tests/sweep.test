@@ -1,7 +1,7 @@
 # Per-cell sweep settings, the LRFF's swept devices, the pick and the report
 
 set sweep_root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $sweep_root sizing tgff_sweep.tcl]
+source [file join $sweep_root sizing sweep.tcl]
 set sweep_cases [file join $sweep_root tests cases]
 set sweep_corners {{tt_025C_1v80 tt 1.8 25} {ss_100C_1v60 ss 1.6 100}}
 
@@ -192,7 +192,7 @@ proc sweep_report {skewed_first} {
     set rows [list [dict create name cinder_lrff_1b_imbalance max 5 edges $edges] \
         [dict create name cinder_lrff_1b_imbalance_skewed max 20 edges $skewed]]
     set grids {{coarse "0.42, 0.63, 0.84" "0.42, 0.84, 1.26" 243 10 {MN9=0.42 MP9=0.42 MPS=1.26 MP3=1.26 MN12=0.84} 6.00}}
-    set all [cinder::sweep::report $path $point $edges $rows $grids {tclsh sizing/tgff_sweep.tcl -cell cinder_lrff_1b} "gmin=1e-15"]
+    set all [cinder::sweep::report $path $point $edges $rows $grids {tclsh sizing/sweep.tcl -cell cinder_lrff_1b} "gmin=1e-15"]
     set channel [open $path r]
     set text [read $channel]
     close $channel
@@ -234,7 +234,7 @@ tcltest::test sweep-main-2 {more jobs than corners is an error} -body {
 
 tcltest::test sweep-main-3 {an unknown option is an error} -body {
     cinder::sweep::main {-cells cinder_lrff_1b}
-} -returnCodes error -match glob -result {usage: tgff_sweep.tcl *}
+} -returnCodes error -match glob -result {usage: sweep.tcl *}
 
 tcltest::test sweep-main-4 {an unknown cell is an error} -body {
     cinder::sweep::main {-cell nokit_dff_1b}

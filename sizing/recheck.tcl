@@ -1,22 +1,22 @@
 #!/usr/bin/env tclsh
-# Clock-to-Q balance of the extracted TGFF at the five corners of the 5 % rows
+# Clock-to-Q balance of a drawn register cell at the corners of its two balance rows
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here tgff_sweep.tcl]
+source [file join $here sweep.tcl]
 
 namespace eval cinder::recheck {}
 
-# The extracted netlist, refused unless it is the TGFF with its wire resistance
-proc cinder::recheck::subckt {path} {
+# The extracted netlist, refused unless it is the cell with its wire resistance
+proc cinder::recheck::subckt {path {cell cinder_tgff_1b}} {
     if {![file readable $path]} {
         error "no extracted netlist at $path; run make extract first"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.subckt cinder_tgff_1b D CLK Q VPWR VGND$} $text]} {
-        error "$path has no .subckt cinder_tgff_1b D CLK Q VPWR VGND"
+    if {![regexp -line "^\\.subckt $cell D CLK Q VPWR VGND\$" $text]} {
+        error "$path has no .subckt $cell D CLK Q VPWR VGND"
     }
     if {![regexp -line {^Rw\d+ } $text]} {
         error "$path holds no wire resistance; the TGFF is extracted with parasitics = \"rc\""
@@ -27,24 +27,33 @@ proc cinder::recheck::subckt {path} {
 # The sweep's deck of one point, the widths the CDL has now
 proc cinder::recheck::deck {corner options} {
     global root
-    set widths [cinder::sweep::cdl_widths [file join $root cells cinder_tgff_1b.cdl]]
+    set widths [cinder::sweep::cdl_widths [file join $root cells $cinder::sweep::cell.cdl]]
     return [cinder::sweep::deck $corner [list $widths] $options 1p]
 }
 
 proc cinder::recheck::main {arguments} {
     global root env
-    if {[llength $arguments] > 0} {
-        error "usage: tgff_recheck.tcl"
+    set usage "usage: recheck.tcl ?-cell NAME?"
+    set cell cinder_tgff_1b
+    if {[llength $arguments] % 2} {
+        error $usage
     }
+    foreach {key value} $arguments {
+        switch -- $key {
+            -cell {set cell $value}
+            default {error $usage}
+        }
+    }
+    cinder::sweep::select $cell
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
     set options [cinder::spice_options [file join $root signoff cinder.toml]]
-    set path [file join $root build extracted cinder_tgff_1b.spice]
-    subckt $path
+    set path [file join $root build extracted $cell.spice]
+    subckt $path $cell
     set cinder::sweep::netlist $path
     set rows {}
-    foreach name {cinder_tgff_1b_imbalance cinder_tgff_1b_imbalance_skewed} {
+    foreach name [list ${cell}_imbalance ${cell}_imbalance_skewed] {
         lappend rows $name [cinder::sizing::read_row [file join $root signoff cinder.limits.toml] $name]
     }
 
@@ -86,13 +95,16 @@ proc cinder::recheck::main {arguments} {
         set all [expr {$all && $within}]
         lappend verdicts [format "For %s the worst corner is %s at %.2f %%, against the limit of %s %%." $name $worst $largest $limit]
     }
-    set widths [cinder::sweep::cdl_widths [file join $root cells cinder_tgff_1b.cdl]]
+    set widths [cinder::sweep::cdl_widths [file join $root cells $cell.cdl]]
+    set named [lmap device [dict keys $widths] {string cat "$device [dict get $widths $device]"}]
+    set name [cinder::sweep::setting name]
+    set command [expr {$cell eq "cinder_tgff_1b" ? "make recheck" : "make recheck CELL=$cell"}]
 
     set text {}
-    lappend text "<!-- Written by sizing/tgff_recheck.tcl; run make recheck to renew it. -->"
-    lappend text "# TGFF balance on the drawn cell"
+    lappend text "<!-- Written by sizing/recheck.tcl; run $command to renew it. -->"
+    lappend text "# $name balance on the drawn cell"
     lappend text ""
-    lappend text "The cell as drawn now (MN9 [dict get $widths MN9], MP9 [dict get $widths MP9], MN12 [dict get $widths MN12] and MP12 [dict get $widths MP12] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the corners of the specification's two balance rows. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0."
+    lappend text "The cell as drawn now ([join [lrange $named 0 end-1] {, }] and [lindex $named end] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the corners of the specification's two balance rows. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0."
     lappend text ""
     lappend text "| Row | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Limit (%) | Within limit |"
     lappend text "|---|---|---|---|---|---|---|"
@@ -100,8 +112,8 @@ proc cinder::recheck::main {arguments} {
     lappend text ""
     lappend text "[join $verdicts { }] [expr {$all ? "The drawn cell meets both rows." : "The drawn cell misses a row, so that row stays on the pending list."}]"
     lappend text ""
-    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d] with `make recheck` (`tclsh sizing/tgff_recheck.tcl`, options `$options`), from the project root."
-    set channel [open [file join $root doc tgff_recheck.md] w]
+    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d] with `$command` (`tclsh sizing/recheck.tcl -cell $cell`, options `$options`), from the project root."
+    set channel [open [file join $root doc [string tolower $name]_recheck.md] w]
     puts $channel [join $text \n]
     close $channel
     puts [join $lines \n]
@@ -110,7 +122,7 @@ proc cinder::recheck::main {arguments} {
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {cinder::recheck::main $argv} message]} {
-        puts stderr "tgff_recheck: $message"
+        puts stderr "recheck: $message"
         exit 1
     }
 }

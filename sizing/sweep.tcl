@@ -494,7 +494,7 @@ proc cinder::sweep::main {arguments} {
     variable cell
     variable range
     variable kinds
-    set usage "usage: tgff_sweep.tcl ?-cell NAME? ?-options STRING? ?-jobs N? ?-extracted NETLIST?"
+    set usage "usage: sweep.tcl ?-cell NAME? ?-options STRING? ?-jobs N? ?-extracted NETLIST?"
     set options ""
     set jobs 2
     set chosen cinder_tgff_1b
@@ -531,7 +531,7 @@ proc cinder::sweep::main {arguments} {
         dict set skewed name [setting skewed]
         lappend rows $skewed
     }
-    set command "tclsh sizing/tgff_sweep.tcl[expr {$named ? " -cell $cell" : ""}] -options \"$options\""
+    set command "tclsh sizing/sweep.tcl[expr {$named ? " -cell $cell" : ""}] -options \"$options\""
 
     if {$netlist eq ""} {
         # coarse grid

@@ -51,6 +51,6 @@ The edges above come from a separate run of the chosen point alone with a 1 ps t
 
 Made on 2026-12-20 with
 
-    tclsh sizing/tgff_sweep.tcl -cell cinder_lrff_1b -options "gmin=1e-15 abstol=1e-14"
+    tclsh sizing/sweep.tcl -cell cinder_lrff_1b -options "gmin=1e-15 abstol=1e-14"
 
 from the project root, with PDK_ROOT pointing at the PDK. Work files go to build/sizing/.
