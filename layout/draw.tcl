@@ -1,33 +1,13 @@
 # Drawing procs shared by the cell scripts, run inside Magic
 namespace eval cinder {
     variable here [file dirname [file normalize [info script]]]
-
-    # Kit rules the placement relies on, um
-    variable kit [dict create \
-        contact        0.17 \
-        diff_over      0.04 \
-        diff_over_end  0.06 \
-        li_over_end    0.08 \
-        poly_over      0.05 \
-        poly_over_end  0.08 \
-        endcap         0.13 \
-        contact_to_ndiff 0.19 \
-        contact_to_pdiff 0.235 \
-        diff_space     0.27 \
-        m1_over        0.03 \
-        m1_over_end    0.06 \
-        via            0.26 \
-        via_over_end   0.03 \
-        m1_width       0.14 \
-        m1_space       0.14]
 }
 source [file join $cinder::here .. rules rules.tcl]
 source [file join $cinder::here .. scripts count_devices.tcl]
 source [file join $cinder::here place.tcl]
 
 proc cinder::kit {key} {
-    variable kit
-    return [dict get $kit $key]
+    return [cinder::place::kit $key]
 }
 
 proc cinder::on_grid {value} {
@@ -114,52 +94,11 @@ proc cinder::strip {rules x} {
     rect metal2 [expr {$x - $half}] $end [expr {$x + $half}] [expr {[dict get $rules pitch] - $end}]
 }
 
-# Via from met1 to met2; each metal's pad is long along x or y
-proc cinder::via {x y {m1_along x} {m2_along y}} {
-    set half [expr {[kit via] / 2.0}]
-    set long [expr {$half + [kit via_over_end]}]
-    centred via1 $x $y $half $half
-    if {$m1_along eq "x"} {
-        centred metal1 $x $y $long $half
-    } else {
-        centred metal1 $x $y $half $long
-    }
-    if {$m2_along eq "y"} {
-        centred metal2 $x $y $half $long
-    } else {
-        centred metal2 $x $y $long $half
-    }
-}
-
-# Contact from li to met1, its met1 pad long along the track
-proc cinder::mcon {x y} {
-    set half [expr {[kit contact] / 2.0}]
-    centred mcon $x $y $half $half
-    centred li $x $y $half $half
-    centred metal1 $x $y [expr {$half + [kit m1_over_end]}] [expr {$half + [kit m1_over]}]
-}
-
-# Met1 track between two pad centres, half tall around y
-proc cinder::track {y x0 x1 {half ""}} {
-    if {$half eq ""} {
-        set half [expr {[kit m1_width] / 2.0}]
-    }
-    rect metal1 [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
-}
-
 # Vertical li from y0 to y1 at x
 proc cinder::li_column {x y0 y1} {
     set half [expr {[kit contact] / 2.0}]
     rect li [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
         [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
-# Gate contact: licon on a poly pad, with its li pad
-proc cinder::gate_contact {x y} {
-    set half [expr {[kit contact] / 2.0}]
-    centred pc $x $y $half $half
-    centred poly $x $y [expr {$half + [kit poly_over]}] [expr {$half + [kit poly_over_end]}]
-    centred li $x $y $half [expr {$half + [kit li_over_end]}]
 }
 
 proc cinder::pin {name layer x0 y0 x1 y1 index class use} {
