@@ -183,7 +183,7 @@ below is run from the project root.
        transmission gates' nfet and pfet halves are not staggered.
      - ``place-link-1``, ``place-link-2`` and ``place-tgff-4`` in
        tests/place.test, and the TGFF's drc in the whole ``signoff run``
-       (``make test``, DRC clean at 28 sites).
+       (``make test``, DRC clean at 27 sites).
    * - D2
      - A hold-current limit of 100 pA lies below one off pfet's leakage, so
        it fails every single-threshold circuit.

@@ -83,11 +83,12 @@ proc cinder::place::gate_widths {devices gate} {
 # spans the shorter device (supply) or the taller (node), which sets the pitch.
 # A pair too wide to stack its two gate contacts beside a supply column is
 # drawn at the pad pitch instead, so both contacts sit side by side.
-proc cinder::place::column_gaps {rules devices column left right {through {}}} {
+proc cinder::place::column_gaps {rules devices column left right {through {}} {shifts {0 0}}} {
     set base [dict get $rules contact_gate]
     set link [dict get $rules link_gate]
     if {[is_link $column]} {
-        return [list $link $link]
+        lassign $shifts left_shift right_shift
+        return [list [expr {$link - max(0.0, -$left_shift)}] [expr {$link - max(0.0, $right_shift)}]]
     }
     set gaps [supply_gaps $rules $devices $column $left $right]
     if {[lindex $left 0] in $through || [lindex $left 1] in $through} {
@@ -128,6 +129,70 @@ proc cinder::place::supply_gaps {rules devices column left right} {
         }
     }
     return [list $to_left $to_right]
+}
+
+# Shared gate with a link on one side and a supply column on the other: its
+# contact pad moves off the gate toward the supply column as far as poly.2
+# to the neighbour's gate (stacked contacts) or pad (side by side) allows, and
+# the gate moves that much closer to the link. Returns one signed shift per gate.
+proc cinder::place::pad_shifts {rules devices items through} {
+    set count [llength $items]
+    set shifts {}
+    for {set index 1} {$index < $count} {incr index 2} {
+        lappend shifts [pad_shift $rules $devices $items $through $index]
+    }
+    return $shifts
+}
+
+proc cinder::place::shifting {devices items through index} {
+    set gate [lindex $items $index]
+    lassign $gate nfet pfet
+    if {$nfet eq "-" || $pfet eq "-" || $nfet in $through || $pfet in $through} {
+        return 0
+    }
+    if {[dict get $devices $nfet gate] ne [dict get $devices $pfet gate]} {
+        return 0
+    }
+    set left [is_link [lindex $items [expr {$index - 1}]]]
+    set right [is_link [lindex $items [expr {$index + 1}]]]
+    if {$left && !$right} {
+        return 1
+    }
+    if {$right && !$left} {
+        return -1
+    }
+    return 0
+}
+
+proc cinder::place::pad_shift {rules devices items through index} {
+    set direction [shifting $devices $items $through $index]
+    if {$direction == 0} {
+        return 0
+    }
+    set most [expr {[dict get $rules link_gate] - [dict get $rules contact_gate]}]
+    set column_index [expr {$index + $direction}]
+    set partner_index [expr {$index + 2 * $direction}]
+    if {$partner_index > 0 && $partner_index < [llength $items]} {
+        set column [lindex $items $column_index]
+        set left [lindex $items [expr {min($index, $partner_index)}]]
+        set right [lindex $items [expr {max($index, $partner_index)}]]
+        set pitch [tcl::mathop::+ {*}[column_gaps $rules $devices $column $left $right $through]]
+        set pad_pitch [dict get $rules pad_pitch]
+        if {$pitch < $pad_pitch - 1e-9} {
+            # Stacked contacts: the pad clears the neighbour's gate line
+            set reach [expr {[kit contact] / 2.0 + [kit poly_over] + [kit gate_length] / 2.0 + [kit poly_space]}]
+            set most [expr {min($most, $pitch - $reach)}]
+        } else {
+            # Side by side: the pads share the room left over the pad pitch
+            set room [expr {$pitch - $pad_pitch}]
+            if {[shifting $devices $items $through $partner_index] == -$direction} {
+                set room [expr {$room / 2.0}]
+            }
+            set most [expr {min($most, $room)}]
+        }
+    }
+    set most [expr {floor($most / 0.005 + 1e-6) * 0.005}]
+    return [expr {$most > 0 ? $direction * $most : 0}]
 }
 
 # Check a run's items, then place it from the left diffusion edge x0.
@@ -172,6 +237,7 @@ proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
         }
     }
 
+    set shifts [pad_shifts $rules $devices $items $through]
     set x [expr {$x0 + $edge}]
     set columns {}
     set gates {}
@@ -179,7 +245,9 @@ proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
         set column [lindex $items $index]
         set left [expr {$index > 0 ? [lindex $items [expr {$index - 1}]] : ""}]
         set right [expr {$index + 1 < $count ? [lindex $items [expr {$index + 1}]] : ""}]
-        lassign [column_gaps $rules $devices $column $left $right $through] to_left to_right
+        set left_shift [expr {$index > 0 ? [lindex $shifts [expr {$index / 2 - 1}]] : 0}]
+        set right_shift [expr {$index + 1 < $count ? [lindex $shifts [expr {$index / 2}]] : 0}]
+        lassign [column_gaps $rules $devices $column $left $right $through [list $left_shift $right_shift]] to_left to_right
         if {$index > 0} {
             set x [expr {$x + $to_left}]
         }
@@ -188,14 +256,14 @@ proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
         if {$right ne ""} {
             set x [expr {$x + $to_right}]
             lassign $right nfet pfet
-            lappend gates [dict create x [snap $x] n $nfet p $pfet run $tag]
+            lappend gates [dict create x [snap $x] n $nfet p $pfet run $tag shift $right_shift]
         }
     }
     return [list $columns $gates [snap [expr {$x + $edge}]]]
 }
 
-# Gate pitch between two neighbouring gates of a run, and the least the rule
-# table allows for that pair
+# Least gate pitch the rule table allows for two neighbours by their widths;
+# a link's clearance is kept by the gate contacts, not by this pitch
 proc cinder::place::least_pitch {rules devices column left right} {
     set pitch [dict get $rules pitch_equal]
     lassign [gate_widths $devices $left] left_n left_p
@@ -203,9 +271,6 @@ proc cinder::place::least_pitch {rules devices column left right} {
     if {abs($left_n - $right_n) > 1e-9 || abs($left_p - $right_p) > 1e-9} {
         set node [expr {![supply [lindex $column 0]] || ![supply [lindex $column 1]]}]
         set pitch [dict get $rules [expr {$node ? "pitch_span" : "pitch_unequal"}]]
-    }
-    if {[is_link $column]} {
-        set pitch [expr {max($pitch, 2 * [dict get $rules link_gate])}]
     }
     return $pitch
 }
@@ -488,8 +553,10 @@ proc cinder::place::slice {rules devices spec} {
     set reach_n [expr {$half + [dict get $rules contact_ndiff]}]
     set reach_p [expr {$half + [dict get $rules contact_pdiff]}]
     set placed_gates {}
+    set pads [dict create]
     foreach gate $gates {
-        set x [dict get $gate x]
+        set gate_x [dict get $gate x]
+        set x [snap [expr {$gate_x + [dict get $gate shift]}]]
         set low -1e9
         set high 1e9
         foreach box $boxes {
@@ -533,6 +600,7 @@ proc cinder::place::slice {rules devices spec} {
             }
             set net [dict get $devices $device gate]
             lappend contacts [list $device $part $y]
+            dict set pads $device $x
             lappend shapes [centred pc $net $x $y $half $half]
             lappend shapes [centred poly $net $x $y $pad_x $pad_y]
             lappend shapes [centred li $net $x $y $half $pad_y]
@@ -543,9 +611,9 @@ proc cinder::place::slice {rules devices spec} {
             set bottom [expr {$nb - [kit endcap]}]
             set top [expr {$pt + [kit endcap]}]
             switch -- $part {
-                both {lappend shapes [box poly $net [expr {$x - $poly_half}] $bottom [expr {$x + $poly_half}] $top]}
-                n {lappend shapes [box poly $net [expr {$x - $poly_half}] $bottom [expr {$x + $poly_half}] $y]}
-                p {lappend shapes [box poly $net [expr {$x - $poly_half}] $y [expr {$x + $poly_half}] $top]}
+                both {lappend shapes [box poly $net [expr {$gate_x - $poly_half}] $bottom [expr {$gate_x + $poly_half}] $top]}
+                n {lappend shapes [box poly $net [expr {$gate_x - $poly_half}] $bottom [expr {$gate_x + $poly_half}] $y]}
+                p {lappend shapes [box poly $net [expr {$gate_x - $poly_half}] $y [expr {$gate_x + $poly_half}] $top]}
             }
         }
         dict set gate contacts $contacts
@@ -561,7 +629,7 @@ proc cinder::place::slice {rules devices spec} {
         set xs {}
         foreach member $members {
             if {[dict exists $devices $member]} {
-                set x [dict get $placed $member]
+                set x [dict get $pads $member]
                 lappend shapes {*}[mcon $net $x $y]
             } elseif {$member eq "link"} {
                 set found 0
@@ -594,15 +662,15 @@ proc cinder::place::slice {rules devices spec} {
         }
         # Pads too close for a plain wire between them are joined at pad
         # height, so no notch is left between them
-        set pads {}
+        set pad_boxes {}
         foreach shape $shapes {
             lassign $shape layer owner sx0 sy0 sx1 sy1
             if {$layer eq "m1" && $owner eq $net && abs(($sy0 + $sy1) / 2.0 - $y) < 1e-6} {
-                lappend pads [list $sx0 $sy0 $sx1 $sy1]
+                lappend pad_boxes [list $sx0 $sy0 $sx1 $sy1]
             }
         }
-        set pads [lsort -real -index 0 $pads]
-        foreach first [lrange $pads 0 end-1] second [lrange $pads 1 end] {
+        set pad_boxes [lsort -real -index 0 $pad_boxes]
+        foreach first [lrange $pad_boxes 0 end-1] second [lrange $pad_boxes 1 end] {
             set gap [expr {[lindex $second 0] - [lindex $first 2]}]
             if {$gap > 1e-9 && $gap < [kit m1_space] - 1e-9} {
                 lappend shapes [box m1 $net [lindex $first 2] [expr {max([lindex $first 1], [lindex $second 1])}] \

@@ -58,5 +58,5 @@ namespace eval cinder {
     dict set rules spine_end       0.07   ;# spine stops short of top and bottom
     dict set rules pin_inset       0.17   ;# D and Q pin centres inside the left and right sides
     dict set rules pin_track       1.19   ;# met1 track that D and Q land on
-    dict set rules clk_track       1.53   ;# met1 track that the CLK spine feeds
+    dict set rules clk_track       1.87   ;# met1 track that the CLK spine feeds
 }

@@ -80,9 +80,34 @@ tcltest::test place-link-1 {a gate between two links keeps li.3 from both} -body
     format "%.3f %.3f" [expr {$gate - [lindex $links 0]}] [expr {[lindex $links 1] - $gate}]
 } -result {0.340 0.340}
 
-tcltest::test place-link-2 {the least pitch beside a link is twice the link clearance} -body {
-    cinder::place::least_pitch $place_rules {} {B B} {- -} {- -}
-} -result 0.68
+tcltest::test place-link-2 {a shared gate between a link and a stacked pair moves its pad by the poly.2 room} -body {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.64] {*}[place_device mp1 A X VPWR 0.95] \
+        {*}[place_device mn2 B Y VGND 0.42] {*}[place_device mp2 B Y VPWR 0.63]]
+    cinder::place::pad_shifts $place_rules $devices {{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}} {}
+} -result {0.055 -0.055}
+
+tcltest::test place-link-3 {pads side by side at the pad pitch do not move} -body {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42] \
+        {*}[place_device mn2 B Y VGND 0.43] {*}[place_device mp2 B Y VPWR 1.25]]
+    cinder::place::pad_shifts $place_rules $devices {{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}} {}
+} -result {0 0}
+
+tcltest::test place-link-4 {a gate whose li runs through a row keeps its pad, and its neighbour moves into the room} -body {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.63] \
+        {*}[place_device mn2 B Y VGND 0.46] {*}[place_device mp2 B Y VPWR 1.22]]
+    cinder::place::pad_shifts $place_rules $devices {{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}} {MN1}
+} -result {0 -0.09}
+
+tcltest::test place-link-5 {the gate beside a link sits the link clearance less the pad's move} -body {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.64] {*}[place_device mp1 A X VPWR 0.95] \
+        {*}[place_device mn2 B Y VGND 0.42] {*}[place_device mp2 B Y VPWR 0.63]]
+    lassign [cinder::place::run $place_rules $devices {{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}} 1.0] columns gates
+    format %.3f [expr {[dict get [lindex $gates 0] x] - [dict get [lindex $columns 0] x]}]
+} -result 0.285
 
 # D3: two gate contacts beside a shared supply column
 
@@ -235,14 +260,15 @@ tcltest::test place-tgff-3 {the TGFF's li, met1 and poly keep their spaces} -bod
     cinder::place::spacing [dict get $plan shapes]
 } -result {}
 
-tcltest::test place-tgff-4 {every TGFF gate between two links keeps the link clearance} -body {
+tcltest::test place-tgff-4 {every TGFF gate contact keeps the link clearance from every link} -body {
     lassign [place_tgff] devices spec plan
     set faults {}
     set columns [dict get $plan columns]
     foreach gate [dict get $plan gates] {
+        set pad [expr {[dict get $gate x] + [dict get $gate shift]}]
         foreach column $columns {
             if {![dict get $column link]} continue
-            set gap [expr {abs([dict get $column x] - [dict get $gate x])}]
+            set gap [expr {abs([dict get $column x] - $pad)}]
             if {$gap < [dict get $place_rules link_gate] - 1e-9} {
                 lappend faults "[dict get $gate n] is $gap from the [dict get $column n] link"
             }

@@ -21,7 +21,7 @@ Other tools used where they lie on the machine: tclsh 8.6 with tcltest, Magic wi
 
 | Cell | Contents | Size (um) | Transistors | Clocked |
 |---|---|---|---|---|
-| cinder_tgff_1b | transmission-gate master-slave D flip-flop, one bit | 9.52 x 3.40 | 24 | 12 |
+| cinder_tgff_1b | transmission-gate master-slave D flip-flop, one bit | 9.18 x 3.40 | 24 | 12 |
 | cinder_endtap | end-cap tap slice, one bit tall | 1.02 x 3.40 | 0 | 0 |
 
 Sizes come from the LEF that the views step writes, and counts from `make count`. The other cells of the release are listed in signoff/pending until they are built.

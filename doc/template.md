@@ -14,8 +14,10 @@ The distance from a column to the gate beside it comes from the rule table, so t
 | unequal widths across a supply column | 0.475 | poly.7 on the taller diffusion, then poly.4; the contact spans the shorter device |
 | unequal widths across a node column | 0.505 | as above, with the contact spanning the taller device |
 | across a diffusion break | 0.98 | end contacts, licon.5a and difftap.3 |
-| gate beside a link | 0.34 | li.1 and li.3 between the gate contact's li1 and the link (review finding D1) |
+| gate contact beside a link | 0.34 | li.1 and li.3 between the contact's li1 and the link (review finding D1) |
 | pair too wide to stack its contacts | 0.48 | licon.8 pad and poly.2, contacts side by side (D3) |
+
+A shared gate with a link on one side and a supply column on the other has its contact pad moved off the gate line toward the supply column, as far as poly.2 allows to the neighbouring gate line (stacked contacts) or pad (side by side). The gate then sits that much closer to the link, 0.285 um instead of 0.34 um beside a stacked pair at 0.475 um. The pad still covers the gate line, so no poly jog is drawn.
 
 Two gates beside one supply column stack their contacts when both pairs keep Wn + Wp within 1.62 um, with the contacts 0.54 um apart. A wider pair is drawn at 0.48 um with its contacts side by side. That costs 0.005 to 0.02 um where a split into two fingers would cost a gate pitch, so the drawing procedures have no finger split yet.
 
@@ -25,19 +27,19 @@ Met1 wires sit on the 0.34 um track grid where their pads are far apart in x. Wh
 
 cinder_tgff_1b has two runs. The first holds the first clock inverter, the input inverter, the master and the slave (CKB, VGND, DB, MA, MF, VGND, MB, SA, SF, VGND and SB), and the second holds the second clock inverter and the output inverter (CKI, VGND and Q). One break is the least, because CKB, CKI, SB and Q each end a diffusion path. This order puts Q at the right side, D and CLK next to their pins on the left, and SB next to MN12 across the break.
 
-The cell is 9.52 um wide (28 sites, 32.37 um2) against a budget of 28 sites, and the drawing at 0.76 um was 12.24 um (41.62 um2). Its diffusion ends at 9.14 um, and the side margin brings that to 9.46 um. 27 sites would need 0.28 um less. The width adds up as follows.
+The cell is 9.18 um wide (27 sites, 31.21 um2) against a budget of 28 sites, and the drawing at 0.76 um was 12.24 um (41.62 um2). Its diffusion ends at 8.83 um, and the side margin brings that to 9.15 um. 26 sites would need 0.31 um less. The width adds up as follows.
 
 | Part | Width (um) | Set by |
 |---|---|---|
 | tap column and its space | 0.93 | tap_left, tap_width and difftap.3 |
-| 16 gate sides beside a link | 5.44 | li.1 and li.3 (0.34 each, against 0.23 at the contacted pitch) |
+| 16 gate sides beside a link | 5.13 | li.1 and li.3: eleven at 0.34, four at 0.285 and one at 0.25 where the contact pad has moved off the gate (poly.2), against 0.23 at the contacted pitch |
 | 8 gate sides beside a supply column | 2.00 | 0.23 each, with 0.045 for three unequal pairs (poly.7, poly.4), 0.02 for the MN10 and MN9 pair (pad pitch) and 0.11 for MN2, whose CKB li1 runs down past VGND (li.3) |
 | four diffusion ends | 0.50 | licon.5a past the end contacts |
 | the break | 0.27 | difftap.3 |
 | right side margin | 0.32 | side_margin (implant spacing to a neighbour) |
-| rounding to the site | 0.06 | the 0.34 um site |
+| rounding to the site | 0.03 | the 0.34 um site |
 
-The link clearance costs 1.76 um against the contacted pitch, so it is the rule that sets the width. The kit's dfxtp_1 avoids it by staggering the nfet and pfet halves of its clocked stages, which the drawing procedures do not do yet.
+The link clearance costs 1.45 um against the contacted pitch, so it is the rule that sets the width. Most of it sits at the four transmission gates, whose halves stand between two links on both sides. The kit's dfxtp_1 avoids that by staggering the nfet and pfet halves of its clocked stages, which the drawing procedures do not do yet.
 
 The clock inverters are smaller than on the old drawing (MN1 0.64 and MP1 0.95 um against 0.84 and 1.26 um, MN2 0.42 and MP2 0.63 um against 0.64 and 0.95 um), because the clock wires are about half as long. The CLK charge per rising edge over VDD, both drawings extracted and run in one ngspice session at tt_025C_1v80 (`make clock-charge OLD=...` with the old netlist extracted at commit 96db364), is 3.87 fF for the old drawing and 3.21 fF for the dense one. tests/charge.test holds both figures between the intrinsic gate charge of MN1 and MP1 and twice it, which is the hand check of this measure.
 
