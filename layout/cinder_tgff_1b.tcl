@@ -2,7 +2,6 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 set rules [cinder::rules::load]
-set devices [cinder::place::devices [file join $cinder::here .. cells cinder_tgff_1b.cdl] cinder_tgff_1b]
 
 # Two runs of shared diffusion, each column named by its nfet and pfet nets.
 # The first holds the first clock inverter, the input inverter, master and
@@ -18,19 +17,23 @@ set spec [dict create runs {
 # Met1 wires: net, height, and what each joins. The transmission gates'
 # nfet halves take CKB and CKI below the band, their pfet halves above it.
 # Wires whose pads line up in x are wire_pitch apart, not a track apart.
-dict set spec wires {
-    {CKB 0.51 {link MN4 MN11 MN2}}
-    {CKI 0.88 {link MN7 MN8}}
-    {D pin_track {pin_left MN3}}
-    {Q pin_track {link pin_right}}
-    {CLK clk_track {spine MN1}}
-    {MA 1.53 {link MN5}}
-    {SA 1.53 {link MN9}}
-    {MB 1.90 {link MN6}}
-    {SB 1.90 {link MN10 MN12}}
-    {CKI 2.52 {link MP4 MP11}}
-    {CKB 2.89 {link MP7 MP8}}
-}
+set apart [dict get $rules wire_pitch]
+set track [dict get $rules grid]
+set low_clock [expr {[dict get $rules track_offset] + $track}]
+set middle [expr {$low_clock + 3 * $track}]
+set high_clock [expr {$low_clock + 7 * $track}]
+dict set spec wires [list \
+    [list CKB $low_clock {link MN4 MN11 MN2}] \
+    [list CKI [expr {$low_clock + $apart}] {link MN7 MN8}] \
+    {D pin_track {pin_left MN3}} \
+    {Q pin_track {link pin_right}} \
+    {CLK clk_track {spine MN1}} \
+    [list MA $middle {link MN5}] \
+    [list SA $middle {link MN9}] \
+    [list MB [expr {$middle + $apart}] {link MN6}] \
+    [list SB [expr {$middle + $apart}] {link MN10 MN12}] \
+    [list CKI [expr {$high_clock - $apart}] {link MP4 MP11}] \
+    [list CKB $high_clock {link MP7 MP8}]]
 
 # Stacked pairs beside a shared supply column
 dict set spec contacts {MN1 high MN5 low}
@@ -38,16 +41,4 @@ dict set spec contacts {MN1 high MN5 low}
 # MN2 takes CKB from below the band, so its li runs past the VGND column
 dict set spec through {MN2}
 
-set plan [cinder::place::slice $rules $devices $spec]
-set width [dict get $plan width]
-set problems [cinder::place::spacing [dict get $plan shapes]]
-if {[llength $problems] > 0} {
-    error "cinder_tgff_1b: [join $problems {; }]"
-}
-
-cinder::start cinder_tgff_1b
-cinder::rails $rules $width [dict get $plan rail_contacts]
-cinder::taps $rules
-cinder::paint_shapes [dict get $plan shapes]
-cinder::slice_ports $rules $width
-cinder::row_cell $rules $width
+cinder::slice_cell cinder_tgff_1b $spec

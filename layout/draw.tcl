@@ -141,6 +141,32 @@ proc cinder::slice_ports {rules width} {
     pin VGND metal1 0 -$rail_half $width $rail_half 5 inout ground
 }
 
+# Place a one-bit slice from its spec and draw it. With plan_only set, as the
+# unit tests do outside Magic, the plan is returned and nothing is painted.
+proc cinder::slice_cell {name spec} {
+    variable here
+    variable plan_only
+    set rules [rules::load]
+    set devices [place::devices [file join $here .. cells $name.cdl] $name]
+    set plan [place::slice $rules $devices $spec]
+    set problems [place::spacing [dict get $plan shapes]]
+    if {[llength $problems] > 0} {
+        error "$name: [join $problems {; }]"
+    }
+    if {[info exists plan_only] && $plan_only} {
+        return $plan
+    }
+
+    set width [dict get $plan width]
+    start $name
+    rails $rules $width [dict get $plan rail_contacts]
+    taps $rules
+    paint_shapes [dict get $plan shapes]
+    slice_ports $rules $width
+    row_cell $rules $width
+    return $plan
+}
+
 # LEF properties of a row cell
 proc cinder::row_cell {rules width} {
     set scale 100.0

@@ -193,16 +193,12 @@ tcltest::test place-input-7 {a wire height that is no number and no rule is refu
 
 # The drawn TGFF
 
+# The cell script run with plan_only set, so nothing is painted
 proc place_tgff {} {
-    set channel [open [file join $::place_root layout cinder_tgff_1b.tcl]]
-    set text [read $channel]
-    close $channel
-    if {![regexp {(set spec \[dict create runs.*?dict set spec through \{[^\}]*\})} $text -> spec_text]} {
-        error "the TGFF layout script has no spec"
-    }
-    eval $spec_text
+    set cinder::plan_only 1
+    set plan [source [file join $::place_root layout cinder_tgff_1b.tcl]]
     set devices [cinder::place::devices [file join $::place_root cells cinder_tgff_1b.cdl] cinder_tgff_1b]
-    return [list $devices $spec [cinder::place::slice $::place_rules $devices $spec]]
+    return [list $devices {} $plan]
 }
 
 tcltest::test place-tgff-1 {no neighbouring gates of the TGFF sit under their least pitch} -body {
