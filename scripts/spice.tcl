@@ -4,6 +4,16 @@ namespace eval cinder {
     variable spice_root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+proc cinder::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Reads options = "..." from the [spice] table of a TOML file. Only the
 # plain one-line string form is accepted, because that is all the sign-off
 # configuration uses; anything else is an error rather than a guess.

@@ -16,20 +16,10 @@ namespace eval cinder::charge {
     variable window 0.5e-9
 }
 
-proc cinder::charge::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # One cell's extracted netlist with its .subckt renamed, so that two drawings
 # of one cell fit a deck
 proc cinder::charge::renamed {path cell name} {
-    set text [read_text $path]
+    set text [cinder::read_text $path]
     set header "^\\.subckt $cell D CLK Q VPWR VGND\$"
     if {[regsub -line -nocase $header $text ".subckt $name D CLK Q VPWR VGND" text] != 1} {
         error "$path has no .subckt $cell D CLK Q VPWR VGND"
@@ -159,7 +149,7 @@ proc cinder::charge::main {arguments} {
     close $channel
     file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
     cinder::spice_run [list $path] 1
-    set result [parse [read_text [file rootname $path].log] $names [lindex $corner 2]]
+    set result [parse [cinder::read_text [file rootname $path].log] $names [lindex $corner 2]]
     foreach name $names {
         puts [format "%s %.2f fF" $name [dict get $result $name]]
     }

@@ -20,12 +20,9 @@ proc cinder::study::fail {message} {
 }
 
 proc cinder::study::read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    if {[catch {cinder::read_text $path} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

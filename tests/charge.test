@@ -4,7 +4,7 @@ package require tcltest
 set charge_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $charge_root sizing clock_charge.tcl]
 set charge_cases [file join $charge_root tests cases]
-set charge_run [cinder::charge::read_text [file join $charge_cases charge_tgff.out]]
+set charge_run [cinder::read_text [file join $charge_cases charge_tgff.out]]
 
 tcltest::test charge-parse-1 {each copy's charge comes out over VDD in fF} -body {
     set result [cinder::charge::parse $charge_run {old new} 1.8]
