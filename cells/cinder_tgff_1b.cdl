@@ -26,13 +26,13 @@ MP7 MA CKB MF VPWR pfet_01v8 W=0.42 L=0.15
 MN8 SA CKI MB VGND nfet_01v8 W=0.64 L=0.15
 MP8 SA CKB MB VPWR pfet_01v8 W=0.64 L=0.15
 MN9 SB SA VGND VGND nfet_01v8 W=0.43 L=0.15
-MP9 SB SA VPWR VPWR pfet_01v8 W=1.25 L=0.15
+MP9 SB SA VPWR VPWR pfet_01v8 W=1.26 L=0.15
 MN10 SF SB VGND VGND nfet_01v8 W=0.42 L=0.15
 MP10 SF SB VPWR VPWR pfet_01v8 W=0.42 L=0.15
 MN11 SA CKB SF VGND nfet_01v8 W=0.42 L=0.15
 MP11 SA CKI SF VPWR pfet_01v8 W=0.42 L=0.15
 
 * output
-MN12 Q SB VGND VGND nfet_01v8 W=0.46 L=0.15
-MP12 Q SB VPWR VPWR pfet_01v8 W=1.22 L=0.15
+MN12 Q SB VGND VGND nfet_01v8 W=0.84 L=0.15
+MP12 Q SB VPWR VPWR pfet_01v8 W=1.18 L=0.15
 .ENDS cinder_tgff_1b

@@ -9,9 +9,9 @@ The sweep runs on the netlist that `signoff extract` writes from the layout (par
 | Device | Role | W (um) | L (um) |
 |---|---|---|---|
 | MN9 | slave inverter, pull-down | 0.43 | 0.15 |
-| MP9 | slave inverter, pull-up | 1.25 | 0.15 |
-| MN12 | output inverter, pull-down | 0.46 | 0.15 |
-| MP12 | output inverter, pull-up | 1.22 | 0.15 |
+| MP9 | slave inverter, pull-up | 1.26 | 0.15 |
+| MN12 | output inverter, pull-down | 0.84 | 0.15 |
+| MP12 | output inverter, pull-up | 1.18 | 0.15 |
 
 ## Edges at the chosen sizes
 
@@ -19,13 +19,15 @@ Extracted netlist, 50 ps clock transition (20 % to 80 % of a straight ramp), 5 f
 
 | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Within limit |
 |---|---|---|---|---|
-| tt_025C_1v80 | 285.8 | 285.5 | 0.11 | yes |
-| ss_100C_1v60 | 421.5 | 417.5 | 0.94 | yes |
-| ff_n40C_1v95 | 213.8 | 217.2 | 1.57 | yes |
-| tt_n40C_1v80 | 288.7 | 284.2 | 1.56 | yes |
-| tt_125C_1v80 | 283.1 | 287.1 | 1.40 | yes |
+| tt_025C_1v80 | 307.1 | 310.0 | 0.94 | yes |
+| ss_100C_1v60 | 450.9 | 444.7 | 1.40 | yes |
+| ff_n40C_1v95 | 229.5 | 231.3 | 0.76 | yes |
+| tt_n40C_1v80 | 309.7 | 315.1 | 1.72 | yes |
+| tt_125C_1v80 | 305.0 | 303.6 | 0.46 | yes |
 
-On the extracted netlist the chosen sizes meet the limit at all five corners. The worst corner is ff_n40C_1v95 at 1.57 %.
+On the extracted netlist the chosen sizes meet the limit at all five corners. The worst corner is tt_n40C_1v80 at 1.72 %.
+
+Note that MP9 (1.26 um) and MN12 (0.84 um) sit on the bounds that the cell height allows (nfet 0.42 to 0.84 um, pfet 0.42 to 1.26 um).
 
 ## Sweep
 
@@ -33,16 +35,16 @@ Each pass runs one ngspice session per corner, with every sizing point as its ow
 
 | Pass | MN9, MN12 (um) | MP9, MP12 (um) | Points | Time step limit (ps) | Pick | Worst imbalance (%) |
 |---|---|---|---|---|---|---|
-| extracted | MN9 0.42, MN12 0.42 to 0.84 by 0.07 | MP9 0.42 to 1.26 by 0.12, MP12 1.26 | 56 | 5 | MN9=0.42 MP9=1.26 MN12=0.42 MP12=1.26 | 2.90 |
-| refine 1 | pick +/- 0.03 | pick +/- 0.03 | 16 | 5 | MN9=0.42 MP9=1.26 MN12=0.45 MP12=1.23 | 1.75 |
-| refine 2 | pick +/- 0.01 | pick +/- 0.01 | 36 | 5 | MN9=0.43 MP9=1.25 MN12=0.46 MP12=1.22 | 1.59 |
+| extracted | MN9 0.43, MN12 0.42 to 0.84 by 0.07 | MP9 0.42 to 1.26 by 0.12, MP12 1.22 | 56 | 5 | MN9=0.43 MP9=1.26 MN12=0.84 MP12=1.22 | 2.17 |
+| refine 1 | pick +/- 0.03 | pick +/- 0.03 | 24 | 5 | MN9=0.43 MP9=1.26 MN12=0.84 MP12=1.19 | 1.83 |
+| refine 2 | pick +/- 0.01 | pick +/- 0.01 | 36 | 5 | MN9=0.43 MP9=1.26 MN12=0.84 MP12=1.18 | 1.71 |
 
 The edges above come from a separate run of the chosen point alone with a 1 ps time step limit. The simulator options were `gmin=1e-15 abstol=1e-14`, and every run folder holds the PDK's ngspice init file, which selects HSPICE compatibility. That mode also halves the time ngspice takes to read a deck with many copies (64 copies took 45 s with it and 93 s without).
 
 ## How it was made
 
-Made on 2026-12-19 with
+Made on 2026-12-20, on the cell drawn at commit 5c45e0c, with
 
-    tclsh sizing/tgff_sweep.tcl -options "gmin=1e-15 abstol=1e-14" -extracted build/extracted/cinder_tgff_1b.spice
+    tclsh sizing/sweep.tcl -cell cinder_tgff_1b -options "gmin=1e-15 abstol=1e-14" -extracted build/extracted/cinder_tgff_1b.spice
 
 from the project root, with PDK_ROOT pointing at the PDK. Work files go to build/sizing/.
