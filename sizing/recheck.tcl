@@ -31,6 +31,16 @@ proc cinder::recheck::deck {corner options} {
     return [cinder::sweep::deck $corner [list $widths] $options 1p]
 }
 
+# Which drawing was run: the commit, and whether the cell's sources differed from it
+proc cinder::recheck::drawing {} {
+    global root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "on a drawing outside git"
+    }
+    set changed [exec git -C $root status --porcelain -- cells layout rules]
+    return "on the cell drawn at commit $commit[expr {$changed eq "" ? "" : " with local changes to its sources"}]"
+}
+
 proc cinder::recheck::main {arguments} {
     global root env
     set usage "usage: recheck.tcl ?-cell NAME?"
@@ -112,7 +122,7 @@ proc cinder::recheck::main {arguments} {
     lappend text ""
     lappend text "[join $verdicts { }] [expr {$all ? "The drawn cell meets both rows." : "The drawn cell misses a row, so that row stays on the pending list."}]"
     lappend text ""
-    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d] with `$command` (`tclsh sizing/recheck.tcl -cell $cell`, options `$options`), from the project root."
+    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d], [drawing], with `$command` (`tclsh sizing/recheck.tcl -cell $cell`, options `$options`), from the project root."
     set channel [open [file join $root doc [string tolower $name]_recheck.md] w]
     puts $channel [join $text \n]
     close $channel

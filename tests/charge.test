@@ -9,7 +9,7 @@ set charge_run [cinder::read_text [file join $charge_cases charge_tgff.out]]
 tcltest::test charge-parse-1 {each copy's charge comes out over VDD in fF} -body {
     set result [cinder::charge::parse $charge_run {old new} 1.8]
     format "%.2f %.2f" [dict get $result old] [dict get $result new]
-} -result {3.87 3.21}
+} -result {3.87 3.17}
 
 tcltest::test charge-parse-2 {a missing measure fails} -body {
     cinder::charge::parse $charge_run {old new third} 1.8

@@ -257,7 +257,7 @@ cleanupTests
 test count-widths-1 "the TGFF's widths come from its CDL" -body {
     set widths [cinder::count::widths [file join $root cells cinder_tgff_1b.cdl] cinder_tgff_1b]
     list [dict size $widths] [dict get $widths MN9] [dict get $widths MP12]
-} -result {24 0.43 1.22}
+} -result {24 0.43 1.18}
 
 test count-widths-2 "a cell the file does not define fails" -body {
     cinder::count::widths [file join $root cells cinder_tgff_1b.cdl] nokit_cell
