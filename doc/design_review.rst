@@ -43,8 +43,9 @@ below is run from the project root.
      - TGFF: the sweep first ran on the schematic (worst 2.74 %), and the
        cell drawn at that pick read 5.9 to 6.9 % once extracted. The sweep
        now runs on the extracted netlist (``make sizing``, the TGFF sizing
-       report), and ``make recheck`` runs the cell drawn at its pick: 2.30 %
-       worst at tt_n40C_1v80, and 2.95 % at sf_025C_1v80 for the skewed row.
+       report), and ``make recheck`` runs the cell drawn at its pick. On the
+       dense drawing that reads 1.87 % worst at tt_n40C_1v80, and 2.42 % at
+       sf_025C_1v80 for the skewed row (TGFF balance on the drawn cell).
        The edges bench under the sign-off is not built yet. Other topologies
        are not yet covered, part not built.
    * - R3

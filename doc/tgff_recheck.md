@@ -15,4 +15,4 @@ The cell as drawn now (MN9 0.43, MP9 1.26, MN12 0.84 and MP12 1.18 um) is extrac
 
 For cinder_tgff_1b_imbalance the worst corner is tt_n40C_1v80 at 1.87 %, against the limit of 5 %. For cinder_tgff_1b_imbalance_skewed the worst corner is sf_025C_1v80 at 2.42 %, against the limit of 20 %. The drawn cell meets both rows.
 
-Made on 2026-12-20 with `make recheck` (`tclsh sizing/recheck.tcl -cell cinder_tgff_1b`, options `gmin=1e-15 abstol=1e-14`), from the project root.
+Made on 2026-12-20, on the cell drawn at commit 6e3d105, with `make recheck` (`tclsh sizing/recheck.tcl -cell cinder_tgff_1b`, options `gmin=1e-15 abstol=1e-14`), from the project root.
