@@ -43,6 +43,6 @@ The link clearance costs 1.45 um against the contacted pitch, so it is the rule 
 
 The clock inverters are smaller than on the old drawing (MN1 0.64 and MP1 0.95 um against 0.84 and 1.26 um, MN2 0.42 and MP2 0.63 um against 0.64 and 0.95 um), because the clock wires are about half as long. The CLK charge per rising edge over VDD, both drawings extracted and run in one ngspice session at tt_025C_1v80, is 3.87 fF for the old drawing and 3.17 fF for the dense one (`make clock-charge OLD=...`, with the old netlist extracted at commit 96db364 and the dense one at commit 3d4ac19). tests/charge.test holds both figures between the intrinsic gate charge of MN1 and MP1 and twice it, which is the hand check of this measure.
 
-The smaller clock inverters cost speed. The sizing sweep was run again on the dense drawing and moved MP9 to 1.26 um, MN12 to 0.84 um and MP12 to 1.18 um, two of them at the band limits (TGFF sizing report). The recheck then reads 307.0 ps rise and 310.4 ps fall at tt_025C_1v80, against 286.6 and 284.1 ps on the old drawing, and 1.87 % worst imbalance over the five corners of the 5 % row and 2.42 % at the skewed corners (TGFF balance on the drawn cell).
+The smaller clock inverters cost speed. The sizing sweep was run again on the dense drawing and moved MP9 to 1.26 um, MN12 to 0.84 um and MP12 to 1.18 um, two of them at the band limits (TGFF sizing report). The recheck then reads 307.0 ps rise and 310.4 ps fall at tt_025C_1v80, against 286.6 and 284.1 ps for the old drawing in its recheck at commit 96db364, and 1.87 % worst imbalance over the five corners of the 5 % row and 2.42 % at the skewed corners (TGFF balance on the drawn cell).
 
 The end-cap reads only the tap column, the rails and the side margin from the rule table. None of these moved, so it is unchanged.
