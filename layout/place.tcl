@@ -10,10 +10,8 @@ namespace eval cinder::place {
         poly_over_end 0.08 \
         endcap        0.13 \
         poly_past     0.25 \
-        poly_diff     0.075 \
         gate_length   0.15 \
         diff_space    0.27 \
-        li_width      0.17 \
         li_space      0.17 \
         poly_space    0.21 \
         m1_over       0.03 \
@@ -84,7 +82,6 @@ proc cinder::place::gate_widths {devices gate} {
 # A pair too wide to stack its two gate contacts beside a supply column is
 # drawn at the pad pitch instead, so both contacts sit side by side.
 proc cinder::place::column_gaps {rules devices column left right {through {}} {shifts {0 0}}} {
-    set base [dict get $rules contact_gate]
     set link [dict get $rules link_gate]
     if {[is_link $column]} {
         lassign $shifts left_shift right_shift
@@ -427,12 +424,6 @@ proc cinder::place::slice {rules devices spec} {
     # poly.7 from its own gate.
     set shapes {}
     set boxes {}
-    set index 0
-    foreach column $columns {
-        dict set column index $index
-        lset columns $index $column
-        incr index
-    }
     for {set index 0} {$index < [llength $columns]} {incr index} {
         set column [lindex $columns $index]
         set right [dict get $column right]
