@@ -36,7 +36,7 @@ proc cinder::place::snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
 
-# Drain, gate, source, model and width of every device of a cell's CDL
+# Drain, gate, source, model, width and length of every device of a cell's CDL
 proc cinder::place::devices {path cell} {
     set cells [cinder::count::parse [list $path]]
     if {![dict exists $cells $cell]} {
@@ -45,9 +45,9 @@ proc cinder::place::devices {path cell} {
     set devices [dict create]
     foreach item [dict get $cells $cell items] {
         if {[lindex $item 0] ne "M"} continue
-        lassign $item - name drain gate source body model width
+        lassign $item - name drain gate source body model width length
         dict set devices $name [dict create drain $drain gate $gate source $source \
-            model $model width $width kind [string index $model 0]]
+            model $model width $width length $length kind [string index $model 0]]
     }
     return $devices
 }

@@ -6,6 +6,7 @@ set root [file dirname $here]
 source [file join $here sizing.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts count_devices.tcl]
+source [file join $root layout place.tcl]
 
 namespace eval cinder::charge {
     variable corner {tt_025C_1v80 tt 1.8 25}
@@ -99,14 +100,10 @@ proc cinder::charge::gate_estimate {devices} {
 
 # The CLK devices of a cell's CDL as kind, W and L in um
 proc cinder::charge::clock_devices {cdl cell} {
-    set cells [cinder::count::parse [list $cdl]]
-    if {![dict exists $cells $cell]} {
-        error "$cdl has no .SUBCKT $cell"
-    }
     set devices {}
-    foreach item [dict get $cells $cell items] {
-        if {[lindex $item 0] eq "M" && [lindex $item 3] eq "CLK"} {
-            lappend devices [string index [lindex $item 6] 0] [lindex $item 7] [lindex $item 8]
+    dict for {name device} [cinder::place::devices $cdl $cell] {
+        if {[dict get $device gate] eq "CLK"} {
+            lappend devices [dict get $device kind] [dict get $device width] [dict get $device length]
         }
     }
     if {$devices eq ""} {

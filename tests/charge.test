@@ -55,3 +55,7 @@ tcltest::test charge-hand-2 {the dense drawing's charge is within a factor of tw
 tcltest::test charge-hand-3 {the gate charge of 1 um by 0.15 um of nfet is 1.25 fF} -body {
     format %.2f [cinder::charge::gate_estimate {n 1.0 0.15}]
 } -result 1.25
+
+tcltest::test charge-devices-1 {a cell with no device on CLK fails} -body {
+    cinder::charge::clock_devices [file join $charge_root cells cinder_endtap.cdl] cinder_endtap
+} -returnCodes error -result {cinder_endtap has no device with its gate on CLK}
