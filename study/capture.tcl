@@ -436,31 +436,18 @@ proc cinder::study::capture::main {arguments} {
     set root $cinder::study::root
     set folder [file join $root build study capture]
 
-    set decks [dict create]
-    set sizes [dict create]
-    set jobs {}
-    foreach cell [dict get $settings cells] {
-        set cdl [file join $root cells $cell.cdl]
-        foreach name [dict get $settings corners] {
-            set corner [cinder::study::corner $name]
-            set path [file join $folder ${name}_$cell.sp]
-            dict set decks $path [deck $cell $cdl $corner]
-            dict set sizes $cell [cinder::study::deck_widths [dict get $decks $path]]
-            lappend jobs [list $cell $cdl $corner]
-        }
-    }
-    set logs [cinder::study::run $decks [dict get $settings jobs]]
+    lassign [cinder::study::run_cells $settings $folder cinder::study::capture::deck] runs sizes
 
     set results {}
     set rows {}
-    foreach job $jobs log $logs {
-        lassign $job cell cdl corner
-        lassign $corner name - vdd
-        set text [cinder::study::read_log $log]
-        set result [judge [cinder::sizing::parse_measures $text] $cell $cdl $vdd]
+    foreach run $runs {
+        dict with run {
+            lassign $corner name - vdd
+            set result [judge [cinder::sizing::parse_measures $text] $cell $cdl $vdd]
+        }
         dict set result cell $cell
         dict set result corner $name
-        dict set result seconds [cinder::study::analysis_time $text]
+        dict set result seconds $seconds
         lappend results $result
         lappend rows [list ratioed_write $cell $name {*}[dict get $result row]]
     }

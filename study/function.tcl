@@ -463,30 +463,18 @@ proc cinder::study::function::main {arguments} {
     set folder [file join $root build study function]
     set copies [copies]
 
-    set decks [dict create]
-    set sizes [dict create]
-    set jobs {}
-    foreach cell [dict get $settings cells] {
-        foreach name [dict get $settings corners] {
-            set corner [cinder::study::corner $name]
-            set path [file join $folder ${name}_$cell.sp]
-            dict set decks $path [deck $cell [file join $root cells $cell.cdl] $corner $copies]
-            dict set sizes $cell [cinder::study::deck_widths [dict get $decks $path]]
-            lappend jobs [list $cell $corner]
-        }
-    }
-    set logs [cinder::study::run $decks [dict get $settings jobs]]
+    lassign [cinder::study::run_cells $settings $folder cinder::study::function::deck [list $copies]] runs sizes
 
     set results {}
     set rows {}
-    foreach job $jobs log $logs {
-        lassign $job cell corner
-        lassign $corner name - vdd
-        set text [cinder::study::read_log $log]
-        set result [judge [cinder::sizing::parse_measures $text] $copies $vdd]
+    foreach run $runs {
+        dict with run {
+            lassign $corner name - vdd
+            set result [judge [cinder::sizing::parse_measures $text] $copies $vdd]
+        }
         dict set result cell $cell
         dict set result corner $name
-        dict set result seconds [cinder::study::analysis_time $text]
+        dict set result seconds $seconds
         lappend results $result
         foreach key {function falling_edge} {
             lappend rows [list $key $cell $name {*}[dict get $result $key]]

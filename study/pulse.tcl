@@ -388,34 +388,17 @@ proc cinder::study::pulse::main {arguments} {
         dict set kit $name [kit_pulse [kit_path $name] sky130_fd_sc_hd__dfxtp_1 CLK]
     }
 
-    set decks [dict create]
-    set sizes [dict create]
-    set jobs {}
-    foreach cell [dict get $settings cells] {
-        if {[dict exists $settings cdl $cell]} {
-            set cdl [dict get $settings cdl $cell]
-        } else {
-            set cdl [file join $root cells $cell.cdl]
-        }
-        foreach name [dict get $settings corners] {
-            set corner [cinder::study::corner $name]
-            set path [file join $folder ${name}_$cell.sp]
-            dict set decks $path [deck $cell $cdl $corner $copies]
-            dict set sizes $cell [cinder::study::deck_widths [dict get $decks $path]]
-            lappend jobs [list $cell $corner]
-        }
-    }
-    set logs [cinder::study::run $decks [dict get $settings jobs]]
+    lassign [cinder::study::run_cells $settings $folder cinder::study::pulse::deck [list $copies]] runs sizes
 
     # A cell run from another file is a comparison, so it gets no row
     set results {}
     set rows {}
-    foreach job $jobs log $logs {
-        lassign $job cell corner
-        lassign $corner name - vdd
-        set text [cinder::study::read_log $log]
-        set needs [judge [cinder::sizing::parse_measures $text] $copies $vdd]
-        lappend results [dict create cell $cell corner $name needs $needs seconds [cinder::study::analysis_time $text]]
+    foreach run $runs {
+        dict with run {
+            lassign $corner name - vdd
+            set needs [judge [cinder::sizing::parse_measures $text] $copies $vdd]
+        }
+        lappend results [dict create cell $cell corner $name needs $needs seconds $seconds]
         lassign [worst [dict get $needs $largest]] direction width
         if {[dict exists $settings cdl $cell]} continue
         set load_text "[format %.0f [expr {$largest * 1e15}]] fF"

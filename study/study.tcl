@@ -248,6 +248,38 @@ proc cinder::study::run {decks jobs} {
     return [lmap path $paths {string cat [file rootname $path] .log}]
 }
 
+# One deck per cell and corner from the bench's deck command (called with
+# cell, CDL and corner, then extra), run at the settings' job count. A cell may
+# take its CDL from the settings' cdl table. Returns the runs, each a dict of
+# cell, cdl, corner, the ngspice output and its analysis time, and the device
+# widths of each cell's deck.
+proc cinder::study::run_cells {settings folder command {extra {}}} {
+    variable root
+    set decks [dict create]
+    set sizes [dict create]
+    set jobs {}
+    foreach cell [dict get $settings cells] {
+        set cdl [file join $root cells $cell.cdl]
+        if {[dict exists $settings cdl $cell]} {
+            set cdl [dict get $settings cdl $cell]
+        }
+        foreach name [dict get $settings corners] {
+            set corner [corner $name]
+            set path [file join $folder ${name}_$cell.sp]
+            dict set decks $path [{*}$command $cell $cdl $corner {*}$extra]
+            dict set sizes $cell [deck_widths [dict get $decks $path]]
+            lappend jobs [list $cell $cdl $corner]
+        }
+    }
+    set runs {}
+    foreach job $jobs log [run $decks [dict get $settings jobs]] {
+        lassign $job cell cdl corner
+        set text [read_log $log]
+        lappend runs [dict create cell $cell cdl $cdl corner $corner text $text seconds [analysis_time $text]]
+    }
+    return [list $runs $sizes]
+}
+
 proc cinder::study::read_log {path} {
     set text [read_text $path]
     foreach pattern {{Error[: ]} {[Ff]atal} {Simulation interrupted} {[Tt]imestep too small} {singular matrix}} {
