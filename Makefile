@@ -1,11 +1,11 @@
 # cinder-slice build
-CELLS := cinder_endtap cinder_tgff_1b
+CELLS := cinder_endtap cinder_tgff_1b cinder_lrff_1b cinder_lrffdt_1b
 STUDY_CELLS := cinder_lrff_1b cinder_lrffdt_1b cinder_tcff_1b
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/cinder.toml
 
-LAYOUT_INPUTS := layout/draw.tcl layout/place.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
+LAYOUT_INPUTS := layout/draw.tcl layout/place.tcl layout/lrff_floorplan.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
 .PHONY: all views extract count test unit signoff sizing sizing-lrff recheck clock-charge study clean fresh
 

@@ -112,7 +112,7 @@ proc cinder::pin {name layer x0 y0 x1 y1 index class use} {
 # Magic's name for each layer of a placed slice
 proc cinder::paint_shapes {shapes} {
     set layers [dict create ndiff ndiff pdiff pdiff ndc ndiffc pdc pdiffc poly poly pc pc \
-        li li mcon mcon m1 metal1 via via1 m2 metal2]
+        li li mcon mcon m1 metal1 via via1 m2 metal2 nfetlvt nfetlvt pfethvt pfethvt]
     foreach shape $shapes {
         lassign $shape layer net x0 y0 x1 y1
         rect [dict get $layers $layer] $x0 $y0 $x1 $y1

@@ -60,7 +60,12 @@ proc cinder::place::supply {net} {
 # A column is a link when one node reaches both rows through the band
 proc cinder::place::is_link {column} {
     lassign $column n p
-    return [expr {$n eq $p && ![supply $n]}]
+    return [expr {$n eq $p && ![supply $n] && $n ne "-"}]
+}
+
+# A column net of - leaves that row without diffusion at the column
+proc cinder::place::node {net} {
+    return [expr {![supply $net] && $net ne "-"}]
 }
 
 # Widths of a gate item, 0 where a row has no device
@@ -104,16 +109,21 @@ proc cinder::place::supply_gaps {rules devices column left right} {
     }
     lassign [gate_widths $devices $left] left_n left_p
     lassign [gate_widths $devices $right] right_n right_p
-    set node [expr {![supply [lindex $column 0]] || ![supply [lindex $column 1]]}]
-    set pitch [dict get $rules [expr {$node ? "pitch_span" : "pitch_unequal"}]]
     set to_left $base
     set to_right $base
-    if {$left_n > $right_n + 1e-9 || $left_p > $right_p + 1e-9} {
-        set to_right [expr {max($to_right, $pitch - $base)}]
+
+    # Row by row, where a device stands on both sides of the contact
+    foreach net $column left_w [list $left_n $left_p] right_w [list $right_n $right_p] {
+        if {$net eq "-" || $left_w == 0 || $right_w == 0} continue
+        set pitch [dict get $rules [expr {[node $net] ? "pitch_span" : "pitch_unequal"}]]
+        if {$left_w > $right_w + 1e-9} {
+            set to_right [expr {max($to_right, $pitch - $base)}]
+        }
+        if {$right_w > $left_w + 1e-9} {
+            set to_left [expr {max($to_left, $pitch - $base)}]
+        }
     }
-    if {$right_n > $left_n + 1e-9 || $right_p > $left_p + 1e-9} {
-        set to_left [expr {max($to_left, $pitch - $base)}]
-    }
+    set node [expr {[node [lindex $column 0]] || [node [lindex $column 1]]}]
     set limit [dict get $rules pair_limit]
     if {!$node && ($left_n + $left_p > $limit + 1e-9 || $right_n + $right_p > $limit + 1e-9)} {
         set short [expr {[dict get $rules pad_pitch] - $to_left - $to_right}]
@@ -126,6 +136,43 @@ proc cinder::place::supply_gaps {rules devices column left right} {
         }
     }
     return [list $to_left $to_right]
+}
+
+# A gate whose nfet and pfet take different gate nets
+proc cinder::place::split_gate {devices gate} {
+    lassign $gate nfet pfet
+    if {$nfet eq "-" || $pfet eq "-"} {
+        return 0
+    }
+    return [expr {[dict get $devices $nfet gate] ne [dict get $devices $pfet gate]}]
+}
+
+# Threshold group of a device, empty when it has none
+proc cinder::place::group {thresholds device} {
+    if {$device eq "-"} {
+        return ""
+    }
+    dict for {name members} $thresholds {
+        if {$device in $members} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# Least distance between the two gates beside a column: an implant edge
+# between them needs the threshold pitch of its row
+proc cinder::place::threshold_pitch {rules thresholds left right} {
+    set least 0.0
+    foreach row {0 1} key {vt_pitch_n vt_pitch_p} {
+        set a [lindex $left $row]
+        set b [lindex $right $row]
+        if {$a eq "-" || $b eq "-"} continue
+        if {[group $thresholds $a] ne [group $thresholds $b]} {
+            set least [expr {max($least, [dict get $rules $key])}]
+        }
+    }
+    return $least
 }
 
 # Shared gate with a link on one side and a supply column on the other: its
@@ -194,7 +241,7 @@ proc cinder::place::pad_shift {rules devices items through index} {
 
 # Check a run's items, then place it from the left diffusion edge x0.
 # Returns the columns and gates with their x, and the right diffusion edge.
-proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
+proc cinder::place::run {rules devices items x0 {tag 0} {through {}} {thresholds {}}} {
     if {[llength $items] < 3 || [llength $items] % 2 == 0} {
         fail "run $tag must alternate columns and gates, starting and ending with a column"
     }
@@ -234,7 +281,79 @@ proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
         }
     }
 
+    # A gate may stand in one row alone; the other row then has no
+    # diffusion there, or ends at one column and starts again at the next
+    for {set index 1} {$index < $count} {incr index 2} {
+        set gate [lindex $items $index]
+        if {[lindex $gate 0] eq "-" && [lindex $gate 1] eq "-"} {
+            fail "run $tag: a gate with no device; end the run instead"
+        }
+    }
+    for {set index 0} {$index < $count} {incr index 2} {
+        set column [lindex $items $index]
+        foreach net $column row {0 1} name {nfet pfet} {
+            set beside 0
+            foreach side {-1 1} {
+                set neighbour [expr {$index + $side}]
+                if {$neighbour > 0 && $neighbour < $count && [lindex $items $neighbour $row] ne "-"} {
+                    set beside 1
+                }
+            }
+            if {$net eq "-" && $beside} {
+                fail "run $tag: column [expr {$index / 2}] has no $name net but a $name beside it"
+            }
+            # A link may run on into a row where it has no device, as a strap
+            if {$net ne "-" && !$beside && ![is_link $column]} {
+                fail "run $tag: column [expr {$index / 2}] ($net) has no $name beside it"
+            }
+        }
+    }
+
+    # Distances from each column to the gates beside it, then the rows
+    # that break between two columns and the implant edges at a column
     set shifts [pad_shifts $rules $devices $items $through]
+    set gaps {}
+    for {set index 0} {$index < $count} {incr index 2} {
+        set column [lindex $items $index]
+        set left [expr {$index > 0 ? [lindex $items [expr {$index - 1}]] : ""}]
+        set right [expr {$index + 1 < $count ? [lindex $items [expr {$index + 1}]] : ""}]
+        set left_shift [expr {$index > 0 ? [lindex $shifts [expr {$index / 2 - 1}]] : 0}]
+        set right_shift [expr {$index + 1 < $count ? [lindex $shifts [expr {$index / 2}]] : 0}]
+        set pair [column_gaps $rules $devices $column $left $right $through [list $left_shift $right_shift]]
+        if {$left ne "" && $right ne ""} {
+            set least [threshold_pitch $rules $thresholds $left $right]
+            # A split gate has contacts at two heights, so its neighbour's
+            # contact can't stack clear of both: they sit side by side
+            if {[split_gate $devices $left] || [split_gate $devices $right]} {
+                set least [expr {max($least, [dict get $rules pad_pitch])}]
+            }
+            set short [expr {$least - [tcl::mathop::+ {*}$pair]}]
+            if {$short > 1e-9} {
+                set pair [list [expr {[lindex $pair 0] + $short / 2.0}] [expr {[lindex $pair 1] + $short / 2.0}]]
+            }
+        }
+        lappend gaps $pair
+    }
+    for {set index 1} {$index < $count} {incr index 2} {
+        set gate [lindex $items $index]
+        set before [lindex $items [expr {$index - 1}]]
+        set after [lindex $items [expr {$index + 1}]]
+        set broken 0
+        foreach row {0 1} {
+            if {[lindex $gate $row] eq "-" && [lindex $before $row] ne "-" && [lindex $after $row] ne "-"} {
+                set broken 1
+            }
+        }
+        if {!$broken} continue
+        set first [expr {($index - 1) / 2}]
+        set span [expr {[lindex $gaps $first 1] + [lindex $gaps [expr {$first + 1}] 0]}]
+        set short [expr {[dict get $rules column_break] - $span}]
+        if {$short > 1e-9} {
+            lset gaps $first 1 [expr {[lindex $gaps $first 1] + $short / 2.0}]
+            lset gaps [expr {$first + 1}] 0 [expr {[lindex $gaps [expr {$first + 1}] 0] + $short / 2.0}]
+        }
+    }
+
     set x [expr {$x0 + $edge}]
     set columns {}
     set gates {}
@@ -242,9 +361,8 @@ proc cinder::place::run {rules devices items x0 {tag 0} {through {}}} {
         set column [lindex $items $index]
         set left [expr {$index > 0 ? [lindex $items [expr {$index - 1}]] : ""}]
         set right [expr {$index + 1 < $count ? [lindex $items [expr {$index + 1}]] : ""}]
-        set left_shift [expr {$index > 0 ? [lindex $shifts [expr {$index / 2 - 1}]] : 0}]
         set right_shift [expr {$index + 1 < $count ? [lindex $shifts [expr {$index / 2}]] : 0}]
-        lassign [column_gaps $rules $devices $column $left $right $through [list $left_shift $right_shift]] to_left to_right
+        lassign [lindex $gaps [expr {$index / 2}]] to_left to_right
         if {$index > 0} {
             set x [expr {$x + $to_left}]
         }
@@ -376,6 +494,12 @@ proc cinder::place::slice {rules devices spec} {
     set pitch [dict get $rules pitch]
     set nb [dict get $rules ndiff_bottom]
     set pt [dict get $rules pdiff_top]
+    if {[dict exists $spec thresholds] && [dict size [dict get $spec thresholds]] > 0} {
+        # Threshold implants reach past the diffusion, so the bands step in
+        # from the rails to keep them apart from a mirrored neighbour's
+        set nb [dict get $rules implant_ndiff_bottom]
+        set pt [dict get $rules implant_pdiff_top]
+    }
     set edge [expr {[kit contact] / 2.0 + [kit diff_over]}]
     set half [expr {[kit contact] / 2.0}]
     set end [kit diff_over_end]
@@ -390,8 +514,20 @@ proc cinder::place::slice {rules devices spec} {
     set gates {}
     set tag 0
     set through [expr {[dict exists $spec through] ? [dict get $spec through] : {}}]
+    set thresholds [expr {[dict exists $spec thresholds] ? [dict get $spec thresholds] : {}}]
+    set implants [expr {[dict exists $spec implants] ? [dict get $spec implants] : {}}]
+    dict for {layer members} $implants {
+        if {$layer ni {nfetlvt pfethvt}} {
+            fail "implant layer $layer is neither nfetlvt nor pfethvt"
+        }
+        foreach device $members {
+            if {[group $thresholds $device] eq ""} {
+                fail "$device is drawn in $layer but has no threshold group to keep its spacing"
+            }
+        }
+    }
     foreach items [dict get $spec runs] {
-        lassign [run $rules $devices $items $x0 $tag $through] run_columns run_gates right
+        lassign [run $rules $devices $items $x0 $tag $through $thresholds] run_columns run_gates right
         lappend columns {*}$run_columns
         lappend gates {*}$run_gates
         set x0 [expr {$right + [kit diff_space]}]
@@ -445,14 +581,14 @@ proc cinder::place::slice {rules devices spec} {
             set before [dict get $column left]
             if {$before ne "" && [supply [lindex [list [dict get $column n] [dict get $column p]] $side]]} {
                 set other [lindex [gate_widths $devices $before] $side]
-                if {$other < $w - 1e-9} {
+                if {$other > 0 && $other < $w - 1e-9} {
                     set x_left [expr {max($x_left, $gate_x - $reach)}]
                 }
             }
             set after [dict get $next right]
             if {$after ne "" && [supply [lindex [list [dict get $next n] [dict get $next p]] $side]]} {
                 set other [lindex [gate_widths $devices $after] $side]
-                if {$other < $w - 1e-9} {
+                if {$other > 0 && $other < $w - 1e-9} {
                     set x_right [expr {min($x_right, $gate_x + $reach)}]
                 }
             }
@@ -475,11 +611,25 @@ proc cinder::place::slice {rules devices spec} {
         set extent {}
         foreach row {n p} side {0 1} {
             set net [dict get $column $row]
+            if {$net eq "-"} {
+                lappend extent {}
+                continue
+            }
             set widths {}
             foreach neighbour [list [dict get $column left] [dict get $column right]] {
                 if {$neighbour ne "" && [lindex $neighbour $side] ne "-"} {
                     lappend widths [dict get $devices [lindex $neighbour $side] width]
                 }
+            }
+            if {$widths eq "" && [dict get $column link]} {
+                # A link with no device in this row: its strap runs to the row's far contact end
+                if {$row eq "n"} {
+                    set end_y [expr {$nb + $end - $li_end}]
+                } else {
+                    set end_y [expr {$pt - $end + $li_end}]
+                }
+                lappend extent [list $end_y $end_y]
+                continue
             }
             if {$widths eq ""} {
                 fail "column $index ($net) has no ${row}fet beside it"
@@ -504,6 +654,7 @@ proc cinder::place::slice {rules devices spec} {
         } else {
             foreach row {n p} range [list $n_range $p_range] {
                 set net [dict get $column $row]
+                if {$net eq "-"} continue
                 lassign $range low high
                 if {[supply $net]} {
                     if {$row eq "n"} {
@@ -523,22 +674,54 @@ proc cinder::place::slice {rules devices spec} {
     set wires {}
     set wanted [dict create]
     foreach wire [dict get $spec wires] {
-        lassign $wire net y members
+        lassign $wire net y members layer
+        if {$layer eq ""} {
+            set layer m1
+        }
+        if {$layer ni {m1 m2}} {
+            fail "wire $net: layer $layer is neither m1 nor m2"
+        }
         set y [height $rules $y]
-        lappend wires [list $net $y $members]
+        lappend wires [list $net $y $members $layer]
         foreach member $members {
+            set at $y
+            if {[llength $member] > 1} {
+                if {$layer ne "m2"} {
+                    fail "wire $net: only a met2 wire drops to a member at its own height ($member)"
+                }
+                lassign $member member at
+            }
             if {[dict exists $devices $member]} {
                 if {[dict get $devices $member gate] ne $net} {
                     fail "wire $net lists $member, whose gate is [dict get $devices $member gate]"
                 }
-                if {[dict exists $wanted $member]} {
-                    fail "$member is on two wires"
-                }
-                dict set wanted $member $y
+                # A gate on two wires joins them through its li1
+                dict lappend wanted $member $at
             }
         }
     }
     set overrides [expr {[dict exists $spec contacts] ? [dict get $spec contacts] : {}}]
+
+    # Gates joined in poly to a neighbour of the same gate net: {device to}
+    set joins [dict create]
+    set joined_x [dict create]
+    if {[dict exists $spec poly_joins]} {
+        foreach pair [dict get $spec poly_joins] {
+            lassign $pair device to
+            foreach name [list $device $to] {
+                if {![dict exists $devices $name]} {
+                    fail "poly join names $name, which is not in the schematic"
+                }
+            }
+            if {[dict get $devices $device gate] ne [dict get $devices $to gate]} {
+                fail "poly join of $device and $to: their gates are different nets"
+            }
+            if {[dict exists $wanted $device]} {
+                fail "$device is joined in poly and also on a wire"
+            }
+            dict set joins $device $to
+        }
+    }
 
     # Gate contacts, each inside the window that licon.14 and psdm.5a leave
     set reach_n [expr {$half + [dict get $rules contact_ndiff]}]
@@ -573,10 +756,23 @@ proc cinder::place::slice {rules devices spec} {
         set contacts {}
         foreach half_item $halves {
             lassign $half_item device part
+            if {[dict exists $joins $device]} {
+                # Joined in poly to a neighbour's contact, drawn below
+                set net [dict get $devices $device gate]
+                set bottom [expr {$nb - [kit endcap]}]
+                set top [expr {$pt + [kit endcap]}]
+                if {$part ne "both"} {
+                    fail "$device is joined in poly but shares its gate line with another net"
+                }
+                lappend shapes [box poly $net [expr {$gate_x - $poly_half}] $bottom [expr {$gate_x + $poly_half}] $top]
+                dict set joined_x $device $gate_x
+                continue
+            }
             if {![dict exists $wanted $device]} {
                 fail "the gate of $device is on no wire"
             }
-            set target [dict get $wanted $device]
+            set targets [dict get $wanted $device]
+            set target [lindex $targets 0]
             set y [expr {min(max($target, $low), $high)}]
             if {[dict exists $overrides $device]} {
                 set choice [dict get $overrides $device]
@@ -595,9 +791,11 @@ proc cinder::place::slice {rules devices spec} {
             lappend shapes [centred pc $net $x $y $half $half]
             lappend shapes [centred poly $net $x $y $pad_x $pad_y]
             lappend shapes [centred li $net $x $y $half $pad_y]
-            if {abs($target - $y) > 1e-9} {
-                lappend shapes [box li $net [expr {$x - $half}] [expr {min($y, $target) - $half}] \
-                    [expr {$x + $half}] [expr {max($y, $target) + $half}]]
+            set reach_low [tcl::mathfunc::min $y {*}$targets]
+            set reach_high [tcl::mathfunc::max $y {*}$targets]
+            if {$reach_high - $reach_low > 1e-9} {
+                lappend shapes [box li $net [expr {$x - $half}] [expr {$reach_low - $half}] \
+                    [expr {$x + $half}] [expr {$reach_high + $half}]]
             }
             set bottom [expr {$nb - [kit endcap]}]
             set top [expr {$pt + [kit endcap]}]
@@ -613,50 +811,135 @@ proc cinder::place::slice {rules devices spec} {
     }
     set gates $placed_gates
 
-    # Met1 wires, an mcon or via at each member
+    # Poly strips from a joined gate line to its neighbour's contact pad
+    dict for {device to} $joins {
+        set found 0
+        foreach gate $gates {
+            foreach item [dict get $gate contacts] {
+                lassign $item name - y
+                if {$name eq $to} {
+                    set x [dict get $pads $to]
+                    set from [dict get $joined_x $device]
+                    set net [dict get $devices $to gate]
+                    lappend shapes [box poly $net [expr {min($from, $x) - $poly_half}] [expr {$y - $half}] \
+                        [expr {max($from, $x) + $poly_half}] [expr {$y + $half}]]
+                    set found 1
+                }
+            }
+        }
+        if {!$found} {
+            fail "poly join of $device: $to has no contact of its own"
+        }
+    }
+
+    # Threshold implants over the channels of the devices named
+    dict for {layer members} $implants {
+        foreach gate $gates {
+            foreach device [list [dict get $gate n] [dict get $gate p]] row {n p} {
+                if {$device ni $members} continue
+                if {($layer eq "nfetlvt") != ($row eq "n")} {
+                    fail "$device can't be drawn in $layer"
+                }
+                set w [dict get $devices $device width]
+                set gate_x [dict get $gate x]
+                if {$row eq "n"} {
+                    lappend shapes [box $layer $device [expr {$gate_x - $poly_half}] $nb [expr {$gate_x + $poly_half}] [expr {$nb + $w}]]
+                } else {
+                    lappend shapes [box $layer $device [expr {$gate_x - $poly_half}] [expr {$pt - $w}] [expr {$gate_x + $poly_half}] $pt]
+                }
+            }
+        }
+        foreach device $members {
+            if {![dict exists $placed $device]} {
+                fail "$device of the $layer list is not in the schematic"
+            }
+        }
+    }
+
+    # Wires, an mcon (met1) or an mcon and a via (met2) at each member
     set pad_in [expr {[kit m1_space] / 2.0 + [kit via] / 2.0}]
     foreach wire $wires {
-        lassign $wire net y members
+        lassign $wire net y members layer
         set xs {}
         foreach member $members {
+            set points {}
+            set at $y
+            set near ""
+            if {[llength $member] > 1} {
+                lassign $member member at near
+            }
             if {[dict exists $devices $member]} {
-                set x [dict get $pads $member]
-                lappend shapes {*}[mcon $net $x $y]
+                lappend points [dict get $pads $member]
             } elseif {$member eq "link"} {
-                set found 0
+                # Every strap of the net that reaches the member's height
                 if {[dict exists $straps $net]} {
                     foreach strap [dict get $straps $net] {
-                        lassign $strap x low high
-                        if {$y - $half >= $low - 1e-9 && $y + $half <= $high + 1e-9} {
-                            set found 1
-                            break
+                        lassign $strap strap_x low high
+                        if {$near ne "" && abs($strap_x - $near) > 0.1} continue
+                        if {$at - $half >= $low - 1e-9 && $at + $half <= $high + 1e-9} {
+                            lappend points $strap_x
                         }
                     }
                 }
-                if {!$found} {
+                if {$points eq ""} {
                     fail "wire $net at $y: no strap of $net reaches that height"
                 }
-                lappend shapes {*}[mcon $net $x $y]
-            } elseif {$member eq "pin_left"} {
-                set x $pad_in
-                lappend shapes {*}[via $net $x $y y y]
-            } elseif {$member eq "pin_right"} {
-                set x [expr {$width - $pad_in}]
-                lappend shapes {*}[via $net $x $y y y]
-            } elseif {$member eq "spine"} {
-                set x [dict get $rules clk_x]
-                lappend shapes {*}[via $net $x $y x y]
+            } elseif {$member eq "via"} {
+                # A via alone at x, where a met1 wire of the same net meets this met2 wire
+                if {$layer ne "m2" || $near eq ""} {
+                    fail "wire $net: a via member needs a met2 wire, a height and an x"
+                }
+                lappend shapes {*}[via $net $near $at x x]
+                if {abs($at - $y) > 1e-9} {
+                    set m2_half [expr {[kit via] / 2.0 + [kit via_over_end]}]
+                    lappend shapes [box m2 $net [expr {$near - $m2_half}] [expr {min($at, $y)}] \
+                        [expr {$near + $m2_half}] [expr {max($at, $y)}]]
+                }
+                lappend xs $near
+                continue
+            } elseif {[string match point=* $member]} {
+                # The wire runs on to x without a contact there
+                lappend xs [string range $member 6 end]
+                continue
+            } elseif {$member in {pin_left pin_right spine}} {
+                switch -- $member {
+                    pin_left {set x $pad_in}
+                    pin_right {set x [expr {$width - $pad_in}]}
+                    spine {set x [dict get $rules clk_x]}
+                }
+                if {$layer eq "m1"} {
+                    lappend shapes {*}[via $net $x $y [expr {$member eq "spine" ? "x" : "y"}] y]
+                } else {
+                    # The met2 wire runs into the strip itself
+                    set x [dict get $rules [expr {$member eq "spine" ? "clk_x" : "pin_inset"}]]
+                    if {$member eq "pin_right"} {
+                        set x [expr {$width - [dict get $rules pin_inset]}]
+                    }
+                }
+                lappend xs $x
+                continue
             } else {
                 fail "wire $net: unknown member $member"
             }
-            lappend xs $x
+            foreach x $points {
+                lappend shapes {*}[mcon $net $x $at]
+                if {$layer eq "m2"} {
+                    lappend shapes {*}[via $net $x $at x x]
+                    if {abs($at - $y) > 1e-9} {
+                        set m2_half [expr {[kit via] / 2.0 + [kit via_over_end]}]
+                        lappend shapes [box m2 $net [expr {$x - $m2_half}] [expr {min($at, $y)}] \
+                            [expr {$x + $m2_half}] [expr {max($at, $y)}]]
+                    }
+                }
+                lappend xs $x
+            }
         }
         # Pads too close for a plain wire between them are joined at pad
         # height, so no notch is left between them
         set pad_boxes {}
         foreach shape $shapes {
-            lassign $shape layer owner sx0 sy0 sx1 sy1
-            if {$layer eq "m1" && $owner eq $net && abs(($sy0 + $sy1) / 2.0 - $y) < 1e-6} {
+            lassign $shape shape_layer owner sx0 sy0 sx1 sy1
+            if {$shape_layer eq $layer && $owner eq $net && abs(($sy0 + $sy1) / 2.0 - $y) < 1e-6} {
                 lappend pad_boxes [list $sx0 $sy0 $sx1 $sy1]
             }
         }
@@ -664,7 +947,7 @@ proc cinder::place::slice {rules devices spec} {
         foreach first [lrange $pad_boxes 0 end-1] second [lrange $pad_boxes 1 end] {
             set gap [expr {[lindex $second 0] - [lindex $first 2]}]
             if {$gap > 1e-9 && $gap < [kit m1_space] - 1e-9} {
-                lappend shapes [box m1 $net [lindex $first 2] [expr {max([lindex $first 1], [lindex $second 1])}] \
+                lappend shapes [box $layer $net [lindex $first 2] [expr {max([lindex $first 1], [lindex $second 1])}] \
                     [lindex $second 0] [expr {min([lindex $first 3], [lindex $second 3])}]]
             }
         }
@@ -672,7 +955,18 @@ proc cinder::place::slice {rules devices spec} {
         set x_high [tcl::mathfunc::max {*}$xs]
         set m1_half [expr {[kit m1_width] / 2.0}]
         if {$x_high > $x_low} {
-            lappend shapes [box m1 $net $x_low [expr {$y - $m1_half}] $x_high [expr {$y + $m1_half}]]
+            lappend shapes [box $layer $net $x_low [expr {$y - $m1_half}] $x_high [expr {$y + $m1_half}]]
+        }
+    }
+
+    # Shapes drawn by hand in the cell's spec: {layer net x0 y0 x1 y1}
+    if {[dict exists $spec shapes]} {
+        foreach shape [dict get $spec shapes] {
+            lassign $shape layer net x0 y0 x1 y1
+            if {$layer ni {li m1 m2 mcon via poly}} {
+                fail "hand-drawn shape on unknown layer $layer"
+            }
+            lappend shapes [box $layer $net $x0 $y0 $x1 $y1]
         }
     }
 

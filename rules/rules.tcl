@@ -9,11 +9,11 @@ namespace eval cinder::rules {
         grid number track_offset track pitch grid site_name word site_width grid \
         row_orient orient register_rows rows driver_row row \
         rail_width number li_rail_width number rail_contact_y number \
-        gate_length number width_min number nfet_width_max number pfet_width_max number \
+        gate_length number width_min number implant_ndiff_bottom number implant_pdiff_top number nfet_width_max number pfet_width_max number \
         ndiff_bottom number pdiff_top number nwell_bottom number \
         nwell_over number side_margin number \
         pitch_equal number pitch_unequal number pitch_span number pitch_break number \
-        contact_gate number link_gate number contact_ndiff number contact_pdiff number \
+        contact_gate number column_break number vt_pitch_n number vt_pitch_p number link_gate number contact_ndiff number contact_pdiff number \
         pad_pitch number pair_window number pair_limit number wire_pitch number \
         tap_left number tap_width number tap_height number \
         met2_width number reset_x track clk_x track spine_end number \
@@ -142,12 +142,25 @@ proc cinder::rules::check {table} {
         || [dict get $table pdiff_top] >= [dict get $table pitch]} {
         fail "ndiff_bottom, nwell_bottom and pdiff_top must rise in that order inside the pitch"
     }
+    if {[dict get $table implant_ndiff_bottom] >= [dict get $table nwell_bottom]
+        || [dict get $table nwell_bottom] >= [dict get $table implant_pdiff_top]
+        || [dict get $table implant_pdiff_top] >= [dict get $table pitch]} {
+        fail "implant_ndiff_bottom, nwell_bottom and implant_pdiff_top must rise in that order inside the pitch"
+    }
     set pitches [lmap key {pitch_equal pitch_unequal pitch_span pitch_break} {dict get $table $key}]
     if {$pitches ne [lsort -real $pitches]} {
         fail "pitch_equal, pitch_unequal, pitch_span and pitch_break must not fall in that order"
     }
     if {abs(2 * [dict get $table contact_gate] - [dict get $table pitch_equal]) > 1e-9} {
         fail "contact_gate must be half of pitch_equal"
+    }
+    if {abs(2 * [dict get $table contact_gate] + [dict get $table column_break] - [dict get $table pitch_break]) > 1e-9} {
+        fail "pitch_break must be column_break and a contact_gate on each side"
+    }
+    foreach key {vt_pitch_n vt_pitch_p} {
+        if {[dict get $table $key] < [dict get $table pitch_equal]} {
+            fail "$key is under pitch_equal"
+        }
     }
     return $table
 }

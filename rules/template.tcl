@@ -26,6 +26,8 @@ namespace eval cinder {
     dict set rules pfet_width_max  1.26   ;# tallest pfet that fits its band
     dict set rules ndiff_bottom    0.32   ;# nfet band, from the VGND side
     dict set rules pdiff_top       3.08   ;# pfet band, from the VGND side
+    dict set rules implant_ndiff_bottom 0.37 ;# nfet band of a slice with threshold implants: LVTN 0.18 past it, lvtn.2 0.38 across the VGND rail
+    dict set rules implant_pdiff_top    3.03 ;# pfet band of a slice with threshold implants: HVTP 0.18 past it, hvtp.2 0.38 across the VPWR rail
     dict set rules nwell_bottom    1.57   ;# n-well edge, from the VGND side
     dict set rules nwell_over      0.19   ;# n-well past the VPWR edge
     dict set rules side_margin     0.32   ;# diffusion to a cell side or rail, keeps implants 0.38 apart
@@ -36,6 +38,9 @@ namespace eval cinder {
     dict set rules pitch_span      0.505  ;# shared contact spanning the taller device: poly.4 past its licon.5a 0.04
     dict set rules pitch_break     0.98   ;# across a break: end contacts, licon.5a on both and difftap.3 0.27
     dict set rules contact_gate    0.23   ;# diffusion contact centre to gate centre, half of pitch_equal
+    dict set rules column_break    0.52   ;# contact columns across a break in one row: licon.5a 0.04 past each end contact and difftap.3 0.27
+    dict set rules vt_pitch_n      0.565  ;# LVT nfet gate beside another nfet gate on one diffusion: lvtn.4b 0.18 and lvtn.3b 0.235 between the gates
+    dict set rules vt_pitch_p      0.51   ;# HVT pfet gate beside another pfet gate: hvtp.3 0.18 and hvtp.4 0.18 between the gates
 
     # Gate contacts and li1 links
     dict set rules link_gate       0.34   ;# li1 link to a gate contact beside it: li.1 0.17 and li.3 0.17

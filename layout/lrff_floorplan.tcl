@@ -1,0 +1,60 @@
+# Floorplan of the LRFF slices, shared by cinder_lrff_1b and cinder_lrffdt_1b,
+# so that the two cells have one footprint and differ in implants alone.
+
+# Three runs of shared diffusion. The first holds the input inverter, the
+# master with its footer (G) and the clocked pull-up network down to Y; the
+# second the write and keeper stack from X to F; the third the keeper
+# inverter and the output inverter, so that Q ends at the right side. A
+# column net of - leaves that row without diffusion; the X column that starts
+# the second run has no pfet beside it, so its li1 strap alone carries X up
+# to the pfet row.
+proc cinder::lrff_floorplan {} {
+    set spec [dict create runs {
+        {{DB DB} {MN1 MP1} {VGND X} {MNG MP5} {G Y} {MNM MP2} {M M} {MN2 -} {VGND -}
+         {MNF -} {F VPWR} {MNY MP4} {Y Y}}
+        {{X X} {MNX -} {MB MB} {MN6 MP6} {VGND VPWR} {MNW MP3} {W X} {MN7 MP7} {S S}
+         {MN9 MPS} {F X}}
+        {{QK QK} {MNK MPK} {VGND VPWR} {MN12 MP9} {Q Q}}
+    }]
+
+    # The dual-threshold cell's implant groups: the placement keeps the
+    # threshold pitch wherever a group changes, in both cells
+    dict set spec thresholds {
+        lvt {MNY MNF MN9 MN12}
+        hvt {MP1 MP2 MP6 MP4 MP5 MP7 MPK}
+    }
+
+    # Wire heights. Three met1 tracks cross the band; a split gate's nfet
+    # contact takes the low one and its pfet contact the middle or high one.
+    # X, Y and F also run over the diffusion rows, where only their columns
+    # reach. CLK, M, Y, MB and S cross the cell on met2 where the band is
+    # full, each dropping to its contacts at their own heights.
+    set low 1.12
+    set middle 1.53
+    set high [dict get [cinder::rules::load] clk_track]
+    dict set spec wires [list \
+        {D 1.145 {pin_left MN1}} \
+        {Q pin_track {link pin_right}} \
+        {X 2.89 {link}} \
+        {Y 2.55 {link}} \
+        {F 0.51 {link}} \
+        [list CLK $high [list spine {MNG 1.915} {MNF 1.915} {MNX 1.92}] m2] \
+        {DB 1.57 {link MP2 MN2}} \
+        [list MB 0.85 [list [list MNM $low] {MNY 1.515}] m2] \
+        {MB 1.515 {MNY link}} \
+        [list Y $low {link MNW}] \
+        [list Y 2.27 [list {link 2.55 4.3} [list MPS $high]] m2] \
+        [list M 0.51 [list link {MP3 1.865} [list MN9 $low]] m2] \
+        {QK 1.48 {MN7 link}} \
+        {S 2.55 {link point=8.15}} \
+        [list S 2.55 [list {via 2.55 8.15} [list MN12 $high]] m2]]
+
+    # Contacts held off their wire's height: a split gate's two contacts keep
+    # poly.2 between their pads and li.3 to the columns beside them
+    dict set spec contacts {MNG 1.835 MNM 1.145 MP2 1.685 MP3 1.785 MPS 1.795 MNF 1.835 MNY 1.295 MNW 1.145 MN9 1.145}
+
+    # MN6 and MNK take their gate through a poly strip to the next contact of
+    # the same net, where two contact pads would sit too close
+    dict set spec poly_joins {{MN6 MP3} {MNK MN12}}
+    return $spec
+}
