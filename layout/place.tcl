@@ -869,6 +869,9 @@ proc cinder::place::slice {rules devices spec} {
                 lassign $member member at near
             }
             if {[dict exists $devices $member]} {
+                if {![dict exists $pads $member]} {
+                    fail "wire $net lists $member, which has no contact of its own: its gate line takes the nfet's contact or a poly join"
+                }
                 lappend points [dict get $pads $member]
             } elseif {$member eq "link"} {
                 # Every strap of the net that reaches the member's height
@@ -899,7 +902,11 @@ proc cinder::place::slice {rules devices spec} {
                 continue
             } elseif {[string match point=* $member]} {
                 # The wire runs on to x without a contact there
-                lappend xs [string range $member 6 end]
+                set x [string range $member 6 end]
+                if {![string is double -strict $x]} {
+                    fail "wire $net: $member does not give an x"
+                }
+                lappend xs $x
                 continue
             } elseif {$member in {pin_left pin_right spine}} {
                 switch -- $member {

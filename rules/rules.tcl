@@ -142,10 +142,9 @@ proc cinder::rules::check {table} {
         || [dict get $table pdiff_top] >= [dict get $table pitch]} {
         fail "ndiff_bottom, nwell_bottom and pdiff_top must rise in that order inside the pitch"
     }
-    if {[dict get $table implant_ndiff_bottom] >= [dict get $table nwell_bottom]
-        || [dict get $table nwell_bottom] >= [dict get $table implant_pdiff_top]
+    if {[dict get $table implant_ndiff_bottom] >= [dict get $table implant_pdiff_top]
         || [dict get $table implant_pdiff_top] >= [dict get $table pitch]} {
-        fail "implant_ndiff_bottom, nwell_bottom and implant_pdiff_top must rise in that order inside the pitch"
+        fail "implant_ndiff_bottom and implant_pdiff_top must rise in that order inside the pitch"
     }
     set pitches [lmap key {pitch_equal pitch_unequal pitch_span pitch_break} {dict get $table $key}]
     if {$pitches ne [lsort -real $pitches]} {

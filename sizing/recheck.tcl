@@ -114,7 +114,7 @@ proc cinder::recheck::main {arguments} {
     lappend text "<!-- Written by sizing/recheck.tcl; run $command to renew it. -->"
     lappend text "# $name balance on the drawn cell"
     lappend text ""
-    lappend text "The cell as drawn now ([join [lrange $named 0 end-1] {, }] and [lindex $named end] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the corners of the specification's two balance rows. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0."
+    lappend text "The cell as drawn now ([join [lrange $named 0 end-1] {, }] and [lindex $named end] um) is extracted by `signoff extract` with parasitics = \"rc\" and run at the corners of the specification's two balance rows. The bench is the sizing sweep's: 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q, after two captures of 0, with a clock period of [cinder::sweep::spoken 1]."
     lappend text ""
     lappend text "| Row | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Limit (%) | Within limit |"
     lappend text "|---|---|---|---|---|---|---|"

@@ -16,6 +16,7 @@ namespace eval cinder::sweep {
     variable range {}
     variable kinds {}
     variable cells [dict create]
+    variable period 1.0
 }
 
 # Cells
@@ -55,6 +56,7 @@ dict set cinder::sweep::cells cinder_lrff_1b {
     }
     coarse {nfet 0.21 pfet 0.42}
     refinements {0.10 0.21 5p 0.05 0.10 5p 0.02 0.05 5p 0.01 0.02 5p 0.01 0.01 5p}
+    period 2.0
     design {The LRFF's two clock-to-Q edges take different paths. A captured 1 pulls S low through MN9 and the clocked footer MNF, and Q then rises through MP9. A captured 0 pulls Y low through MNY and MNF, Y turns on MPS, MPS pulls S high from X (held at VPWR through MP3), and Q then falls through MN12. The fall has one more stage and two pfets in series (MP3 and MPS), so at the CDL's first sizes (nfets 0.42 um, pfets 0.84 um) it is by far the slower edge, 184 ps against 110 ps at tt_025C_1v80. We sweep MN9 and MP9 on the rise path and MPS, MP3 and MN12 on the fall path. MNY and MNF keep 0.42 um. In a trial run of each candidate alone at its bounds, MNY at 0.84 um shortened the fall by only 2 ps at tt_025C_1v80, where MP3 at 1.26 um shortened it by 13 ps and MN12 at 0.84 um by 18 ps. MNF at 0.84 um shortened both edges by about 14 ps and adds clock load, so it does not help the balance. Every other device keeps its size in the CDL, and MNM, MNG, MPK, MNK and the master are not swept.}
     schematic_note {This is a schematic result. The LRFF is not drawn yet, so the sizes have not been run on an extracted netlist.}
 }
@@ -72,6 +74,8 @@ proc cinder::sweep::select {name} {
         error "no sweep settings for cell $name (known: [join [dict keys $cells] {, }])"
     }
     set settings [dict get $cells $name]
+    variable period
+    set period [expr {[dict exists $settings period] ? [dict get $settings period] : 1.0}]
     set devices [cdl_devices [file join $root cells $name.cdl] $name [dict keys [dict get $settings swept]]]
     set rules [cinder::count::rules]
     set low [dict get $rules width_min]
@@ -241,22 +245,53 @@ proc cinder::sweep::deck {corner points options tmax} {
         lappend copies "X$index d clk q$index vpwr 0 ${cell}_sized [join $params]"
         lappend copies "C$index q$index 0 $load"
         set half "[expr {$vdd / 2.0}]"
-        lappend measures ".meas tran rise_$index TRIG v(clk) VAL=$half RISE=3 TARG v(q$index) VAL=$half RISE=1 TD=2.45n"
-        lappend measures ".meas tran fall_$index TRIG v(clk) VAL=$half RISE=4 TARG v(q$index) VAL=$half FALL=1 TD=3.45n"
-        lappend measures ".meas tran before_$index FIND v(q$index) AT=2.45n"
-        lappend measures ".meas tran between_$index FIND v(q$index) AT=3.45n"
-        lappend measures ".meas tran after_$index FIND v(q$index) AT=4.45n"
+        lappend measures ".meas tran rise_$index TRIG v(clk) VAL=$half RISE=3 TARG v(q$index) VAL=$half RISE=1 TD=[at 2.45]"
+        lappend measures ".meas tran fall_$index TRIG v(clk) VAL=$half RISE=4 TARG v(q$index) VAL=$half FALL=1 TD=[at 3.45]"
+        lappend measures ".meas tran before_$index FIND v(q$index) AT=[at 2.45]"
+        lappend measures ".meas tran between_$index FIND v(q$index) AT=[at 3.45]"
+        lappend measures ".meas tran after_$index FIND v(q$index) AT=[at 4.45]"
         incr index
     }
 
     set channel [open [file join $here tgff_edges.sp.in] r]
     set template [read $channel]
     close $channel
-    return [string map [list \
+    return [string map [list @STIMULUS@ [stimulus] @STOP@ [at 4.5] \
         @CELL@ $cell @CORNER@ $name @COUNT@ [llength $points] @LIBRARY@ $library @PROCESS@ $process \
         @OPTIONS@ $options @TEMP@ $temp @VDD@ $vdd @RAMP@ [expr {$slew / 0.6}] \
         @SUBCKT@ $subckt @COPIES@ [join $copies \n] @TMAXOPT@ [expr {$tmax eq {} ? {} : "0 $tmax"}] \
         @MEASURES@ [join $measures \n]] $template]
+}
+
+# A time of the stimulus, given in clock periods of 1 ns and scaled to the
+# cell's period
+proc cinder::sweep::at {time} {
+    variable period
+    set value [expr {$time * $period}]
+    return "[format %g $value]n"
+}
+
+proc cinder::sweep::spoken {time} {
+    return "[string range [at $time] 0 end-1] ns"
+}
+
+# Two captures of 0 load a known value, then D = 1 is captured at the third
+# rising edge (rise) and D = 0 at the fourth (fall), each with 0.45 of a
+# period of setup.
+proc cinder::sweep::stimulus {} {
+    variable period
+    set clock {}
+    foreach start {0.5 1.5 2.5 3.5} {
+        set fall [expr {$start + 0.5}]
+        lappend clock "[at $start] 0 '[at $start]+ramp' {vdd} [at $fall] {vdd} '[at $fall]+ramp' 0"
+    }
+    set lines [list \
+        "* Two captures of 0 load a known value, then D = 1 is captured at [spoken 2.5]" \
+        "* (rise) and D = 0 at [spoken 3.5] (fall), each with about [spoken 0.45] of setup." \
+        "VCLK clk 0 PWL(0 0 [join [lrange $clock 0 1]]" \
+        "+ [join [lrange $clock 2 3]])" \
+        "VD d 0 PWL(0 0 [at 2.05] 0 '[at 2.05]+ramp' {vdd} [at 3.05] {vdd} '[at 3.05]+ramp' 0)"]
+    return [join $lines \n]
 }
 
 # Runs

@@ -272,3 +272,310 @@ tcltest::test place-tgff-4 {every TGFF gate contact keeps the link clearance fro
     }
     set faults
 } -result {}
+
+# One-row gates and diffusion breaks
+
+# Distance between two columns of a run
+proc place_columns {columns first second} {
+    return [format %.3f [expr {[dict get [lindex $columns $second] x] - [dict get [lindex $columns $first] x]}]]
+}
+
+# An inverter, then a lone nfet whose pfet row is empty
+proc place_lone {last} {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42] \
+        {*}[place_device mn2 VGND Y B 0.42]]
+    return [cinder::place::run $::place_rules $devices \
+        [list {A A} {MN1 MP1} {VGND VPWR} {MN2 -} $last] 1.0]
+}
+
+tcltest::test place-row-1 {a lone nfet before a column with no pfet net leaves its columns at the equal pitch} -body {
+    lassign [place_lone {B -}] columns gates
+    list [place_columns $columns 1 2] [dict get [lindex $gates 1] p]
+} -result {0.460 -}
+
+tcltest::test place-row-2 {a pfet row that breaks at a lone nfet spreads its columns to the column break} -body {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42] \
+        {*}[place_device mn2 VGND Y B 0.42] \
+        {*}[place_device mn3 B Z C 0.42] {*}[place_device mp3 D Z C 0.42]]
+    lassign [cinder::place::run $place_rules $devices \
+        {{A A} {MN1 MP1} {VGND VPWR} {MN2 -} {B D} {MN3 MP3} {C C}} 1.0] columns gates
+    place_columns $columns 1 2
+} -result 0.520
+
+tcltest::test place-row-3 {a link with no pfet beside it passes as a strap} -body {
+    lassign [place_lone {B B}] columns gates
+    dict get [lindex $columns 2] link
+} -result 1
+
+tcltest::test place-row-4 {a column net with no device beside it in that row is refused} -body {
+    place_lone {B D}
+} -returnCodes error -result {place: run 0: column 2 (D) has no pfet beside it}
+
+tcltest::test place-row-5 {a gate with no device in either row is refused} -body {
+    set devices [dict create {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42]]
+    cinder::place::run $place_rules $devices {{A A} {MN1 MP1} {VGND VPWR} {- -} {B B}} 1.0
+} -returnCodes error -result {place: run 0: a gate with no device; end the run instead}
+
+tcltest::test place-row-6 {a pfet beside a column with no pfet net is refused} -body {
+    set devices [dict create {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42]]
+    cinder::place::run $place_rules $devices {{A A} {MN1 MP1} {VGND -}} 1.0
+} -returnCodes error -result {place: run 0: MP1 joins A and VPWR, not the columns beside it (- and A)}
+
+# A device must name the net - itself to get past the terminal check
+tcltest::test place-row-7 {an nfet tied to a column with no nfet net is refused} -body {
+    set devices [dict create {*}[place_device mn1 A X - 0.42] {*}[place_device mp1 A X VPWR 0.42]]
+    cinder::place::run $place_rules $devices {{A A} {MN1 MP1} {- VPWR}} 1.0
+} -returnCodes error -result {place: run 0: column 1 has no nfet net but a nfet beside it}
+
+# Threshold pitch
+
+# Gate pitch of two inverters on one supply column, with threshold groups
+proc place_groups {thresholds {widths {0.42 0.42 0.42 0.42}}} {
+    lassign $widths wn1 wp1 wn2 wp2
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND $wn1] {*}[place_device mp1 A X VPWR $wp1] \
+        {*}[place_device mn2 B Y VGND $wn2] {*}[place_device mp2 B Y VPWR $wp2]]
+    lassign [cinder::place::run $::place_rules $devices \
+        {{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}} 1.0 0 {} $thresholds] columns gates
+    return [format %.3f [expr {[dict get [lindex $gates 1] x] - [dict get [lindex $gates 0] x]}]]
+}
+
+tcltest::test place-vt-1 {an LVT nfet on the left keeps the nfet threshold pitch} -body {
+    place_groups {lvt MN1}
+} -result 0.565
+
+tcltest::test place-vt-2 {an LVT nfet on the right keeps the nfet threshold pitch} -body {
+    place_groups {lvt MN2}
+} -result 0.565
+
+tcltest::test place-vt-3 {an HVT pfet on the left keeps the pfet threshold pitch} -body {
+    place_groups {hvt MP1}
+} -result 0.510
+
+tcltest::test place-vt-4 {an HVT pfet on the right keeps the pfet threshold pitch} -body {
+    place_groups {hvt MP2}
+} -result 0.510
+
+tcltest::test place-vt-5 {edges in both rows take the larger threshold pitch} -body {
+    place_groups {lvt MN1 hvt MP2}
+} -result 0.565
+
+tcltest::test place-vt-6 {neighbours in the same groups keep the equal pitch} -body {
+    place_groups {lvt {MN1 MN2} hvt {MP1 MP2}}
+} -result 0.460
+
+tcltest::test place-vt-7 {two named groups in one row keep the threshold pitch} -body {
+    place_groups {fast MN1 slow MN2}
+} -result 0.565
+
+tcltest::test place-vt-8 {a taller LVT nfet takes the threshold pitch over the unequal pitch} -body {
+    list [place_groups {} {0.64 0.42 0.42 0.42}] [place_groups {lvt MN1} {0.64 0.42 0.42 0.42}]
+} -result {0.475 0.565}
+
+tcltest::test place-vt-9 {an HVT edge beside a wide pair takes the threshold pitch over the pad pitch} -body {
+    list [place_groups {} {0.84 1.26 0.42 0.42}] [place_groups {hvt MP2} {0.84 1.26 0.42 0.42}]
+} -result {0.480 0.510}
+
+# Split gates
+
+# Gate pitch of two inverters, one of them split with its pfet on gate Z
+proc place_split {side {thresholds {}}} {
+    set left [expr {$side eq "left" ? "Z" : "X"}]
+    set right [expr {$side eq "right" ? "Z" : "Y"}]
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A $left VPWR 0.42] \
+        {*}[place_device mn2 B Y VGND 0.42] {*}[place_device mp2 B $right VPWR 0.42]]
+    lassign [cinder::place::run $::place_rules $devices \
+        {{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}} 1.0 0 {} $thresholds] columns gates
+    return [format %.3f [expr {[dict get [lindex $gates 1] x] - [dict get [lindex $gates 0] x]}]]
+}
+
+tcltest::test place-split-1 {a split gate on the left puts its neighbour at the pad pitch} -body {
+    place_split left
+} -result 0.480
+
+tcltest::test place-split-2 {a split gate on the right puts its neighbour at the pad pitch} -body {
+    place_split right
+} -result 0.480
+
+tcltest::test place-split-3 {a threshold pitch past the pad pitch wins beside a split gate} -body {
+    place_split left {lvt MN2}
+} -result 0.565
+
+# Slices with implants, met2 wires and poly joins
+
+# Two inverters on one supply column drawn as a slice, spec keys overridden by args
+proc place_inverters {args} {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42] \
+        {*}[place_device mn2 B Y VGND 0.42] {*}[place_device mp2 B Y VPWR 0.42]]
+    set spec [dict create runs {{{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B}}} \
+        wires {{X 1.19 {MN1}} {Y 1.87 {MN2}}} {*}$args]
+    return [cinder::place::slice $::place_rules $devices $spec]
+}
+
+# Shapes of a plan on one layer, optionally of one net
+proc place_layer {plan layer {net ""}} {
+    set found {}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] ne $layer || ($net ne "" && [lindex $shape 1] ne $net)} continue
+        lappend found [list [lindex $shape 1] {*}[lmap value [lrange $shape 2 end] {format %.3f $value}]]
+    }
+    return $found
+}
+
+tcltest::test place-implant-1 {implants cover each named channel, gate length by device width} -body {
+    set plan [place_inverters thresholds {lvt MN1 hvt MP2} implants {nfetlvt MN1 pfethvt MP2}]
+    set gates [dict get $plan gates]
+    set found {}
+    foreach layer {nfetlvt pfethvt} gate [list [lindex $gates 0] [lindex $gates 1]] {
+        lassign [lindex [place_layer $plan $layer] 0] device x0 y0 x1 y1
+        lappend found $device [format %.3f [expr {$x0 - [dict get $gate x]}]] \
+            [format %.3f [expr {$x1 - [dict get $gate x]}]] $y0 $y1
+    }
+    set found
+} -result {MN1 -0.075 0.075 0.370 0.790 MP2 -0.075 0.075 2.610 3.030}
+
+tcltest::test place-implant-2 {an implant layer other than nfetlvt and pfethvt is refused} -body {
+    place_inverters thresholds {lvt MN1} implants {nfethvt MN1}
+} -returnCodes error -result {place: implant layer nfethvt is neither nfetlvt nor pfethvt}
+
+tcltest::test place-implant-3 {an implanted device without a threshold group is refused} -body {
+    place_inverters thresholds {lvt MN1} implants {nfetlvt MN2}
+} -returnCodes error -result {place: MN2 is drawn in nfetlvt but has no threshold group to keep its spacing}
+
+tcltest::test place-implant-4 {a pfet under nfetlvt is refused} -body {
+    place_inverters thresholds {lvt MP1} implants {nfetlvt MP1}
+} -returnCodes error -result {place: MP1 can't be drawn in nfetlvt}
+
+tcltest::test place-implant-5 {an nfet under pfethvt is refused} -body {
+    place_inverters thresholds {hvt MN1} implants {pfethvt MN1}
+} -returnCodes error -result {place: MN1 can't be drawn in pfethvt}
+
+# MN1 and MN2 share a group, so only the implant list puts an LVTN edge between them
+tcltest::test place-implant-6 {an LVTN edge inside a threshold group is kept at the threshold pitch or refused} -body {
+    if {[catch {place_inverters thresholds {lvt {MN1 MN2}} implants {nfetlvt MN1}} plan]} {
+        return refused
+    }
+    set gates [dict get $plan gates]
+    set pitch [expr {[dict get [lindex $gates 1] x] - [dict get [lindex $gates 0] x]}]
+    expr {$pitch >= [dict get $place_rules vt_pitch_n] - 1e-9 ? "kept" : [format %.3f $pitch]}
+} -match regexp -result {^(kept|refused)$}
+
+tcltest::test place-band-1 {threshold groups step the bands in from the rails} -body {
+    set plan [place_inverters thresholds {lvt MN1}]
+    list [lindex [place_layer $plan ndiff MN1] 0 2] [lindex [place_layer $plan pdiff MP1] 0 4]
+} -result {0.370 3.030}
+
+tcltest::test place-band-2 {without threshold groups the bands stay at the rails' margin} -body {
+    set plan [place_inverters]
+    list [lindex [place_layer $plan ndiff MN1] 0 2] [lindex [place_layer $plan pdiff MP1] 0 4]
+} -result {0.320 3.080}
+
+tcltest::test place-band-3 {an empty thresholds key leaves the bands where they are} -body {
+    set plan [place_inverters thresholds {}]
+    list [lindex [place_layer $plan ndiff MN1] 0 2] [lindex [place_layer $plan pdiff MP1] 0 4]
+} -result {0.320 3.080}
+
+# Centre height of each shape
+proc place_heights {shapes} {
+    return [lmap shape $shapes {format %.3f [expr {([lindex $shape 2] + [lindex $shape 4]) / 2.0}]}]
+}
+
+tcltest::test place-wire-1 {a met2 wire puts an mcon and a via on its member} -body {
+    set plan [place_inverters wires {{X 1.19 {MN1} m2} {Y 1.87 {MN2}}}]
+    list [place_heights [place_layer $plan mcon X]] [place_heights [place_layer $plan via X]]
+} -result {1.190 1.190}
+
+tcltest::test place-wire-2 {a member with a height drops its via there and met2 runs down to it} -body {
+    set plan [place_inverters wires {{X 2.21 {{MN1 1.19}} m2} {Y 1.87 {MN2}}}]
+    set riser [lindex [place_layer $plan m2 X] end]
+    list [place_heights [place_layer $plan mcon X]] [place_heights [place_layer $plan via X]] \
+        [lindex $riser 2] [lindex $riser 4] [dict get [lindex [dict get $plan gates] 0] contacts]
+} -result {1.190 1.190 1.190 2.210 {{MN1 both 1.19}}}
+
+tcltest::test place-wire-3 {a via member is a bare via at its x, with met2 up to the wire} -body {
+    set plan [place_inverters wires {{X 2.21 {{via 1.53 2.5} MN1} m2} {Y 1.87 {MN2}}}]
+    set via [lindex [place_layer $plan via X] 0]
+    list [format %.3f [expr {([lindex $via 1] + [lindex $via 3]) / 2.0}]] [place_heights [list $via]] \
+        [llength [place_layer $plan mcon X]] [lsearch -inline [place_layer $plan m2 X] {X 2.340 1.530 2.660 2.210}]
+} -result {2.500 1.530 1 {X 2.340 1.530 2.660 2.210}}
+
+tcltest::test place-wire-4 {a point member runs a met1 wire on without a contact} -body {
+    set plan [place_inverters wires {{X 1.19 {MN1 point=2.5}} {Y 1.87 {MN2}}}]
+    list [llength [place_layer $plan mcon X]] [lindex [place_layer $plan m1 X] end 3]
+} -result {1 2.500}
+
+tcltest::test place-wire-5 {a link member with an x takes only the strap there} -body {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42] \
+        {*}[place_device mn2 A Y VGND 0.42] {*}[place_device mp2 A Y VPWR 0.42]]
+    set spec [dict create runs {{{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {A A}}} \
+        wires {{X 1.19 {MN1}} {Y 1.87 {MN2}} {A 2.55 {{link 2.55 2.2}} m2}}]
+    set plan [cinder::place::slice $place_rules $devices $spec]
+    set mcons [place_layer $plan mcon A]
+    list [llength $mcons] [format %.3f [expr {([lindex $mcons 0 1] + [lindex $mcons 0 3]) / 2.0}]] \
+        [format %.3f [dict get [lindex [dict get $plan columns] 2] x]]
+} -result {1 2.115 2.115}
+
+tcltest::test place-wire-6 {a device on two wires gets one li1 jog over both heights} -body {
+    set plan [place_inverters wires {{X 1.19 {MN1}} {X 2.21 {MN1}} {Y 1.87 {MN2}}}]
+    set jogs {}
+    foreach shape [place_layer $plan li X] {
+        if {[lindex $shape 2] <= 1.105 && [lindex $shape 4] >= 2.295} {
+            lappend jogs [lrange $shape 1 end]
+        }
+    }
+    set jogs
+} -result {{1.310 1.105 1.480 2.295}}
+
+tcltest::test place-wire-7 {a member with a height on a met1 wire is refused} -body {
+    place_inverters wires {{X 1.19 {{MN1 1.3}}} {Y 1.87 {MN2}}}
+} -returnCodes error -result {place: wire X: only a met2 wire drops to a member at its own height (MN1 1.3)}
+
+tcltest::test place-wire-8 {a wire on a layer other than m1 and m2 is refused} -body {
+    place_inverters wires {{X 1.19 {MN1} m3} {Y 1.87 {MN2}}}
+} -returnCodes error -result {place: wire X: layer m3 is neither m1 nor m2}
+
+tcltest::test place-wire-9 {a via member without an x is refused} -body {
+    place_inverters wires {{X 1.19 {MN1 {via 1.53}} m2} {Y 1.87 {MN2}}}
+} -returnCodes error -result {place: wire X: a via member needs a met2 wire, a height and an x}
+
+# Three gates, the first two on net X, with the poly joins given
+proc place_joined {wires joins} {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 0.42] \
+        {*}[place_device mn2 B X VGND 0.42] {*}[place_device mp2 B X VPWR 0.42] \
+        {*}[place_device mn3 B Y VGND 0.42] {*}[place_device mp3 B Y VPWR 0.42]]
+    set spec [dict create runs {{{A A} {MN1 MP1} {VGND VPWR} {MN2 MP2} {B B} {MN3 MP3} {VGND VPWR}}} \
+        wires $wires poly_joins $joins]
+    return [cinder::place::slice $::place_rules $devices $spec]
+}
+
+tcltest::test place-join-1 {a joined gate has no contact, and poly runs from its line to the other pad} -body {
+    set plan [place_joined {{X 1.53 {MN2}} {Y 1.87 {MN3}}} {{MN1 MN2}}]
+    lassign [dict get $plan gates] first second
+    set pad [expr {[dict get $second x] + [dict get $second shift]}]
+    set strip [list X [format %.3f [expr {[dict get $first x] - 0.075}]] 1.445 \
+        [format %.3f [expr {$pad + 0.075}]] 1.615]
+    list [dict get $first contacts] [llength [place_layer $plan pc X]] \
+        [expr {$strip in [place_layer $plan poly X]}]
+} -result {{} 1 1}
+
+tcltest::test place-join-2 {a join of two gate nets is refused} -body {
+    place_joined {{X 1.53 {MN1 MN2}} {Y 1.87 {MN3}}} {{MN2 MN3}}
+} -returnCodes error -result {place: poly join of MN2 and MN3: their gates are different nets}
+
+tcltest::test place-join-3 {a joined gate also on a wire is refused} -body {
+    place_joined {{X 1.53 {MN2 MN1}} {Y 1.87 {MN3}}} {{MN1 MN2}}
+} -returnCodes error -result {place: MN1 is joined in poly and also on a wire}
+
+tcltest::test place-join-4 {a join that names a device outside the schematic is refused} -body {
+    place_joined {{X 1.53 {MN2}} {Y 1.87 {MN3}}} {{MN1 MN9}}
+} -returnCodes error -result {place: poly join names MN9, which is not in the schematic}
+
+tcltest::test place-join-5 {a joined gate whose pfet is on a wire is refused by name} -body {
+    place_joined {{X 1.53 {MN2 MP1}} {Y 1.87 {MN3}}} {{MN1 MN2}}
+} -returnCodes error -match glob -result {place: *}

@@ -400,4 +400,79 @@ test rules-13.4 "contact_gate off half the equal pitch fails" -body {
 test rules-13.5 "a missing pair limit fails" -body {
     loadText [withoutKey pair_limit]
 } -returnCodes error -result "rules: missing key pair_limit"
+
+# Diffusion breaks, threshold pitches and the implant bands
+set breakPitch "rules: pitch_break must be column_break and a contact_gate on each side"
+
+test rules-14.1 "a column break 0.005 over pitch_break less two contact_gate fails" -body {
+    loadVariant {column_break 0.525}
+} -returnCodes error -result $breakPitch
+
+test rules-14.2 "a column break 0.005 under it fails" -body {
+    loadVariant {column_break 0.515}
+} -returnCodes error -result $breakPitch
+
+test rules-14.3 "a pitch_break 0.005 over the column break and two contact_gate fails" -body {
+    loadVariant {pitch_break 0.985}
+} -returnCodes error -result $breakPitch
+
+test rules-14.4 "column_break and pitch_break moved together pass" -body {
+    set table [loadVariant {column_break 0.53 pitch_break 0.99}]
+    list [dict get $table column_break] [dict get $table pitch_break]
+} -result {0.53 0.99}
+
+test rules-14.5 "vt_pitch_n just under pitch_equal fails" -body {
+    loadVariant {vt_pitch_n 0.455}
+} -returnCodes error -result "rules: vt_pitch_n is under pitch_equal"
+
+test rules-14.6 "vt_pitch_n at pitch_equal passes" -body {
+    dict get [loadVariant {vt_pitch_n 0.46}] vt_pitch_n
+} -result 0.46
+
+test rules-14.7 "vt_pitch_p just under pitch_equal fails" -body {
+    loadVariant {vt_pitch_p 0.455}
+} -returnCodes error -result "rules: vt_pitch_p is under pitch_equal"
+
+test rules-14.8 "vt_pitch_p at pitch_equal passes" -body {
+    dict get [loadVariant {vt_pitch_p 0.46}] vt_pitch_p
+} -result 0.46
+
+set implant "rules: implant_ndiff_bottom and implant_pdiff_top must rise in that order inside the pitch"
+
+test rules-14.9 "implant_ndiff_bottom at implant_pdiff_top fails" -body {
+    loadVariant {implant_ndiff_bottom 3.03}
+} -returnCodes error -result $implant
+
+test rules-14.10 "implant_ndiff_bottom just under implant_pdiff_top passes" -body {
+    dict get [loadVariant {implant_ndiff_bottom 3.025}] implant_ndiff_bottom
+} -result 3.025
+
+test rules-14.11 "implant_pdiff_top under implant_ndiff_bottom fails" -body {
+    loadVariant {implant_pdiff_top 0.365}
+} -returnCodes error -result $implant
+
+test rules-14.12 "implant_pdiff_top at the pitch fails" -body {
+    loadVariant {implant_pdiff_top 3.40}
+} -returnCodes error -result $implant
+
+test rules-14.13 "implant_pdiff_top just inside the pitch passes" -body {
+    dict get [loadVariant {implant_pdiff_top 3.395}] implant_pdiff_top
+} -result 3.395
+
+test rules-14.14 "a missing column break fails" -body {
+    loadText [withoutKey column_break]
+} -returnCodes error -result "rules: missing key column_break"
+
+test rules-14.15 "a missing vt_pitch_p fails" -body {
+    loadText [withoutKey vt_pitch_p]
+} -returnCodes error -result "rules: missing key vt_pitch_p"
+
+test rules-14.16 "a missing implant_pdiff_top fails" -body {
+    loadText [withoutKey implant_pdiff_top]
+} -returnCodes error -result "rules: missing key implant_pdiff_top"
+
+test rules-14.17 "the template holds the new values" -body {
+    set table [cinder::rules::load]
+    lmap key {column_break vt_pitch_n vt_pitch_p implant_ndiff_bottom implant_pdiff_top} {dict get $table $key}
+} -result {0.52 0.565 0.51 0.37 3.03}
 cleanupTests

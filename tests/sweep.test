@@ -239,3 +239,20 @@ tcltest::test sweep-main-3 {an unknown option is an error} -body {
 tcltest::test sweep-main-4 {an unknown cell is an error} -body {
     cinder::sweep::main {-cell nokit_dff_1b}
 } -cleanup sweep_tgff -returnCodes error -match glob -result {no sweep settings for cell nokit_dff_1b*}
+
+# Clock period of the edges deck
+
+tcltest::test sweep-period-1 {the TGFF keeps the 1 ns period: D rises 0.45 ns before the third edge} -body {
+    list $cinder::sweep::period [cinder::sweep::at 2.05] [cinder::sweep::at 4.5]
+} -result {1.0 2.05n 4.5n}
+
+tcltest::test sweep-period-2 {the LRFF's 2 ns period doubles every stimulus time and measure} -setup sweep_lrff -body {
+    set stimulus [cinder::sweep::stimulus]
+    list [cinder::sweep::at 2.45] [string match "*VD d 0 PWL(0 0 4.1n 0 '4.1n+ramp' {vdd} 6.1n*" $stimulus] \
+        [string match "*+ 5n 0 '5n+ramp' {vdd} 6n {vdd} '6n+ramp' 0 7n 0*" $stimulus] [cinder::sweep::spoken 0.45]
+} -cleanup sweep_tgff -result {4.9n 1 1 {0.9 ns}}
+
+tcltest::test sweep-period-3 {a period just under the TGFF's shortens every time} -body {
+    set cinder::sweep::period 0.99
+    cinder::sweep::at 3.5
+} -cleanup sweep_tgff -result 3.465n
