@@ -25,7 +25,7 @@ extract: views
 	$(SIGNOFF) extract $(CONFIG)
 
 count:
-	$(TCLSH) scripts/count_devices.tcl $(CELLS:%=cells/%.cdl) $(STUDY_CELLS:%=cells/%.cdl)
+	$(TCLSH) scripts/count_devices.tcl $(patsubst %,cells/%.cdl,$(sort $(CELLS) $(STUDY_CELLS)))
 
 unit:
 	$(TCLSH) tests/all.tcl

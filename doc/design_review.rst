@@ -30,7 +30,11 @@ below is run from the project root.
        (about 600 ohm), and one tt run must show bit 2 past 1 ps with the
        other bits under it.
      - Flip-flop cells use parasitics = "rc" in signoff/cinder.toml from this
-       step. The moved-via fault is not yet covered, part not built
+       step. cinder_lrff_1b and cinder_lrffdt_1b take it from the library
+       default, and the LRFF recheck ran on the rc netlist that
+       ``signoff extract`` wrote (``make recheck CELL=cinder_lrff_1b`` at
+       commit 0a2820e; the recheck refuses a netlist without wire
+       resistance). The moved-via fault is not yet covered, part not built
        (four-bit register).
    * - R2
      - A cell sized to balance rise and fall at tt lands near 10 % at
@@ -46,8 +50,11 @@ below is run from the project root.
        report), and ``make recheck`` runs the cell drawn at its pick. On the
        dense drawing that reads 1.87 % worst at tt_n40C_1v80, and 2.42 % at
        sf_025C_1v80 for the skewed row (TGFF balance on the drawn cell).
-       The edges bench under the sign-off is not built yet. Other topologies
-       are not yet covered, part not built.
+       The drawn LRFF misses: 18.90 % worst at ss_100C_1v60 and 22.27 % at
+       fs_025C_1v80 (LRFF balance on the drawn cell, commit 0a2820e), and
+       the sweep has not been run on its extracted netlist. The edges bench
+       under the sign-off is not built yet. The TCFF is not yet covered,
+       part not built.
    * - R3
      - Routed rows leave gaps of one to three sites between slices, which
        puts n-wells closer than the kit's 1.27 um spacing. The kit's fill
@@ -92,7 +99,10 @@ below is run from the project root.
        under the smallest leakage state reported, is shared by signoff and
        every deck of ours.
      - Covered by the simulator options note. The decks of S1 and S2 use
-       gmin = 1e-15 and abstol = 1e-15.
+       gmin = 1e-15 and abstol = 1e-15. The LRFF recheck on the drawn cell
+       (``make recheck CELL=cinder_lrff_1b`` at commit 0a2820e) reads its
+       options, gmin = 1e-15 and abstol = 1e-14, from signoff's [spice] and
+       names them in its report.
    * - R8
      - At 90 s per cell and corner, nine cells at two corners need 13.5 min
        on 2 cores against a 12 min stage, before the registers.
@@ -124,7 +134,10 @@ below is run from the project root.
        at tt and 140 ps at ss up to 160 fF, where the keeper fed from Q
        needs 2000 and 3000 ps
        (``make -j3 study STUDY_JOBS=2`` at commit 3c1c306, 2026-12-20).
-       The cell is not drawn, so nothing is extracted yet.
+       Drawn and extracted (commit 6516036), the LRFF does not capture a 1
+       at ss_100C_1v60 with 0.5 ns of CLK low, where M reaches 0.69 of
+       1.60 V; with 1 ns it does. The balance deck runs it at a 2 ns period,
+       and the CLK-low width stays on the pending list for characterisation.
    * - R11
      - After a missed setup, or at power-up with CLK high and D = 1, the
        LRFF candidate leaves M at about 0.58 V because only P2 into Y can

@@ -22,16 +22,16 @@ Other tools used where they lie on the machine: tclsh 8.6 with tcltest, Magic wi
 | Cell | Contents | Size (um) | Transistors | Clocked |
 |---|---|---|---|---|
 | cinder_tgff_1b | transmission-gate master-slave D flip-flop, one bit | 9.18 x 3.40 | 24 | 12 |
+| cinder_lrff_1b | logically reduced flip-flop, our reconstruction, one bit | 9.86 x 3.40 | 23 | 4 |
+| cinder_lrffdt_1b | the LRFF with its fast nfets in LVTN and slow pfets in HVTP, on the same footprint | 9.86 x 3.40 | 23 | 4 |
 | cinder_endtap | end-cap tap slice, one bit tall | 1.02 x 3.40 | 0 | 0 |
 
 Sizes come from the LEF that the views step writes, and counts from `make count`. The other cells of the release are listed in signoff/pending until they are built.
 
-Three more cells exist as schematics only, for the LRFF study. They are not drawn yet and are not in the sign-off configuration.
+Both LRFF cells are 29 sites wide against the budget of 24, and stay on the pending list with their width (slice template note). One more cell exists as a schematic only, for the LRFF study. It is not drawn yet and is not in the sign-off configuration.
 
 | Cell | Contents | Transistors | Clocked |
 |---|---|---|---|
-| cinder_lrff_1b | logically reduced single-phase flip-flop, our reconstruction | 23 | 4 |
-| cinder_lrffdt_1b | the same netlist with fast and slow device types | 23 | 4 |
 | cinder_tcff_1b | topologically compressed flip-flop, the study's reference | 21 | 3 |
 
 The LRFF has four devices more than the published 19. The LRFF design note explains why, and the count stays on the pending list.
@@ -54,7 +54,7 @@ The LRFF has four devices more than the published 19. The LRFF design note expla
 | `make unit` | the tcltest unit tests (tests/all.tcl) |
 | `make test` | unit tests, a clean rebuild, extraction and the whole sign-off run |
 | `make sizing` | the sizing sweep of a drawn cell (CELL, the TGFF by default) on its extracted netlist at the five corners of the 5 % balance row (slow, not part of test) |
-| `make recheck` | the drawn cell's clock-to-Q balance at the corners of both balance rows, written to doc/tgff_recheck.md for the TGFF |
+| `make recheck` | the drawn cell's clock-to-Q balance at the corners of both balance rows, written to doc/tgff_recheck.md for the TGFF and doc/lrff_recheck.md for the LRFF (`CELL=cinder_lrff_1b`) |
 | `make clock-charge` | the CLK charge per rising edge over VDD of the drawn cell, and of an older extracted netlist given as OLD, in one ngspice run |
 | `make sizing-lrff` | the LRFF sizing sweep on the schematic at the five corners of the 5 % balance row (slow, not part of test) |
 | `make study` | every bench of the LRFF study at tt and ss on the schematic, written to doc/lrff_study.md (slow, not part of test) |

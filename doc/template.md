@@ -46,3 +46,29 @@ The clock inverters are smaller than on the old drawing (MN1 0.64 and MP1 0.95 u
 The smaller clock inverters cost speed. The sizing sweep was run again on the dense drawing and moved MP9 to 1.26 um, MN12 to 0.84 um and MP12 to 1.18 um, two of them at the band limits (TGFF sizing report). The recheck then reads 307.0 ps rise and 310.4 ps fall at tt_025C_1v80, against 286.6 and 284.1 ps for the old drawing in its recheck at commit 96db364, and 1.87 % worst imbalance over the five corners of the 5 % row and 2.42 % at the skewed corners (TGFF balance on the drawn cell).
 
 The end-cap reads only the tap column, the rails and the side margin from the rule table. None of these moved, so it is unchanged.
+
+## The LRFF
+
+cinder_lrff_1b and cinder_lrffdt_1b share one floorplan (layout/lrff_floorplan.tcl), so the two cells have one footprint and differ only in implants. Both are 9.86 um wide (29 sites, 33.52 um2) against the budget of 24 sites (8.16 um). Both stay on the pending list with that width. Numbers below come from the placement code's plan of the drawing at commit 0a2820e.
+
+The LRFF's nfet and pfet networks do not pair up the way an inverter-based design's do. The nfet network has 13 devices and six odd nodes, so it needs at least three runs. The pfet network has 10 devices and eight odd nodes, so it needs at least four. The drawing uses three runs:
+- The input inverter, the master with its footer (G) and the clocked pull-up network down to Y.
+- The write and keeper stack from X to F.
+- The keeper inverter and the output inverter, so that Q ends at the right side.
+
+The template gained what that needs:
+- **One-row gates.** A gate may hold a device in one row only. Where the other row has diffusion on both sides, the columns keep 0.52 um (column_break: licon.5a and difftap.3). A column net of `-` leaves a row without diffusion. A link with no device in a row runs on as a strap, which is how the X column that starts the second run reaches the pfet row.
+- **Split gates.** An nfet and a pfet on one gate line that take different gate nets are drawn as two poly halves with two contacts. The gates beside a split gate keep the pad pitch (0.48 um), because no height clears both of its contacts. The LRFF has three split gates: MNM/MP2, MNW/MP3 and MN9/MPS.
+- **Threshold pitch.** The floorplan names the dual-threshold cell's implant groups. Wherever the group changes along a row, both cells keep the threshold pitch: 0.565 um for nfets (lvtn.4b and lvtn.3b) and 0.51 um for pfets (hvtp.3 and hvtp.4). This costs 0.23 um of diffusion, since the last diffusion edge is at 9.47 um with the groups and 9.24 um without. With or without it, the cell rounds up to 29 sites.
+- **Implant band.** A floorplan with implant groups steps its diffusion bands in from the rails, to 0.37 um and 3.03 um. The LVTN and HVTP that Magic grows 0.18 um past the devices then stay 0.38 um from those of a mirrored neighbour across the rail (lvtn.2 and hvtp.2). At the template's 0.32 um and 3.08 um, the abutment check found 28 hvtp.2 and 5 lvtn.2 violations in the stacked array.
+- **Met2 crossings.** The band holds three met1 tracks. The LRFF's gate nets cross each other more than that allows: at MNW/MP3 and MN9/MPS, M and Y swap between the low and high contacts. So CLK, M, Y, MB and S cross the cell on met2, and each drops to its contacts at their own heights. The architecture keeps met2 for the spines, the pins and the few long crossings. These crossings stay right of the CLK spine and left of the Q pin.
+- **Poly joins.** MN6 takes its gate through a poly strip to MP3's contact, and MNK to MN12's. Their own pads would sit closer than poly.2 to a contact of the same net.
+
+The dual-threshold cell paints nfetlvt over MNY, MNF, MN9 and MN12 and pfethvt over MP1, MP2, MP6, MP4, MP5, MP7 and MPK. These are the device types the LRFF study fixed. The placement spaces by the groups in both cells, and only this cell paints them. The planted fault dt_device_fast drops MP6 from the painted list, which is a slip in the layout source alone, and lvs catches it.
+
+Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no diffusion areas, and the drawing adds junction and wire capacitance. At tt_025C_1v80 the recheck reads 241.6 ps rise and 280.8 ps fall, against 154.5 and 152.9 ps for the schematic in the same deck. At ss_100C_1v60 the master does not write a 1 in 0.5 ns of CLK low, where the schematic does. So the balance deck runs the LRFF at a 2 ns clock period. The worst imbalance is 18.90 % at ss_100C_1v60 and 22.27 % at fs_025C_1v80 (LRFF balance on the drawn cell, commit 0a2820e). The sweep has not been run on the extracted netlist yet, and these rows stay on the pending list.
+
+Not done:
+- The placement code does not stagger the nfet and pfet halves, or split wide devices into fingers.
+- It has no router. The met1 and met2 heights and the contact heights in the LRFF floorplan were chosen by hand, and the placement code's spacing check was then run until it passed, followed by Magic's DRC.
+- The LRFF sizing report was made at the old 1 ns period, on the schematic.
