@@ -66,7 +66,7 @@ The template gained what that needs:
 
 The dual-threshold cell paints nfetlvt over MNY, MNF, MN9 and MN12 and pfethvt over MP1, MP2, MP6, MP4, MP5, MP7 and MPK. These are the device types the LRFF study fixed. The placement spaces by the groups in both cells, and only this cell paints them. The planted fault dt_device_fast drops MP6 from the painted list, which is a slip in the layout source alone, and lvs catches it.
 
-Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no diffusion areas, and the drawing adds junction and wire capacitance. At tt_025C_1v80 the recheck reads 241.6 ps rise and 280.8 ps fall, against 154.5 and 152.9 ps for the schematic in the same deck. At ss_100C_1v60 the master does not write a 1 in 0.5 ns of CLK low, where the schematic does. So the balance deck runs the LRFF at a 2 ns clock period. The worst imbalance is 18.90 % at ss_100C_1v60 and 22.27 % at fs_025C_1v80 (LRFF balance on the drawn cell, commit 0a2820e). The sweep has not been run on the extracted netlist yet, and these rows stay on the pending list.
+Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no diffusion areas, and the drawing adds junction and wire capacitance. In the balance deck at a 1 ns period, the drawn cell read 290.9 ps rise and 273.9 ps fall at tt_025C_1v80 (extracted at commit 6516036), against 154.5 and 152.9 ps for the schematic in the same deck. At ss_100C_1v60 the master does not write a 1 in 0.5 ns of CLK low, where the schematic does. So the balance deck runs the LRFF at a 2 ns clock period, where the recheck reads 241.6 ps rise and 280.8 ps fall at tt_025C_1v80. The worst imbalance is 18.90 % at ss_100C_1v60 and 22.27 % at fs_025C_1v80 (LRFF balance on the drawn cell, commit 0a2820e). The sweep has not been run on the extracted netlist yet, and these rows stay on the pending list.
 
 Not done:
 - The placement code does not stagger the nfet and pfet halves, or split wide devices into fingers.
