@@ -425,6 +425,18 @@ proc cinder::place::via {net x y m1_along m2_along} {
     return $shapes
 }
 
+# Via at x, at height at, and the met2 from it to a met2 wire at height y,
+# as wide as the via's met2 pad is long so that no notch is left
+proc cinder::place::drop {net x at y} {
+    set shapes [via $net $x $at x x]
+    if {abs($at - $y) > 1e-9} {
+        set half [expr {[kit via] / 2.0 + [kit via_over_end]}]
+        lappend shapes [box m2 $net [expr {$x - $half}] [expr {min($at, $y)}] \
+            [expr {$x + $half}] [expr {max($at, $y)}]]
+    }
+    return $shapes
+}
+
 # Resolve a wire's height: a number, or the name of a rule table track
 proc cinder::place::height {rules value} {
     if {[string is double -strict $value]} {
@@ -892,12 +904,7 @@ proc cinder::place::slice {rules devices spec} {
                 if {$layer ne "m2" || $near eq ""} {
                     fail "wire $net: a via member needs a met2 wire, a height and an x"
                 }
-                lappend shapes {*}[via $net $near $at x x]
-                if {abs($at - $y) > 1e-9} {
-                    set m2_half [expr {[kit via] / 2.0 + [kit via_over_end]}]
-                    lappend shapes [box m2 $net [expr {$near - $m2_half}] [expr {min($at, $y)}] \
-                        [expr {$near + $m2_half}] [expr {max($at, $y)}]]
-                }
+                lappend shapes {*}[drop $net $near $at $y]
                 lappend xs $near
                 continue
             } elseif {[string match point=* $member]} {
@@ -931,12 +938,7 @@ proc cinder::place::slice {rules devices spec} {
             foreach x $points {
                 lappend shapes {*}[mcon $net $x $at]
                 if {$layer eq "m2"} {
-                    lappend shapes {*}[via $net $x $at x x]
-                    if {abs($at - $y) > 1e-9} {
-                        set m2_half [expr {[kit via] / 2.0 + [kit via_over_end]}]
-                        lappend shapes [box m2 $net [expr {$x - $m2_half}] [expr {min($at, $y)}] \
-                            [expr {$x + $m2_half}] [expr {max($at, $y)}]]
-                    }
+                    lappend shapes {*}[drop $net $x $at $y]
                 }
                 lappend xs $x
             }
@@ -966,7 +968,7 @@ proc cinder::place::slice {rules devices spec} {
         }
     }
 
-    # Shapes drawn by hand in the cell's spec: {layer net x0 y0 x1 y1}
+    # Extra shapes that the cell's spec lists itself: {layer net x0 y0 x1 y1}
     if {[dict exists $spec shapes]} {
         foreach shape [dict get $spec shapes] {
             lassign $shape layer net x0 y0 x1 y1

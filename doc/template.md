@@ -70,5 +70,5 @@ Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no d
 
 Not done:
 - The placement code does not stagger the nfet and pfet halves, or split wide devices into fingers.
-- It has no router. The met1 and met2 heights and the contact heights in the LRFF floorplan were chosen by hand, and the placement code's spacing check was then run until it passed, followed by Magic's DRC.
+- It has no router. The LRFF floorplan file sets every met1 and met2 height and every contact height itself. Those values were changed one at a time until the placement code's spacing check passed, and then Magic's DRC.
 - The LRFF sizing report was made at the old 1 ns period, on the schematic.
