@@ -24,13 +24,14 @@ proc cinder::lrff_floorplan {} {
         hvt {MP1 MP2 MP6 MP4 MP5 MP7 MPK}
     }
 
-    # Wire heights. Three met1 tracks cross the band; a split gate's nfet
-    # contact takes the low one and its pfet contact the middle or high one.
+    # Wire heights. About three met1 tracks cross the band: low (1.12), one
+    # near 1.5 that DB, MB and QK each take a little apart where their pads
+    # would meet another net's, and high (the CLK track). A split gate's
+    # nfet contact takes the low track and its pfet contact a higher one.
     # X, Y and F also run over the diffusion rows, where only their columns
     # reach. CLK, M, Y, MB and S cross the cell on met2 where the band is
     # full, each dropping to its contacts at their own heights.
     set low 1.12
-    set middle 1.53
     set high [dict get [cinder::rules::load] clk_track]
     dict set spec wires [list \
         {D 1.145 {pin_left MN1}} \
