@@ -633,7 +633,8 @@ proc cinder::place::slice {rules devices spec} {
                     lappend widths [dict get $devices [lindex $neighbour $side] width]
                 }
             }
-            if {$widths eq "" && [dict get $column link]} {
+            # run has refused a column with no device beside it unless it is a link
+            if {$widths eq ""} {
                 # A link with no device in this row: its strap runs to the row's far contact end
                 if {$row eq "n"} {
                     set end_y [expr {$nb + $end - $li_end}]
@@ -642,9 +643,6 @@ proc cinder::place::slice {rules devices spec} {
                 }
                 lappend extent [list $end_y $end_y]
                 continue
-            }
-            if {$widths eq ""} {
-                fail "column $index ($net) has no ${row}fet beside it"
             }
             set w [expr {[supply $net] ? [tcl::mathfunc::min {*}$widths] : [tcl::mathfunc::max {*}$widths]}]
             if {$row eq "n"} {
