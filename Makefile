@@ -1,15 +1,17 @@
 # cinder-slice build
-CELLS := cinder_endtap cinder_tgff_1b cinder_lrff_1b cinder_lrffdt_1b
+FILL_CELLS := cinder_fill_1 cinder_fill_2 cinder_fill_4 cinder_fill_8
+CELLS := cinder_endtap $(FILL_CELLS) cinder_tgff_1b cinder_lrff_1b cinder_lrffdt_1b
 STUDY_CELLS := cinder_lrff_1b cinder_lrffdt_1b cinder_tcff_1b
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
+OPENROAD ?= openroad
 CONFIG := signoff/cinder.toml
 
 LAYOUT_INPUTS := layout/draw.tcl layout/place.tcl layout/lrff_floorplan.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
-.PHONY: all views extract count test unit signoff sizing sizing-lrff recheck clock-charge study clean fresh
+.PHONY: all views extract block count test unit signoff sizing sizing-lrff recheck clock-charge study clean fresh
 
-all: views extract
+all: views extract block
 
 views: $(CELLS:%=build/gds/%.gds) build/lef/cinder_bit.lef
 
@@ -24,6 +26,18 @@ build/lef/cinder_bit.lef: rules/template.tcl rules/rules.tcl scripts/site_lef.tc
 extract: views
 	$(SIGNOFF) extract $(CONFIG)
 
+# The demonstration block: OpenROAD places and routes it, Magic streams its GDS
+BLOCK := build/block/cinder_demo
+block: $(BLOCK).gds
+
+$(BLOCK).odb: block/flow.tcl block/cinder_demo.v block/cinder_demo.sdc $(CELLS:%=build/gds/%.gds) build/lef/cinder_bit.lef rules/template.tcl rules/rules.tcl
+	mkdir -p build/block
+	$(OPENROAD) -exit -no_init -no_splash block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }
+	grep -q '^BLOCK DONE$$' build/block/flow.log
+
+$(BLOCK).gds: $(BLOCK).odb scripts/block_gds.tcl
+	$(TCLSH) scripts/block_gds.tcl $(BLOCK).def build/mag $@
+
 count:
 	$(TCLSH) scripts/count_devices.tcl $(patsubst %,cells/%.cdl,$(sort $(CELLS) $(STUDY_CELLS)))
 
@@ -32,14 +46,14 @@ unit:
 
 # Everything is rebuilt from source before the sign-off judges it
 fresh:
-	rm -rf build/gds build/lef build/mag build/ext build/extracted build/work/views
+	rm -rf build/gds build/lef build/mag build/ext build/extracted build/block build/work/views build/work/block_gds
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit
 	$(MAKE) fresh
-	$(MAKE) views extract count
+	$(MAKE) views extract block count
 	$(MAKE) signoff
 
 # The sizing sweep of a drawn cell on its extracted netlist at the balance

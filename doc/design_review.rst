@@ -63,7 +63,14 @@ below is run from the project root.
      - A filler row cell (cinder_fill, one site and wider) carries the
        n-well, implants and rails, and the block runs filler placement after
        detailed placement.
-     - Not yet covered, part not built.
+     - cinder_fill_1, _2, _4 and _8 carry the rails and an n-well of at
+       least 0.84 um (nwell.1), so they pass drc, abutment and lvs alone.
+       They hold no implant, because they have no diffusion and the slices'
+       side margin already keeps implants apart.
+       The routed block (``make block``) fills every gap with them and
+       passes the routed check in ``make test`` (routed block note). The
+       planted fault no_filler routes the block without filler and must fail
+       routed; a probe run of that change failed on nwell.2a.
    * - R4
      - With orientation taken from the bit index, bit 2 (N) sat on the
        driver row (N), so their rails overlapped and the n-well met the
@@ -89,7 +96,10 @@ below is run from the project root.
      - medium
      - A Magic batch step run by tclsh reads the routed DEF with our cells
        and writes the GDS.
-     - Not yet covered, part not built.
+     - scripts/block_gds.tcl loads each cell's Magic layout, reads the kit's
+       technology LEF and the routed DEF, and writes
+       build/block/cinder_demo.gds, which the routed check judges in
+       ``make test``. tests/block_gds.test covers its DEF reader.
    * - R7
      - ngspice's default gmin of 1e-12 S puts about 1.8 pA across every
        reverse-biased junction. dfxtp_1 reads 57 to 62 pW at tt with CLK low

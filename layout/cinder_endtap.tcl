@@ -17,4 +17,4 @@ cinder::taps $rules $left
 set half [expr {[dict get $rules rail_width] / 2.0}]
 cinder::pin VPWR metal1 0 [expr {$pitch - $half}] $width [expr {$pitch + $half}] 1 inout power
 cinder::pin VGND metal1 0 -$half $width $half 2 inout ground
-cinder::row_cell $rules $width
+cinder::row_cell $rules $width "CORE WELLTAP"

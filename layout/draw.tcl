@@ -167,11 +167,34 @@ proc cinder::slice_cell {name spec} {
     return $plan
 }
 
+# Filler slice of a whole number of sites: rails and n-well, no device.
+# A filler narrower than nwell_width takes its n-well past both sides, so
+# that it passes DRC alone and merges with its neighbours' in a row.
+proc cinder::fill_cell {name sites} {
+    set rules [rules::load]
+    if {$sites ni [dict get $rules fill_sites]} {
+        error "$name: $sites sites is not one of the filler widths [dict get $rules fill_sites]"
+    }
+    set width [expr {$sites * [dict get $rules site_width]}]
+    set pitch [dict get $rules pitch]
+    set half [expr {[dict get $rules rail_width] / 2.0}]
+    set reach [expr {max(0.0, ([dict get $rules nwell_width] - $width) / 2.0)}]
+
+    start $name
+    rect metal1 0 [expr {$pitch - $half}] $width [expr {$pitch + $half}]
+    rect metal1 0 -$half $width $half
+    rect nwell -$reach [dict get $rules nwell_bottom] [expr {$width + $reach}] \
+        [expr {$pitch + [dict get $rules nwell_over]}]
+    pin VPWR metal1 0 [expr {$pitch - $half}] $width [expr {$pitch + $half}] 1 inout power
+    pin VGND metal1 0 -$half $width $half 2 inout ground
+    row_cell $rules $width "CORE SPACER"
+}
+
 # LEF properties of a row cell
-proc cinder::row_cell {rules width} {
+proc cinder::row_cell {rules width {class CORE}} {
     set scale 100.0
     property FIXED_BBOX "0 0 [expr {round($width * $scale)}] [expr {round([dict get $rules pitch] * $scale)}]"
-    property LEFclass CORE
+    property LEFclass $class
     property LEFsite [dict get $rules site_name]
     property LEFsymmetry "X Y"
 }

@@ -11,11 +11,11 @@ namespace eval cinder::rules {
         rail_width number li_rail_width number rail_contact_y number \
         gate_length number width_min number implant_ndiff_bottom number implant_pdiff_top number nfet_width_max number pfet_width_max number \
         ndiff_bottom number pdiff_top number nwell_bottom number \
-        nwell_over number side_margin number \
+        nwell_over number nwell_width number side_margin number \
         pitch_equal number pitch_unequal number pitch_span number pitch_break number \
         contact_gate number column_break number vt_pitch_n number vt_pitch_p number link_gate number contact_ndiff number contact_pdiff number \
         pad_pitch number pair_window number pair_limit number wire_pitch number \
-        tap_left number tap_width number tap_height number \
+        tap_left number tap_width number tap_height number fill_sites counts \
         met2_width number reset_x track clk_x track spine_end number \
         pin_inset track pin_track track clk_track track]
 }
@@ -82,7 +82,7 @@ proc cinder::rules::check {table} {
             fail "unknown key $key"
         }
         set kind [dict get $kinds $key]
-        if {$kind in {orient rows row} && ![string is list $value]} {
+        if {$kind in {orient rows row counts} && ![string is list $value]} {
             fail "$key is '$value', not a list"
         }
         if {$kind in {number grid track}} {
@@ -113,6 +113,22 @@ proc cinder::rules::check {table} {
             orient {
                 if {[llength $value] != 2 || [lsort -unique $value] ne [lsort {N FS}]} {
                     fail "$key is '$value'; rows alternate N and FS"
+                }
+            }
+            counts {
+                if {[llength $value] == 0} {
+                    fail "$key is empty"
+                }
+                foreach count $value {
+                    if {![string is integer -strict $count] || $count < 1} {
+                        fail "$key holds '$count', not a whole number of sites"
+                    }
+                }
+                if {1 ni $value} {
+                    fail "$key has no one-site width, so a one-site gap can't be filled"
+                }
+                if {[llength [lsort -unique -integer $value]] != [llength $value]} {
+                    fail "$key names a width twice"
                 }
             }
             rows - row {

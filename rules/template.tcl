@@ -30,6 +30,7 @@ namespace eval cinder {
     dict set rules implant_pdiff_top    3.03 ;# pfet band of a slice with threshold implants: HVTP 0.18 past it, hvtp.2 0.38 across the VPWR rail
     dict set rules nwell_bottom    1.57   ;# n-well edge, from the VGND side
     dict set rules nwell_over      0.19   ;# n-well past the VPWR edge
+    dict set rules nwell_width     0.84   ;# least n-well width (nwell.1), which a narrow filler reaches past its sides
     dict set rules side_margin     0.32   ;# diffusion to a cell side or rail, keeps implants 0.38 apart
 
     # Gate pitches, by neighbours
@@ -55,6 +56,9 @@ namespace eval cinder {
     dict set rules tap_left        0.32   ;# tap diffusion, left side
     dict set rules tap_width       0.34   ;# tap diffusion width
     dict set rules tap_height      0.41   ;# tap diffusion height
+
+    # Filler
+    dict set rules fill_sites      {1 2 4 8}  ;# filler widths in sites; one site fills any gap
 
     # Metal-2 spines and pins
     dict set rules met2_width      0.14   ;# spine and pin width

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Layout views of each cell: build/mag, build/gds, build/lef and build/ext
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts magic.tcl]
 
 proc fail {message} {
     puts stderr "views: $message"
@@ -10,15 +11,8 @@ proc fail {message} {
 if {[llength $argv] == 0} {
     fail "usage: tclsh scripts/views.tcl CELL ..."
 }
-if {![info exists env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
-}
-set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-if {![file readable $rcfile]} {
-    fail "no Magic start-up file at $rcfile"
-}
-if {[catch {exec which magic}]} {
-    fail "magic is not on PATH"
+if {[catch {cinder::magic::startup} problem]} {
+    fail $problem
 }
 
 foreach cell $argv {
@@ -35,40 +29,23 @@ foreach cell $argv {
     }
 
     # Magic runs in its own folder, so that its .ext files stay there
-    set script [file join $work views.tcl]
-    set channel [open $script w]
-    puts $channel [string map [list @ROOT@ $root @CELL@ $cell] {
-crashbackups stop
-if {[catch {
+    set body [string map [list @ROOT@ $root @CELL@ $cell] {
     source @ROOT@/layout/@CELL@.tcl
     select top cell
     cellname filepath @CELL@ @ROOT@/build/mag
     save
     extract path [pwd]
     gds write @ROOT@/build/gds/@CELL@.gds
-    lef write @ROOT@/build/lef/@CELL@.lef
+    lef write @ROOT@/build/lef/@CELL@.lef -toplayer
     extract all
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice -o @ROOT@/build/ext/@CELL@.spice
-} problem]} {
-    puts "VIEWS FAILED: $problem"
-} else {
-    puts "VIEWS DONE"
-}
-quit -noprompt
 }]
-    close $channel
-
-    set log [file join $work magic.log]
-    set status [catch {exec sh -c "cd '$work' && magic -dnull -noconsole -rcfile '$rcfile' views.tcl > magic.log 2>&1"} output]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^VIEWS DONE$} $text]} {
-        regexp -line {^VIEWS FAILED: .*$} $text reason
-        fail "$cell: Magic stopped: [expr {[info exists reason] ? $reason : {no end marker}}]; see $log"
+    if {[catch {cinder::magic::run $work views $body} text]} {
+        fail "$cell: $text"
     }
+    set log [file join $work views.log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|couldn't|can't|unknown)} $line]} {
             fail "$cell: Magic said '$line'; see $log"

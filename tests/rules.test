@@ -475,4 +475,44 @@ test rules-14.17 "the template holds the new values" -body {
     set table [cinder::rules::load]
     lmap key {column_break vt_pitch_n vt_pitch_p implant_ndiff_bottom implant_pdiff_top} {dict get $table $key}
 } -result {0.52 0.565 0.51 0.37 3.03}
+# Filler widths
+test rules-15.1 "the template's filler widths load" -body {
+    dict get [cinder::rules::load] fill_sites
+} -result {1 2 4 8}
+
+test rules-15.2 "one site alone passes" -body {
+    dict get [loadVariant {fill_sites 1}] fill_sites
+} -result 1
+
+test rules-15.3 "widths without one site fail" -body {
+    loadVariant {fill_sites {2 4}}
+} -returnCodes error -result "rules: fill_sites has no one-site width, so a one-site gap can't be filled"
+
+test rules-15.4 "zero sites fail" -body {
+    loadVariant {fill_sites {0 1 2}}
+} -returnCodes error -result "rules: fill_sites holds '0', not a whole number of sites"
+
+test rules-15.5 "a fraction of a site fails" -body {
+    loadVariant {fill_sites {1 1.5}}
+} -returnCodes error -result "rules: fill_sites holds '1.5', not a whole number of sites"
+
+test rules-15.6 "a width named twice fails" -body {
+    loadVariant {fill_sites {1 2 2}}
+} -returnCodes error -result "rules: fill_sites names a width twice"
+
+test rules-15.7 "no width fails" -body {
+    loadVariant {fill_sites {}}
+} -returnCodes error -result "rules: fill_sites is empty"
+
+test rules-15.8 "a broken list fails" -body {
+    loadVariant {fill_sites {1 "2}}
+} -returnCodes error -result {rules: fill_sites is '1 "2', not a list}
+
+test rules-15.9 "a missing n-well width fails" -body {
+    loadText [withoutKey nwell_width]
+} -returnCodes error -result "rules: missing key nwell_width"
+
+test rules-15.10 "the n-well width is nwell.1" -body {
+    dict get [cinder::rules::load] nwell_width
+} -result 0.84
 cleanupTests

@@ -8,14 +8,14 @@ Every layout is hand-placed Magic Tcl. Each script lists its devices in runs of 
 
 On a fresh Debian machine with the chip tools and the sky130A kit under `PDK_ROOT`, these two commands do everything:
 
-    scripts/setup.sh && make    # install what is missing, then build every view and the extracted netlists
+    scripts/setup.sh && make    # install what is missing, then build every view, the extracted netlists and the routed block
     .ci/run                     # install what is missing, then run the tests and the whole sign-off
 
-scripts/setup.sh installs the Debian packages that the build calls directly (tcl and make) where they are missing. It runs apt-get through sudo only when it is not run as root, so it also works on a machine that has no sudo. `make test` is the test command that CI runs. It runs the unit tests, rebuilds every cell from source, extracts them and runs `signoff run signoff/cinder.toml` whole.
+scripts/setup.sh installs the Debian packages that the build calls directly (tcl and make) where they are missing. It runs apt-get through sudo only when it is not run as root, so it also works on a machine that has no sudo. `make test` is the test command that CI runs. It runs the unit tests, rebuilds every cell from source, extracts them, places and routes the demonstration block and runs `signoff run signoff/cinder.toml` whole.
 
 The project needs the sign-off command `signoff`, installed on the machine (read `signoff help`). It judges DRC, abutment, LVS, parasitics, LEF, originality, the routed block, the models and the specification rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
-Other tools used where they lie on the machine: tclsh 8.6 with tcltest, Magic with the kit's sky130A technology, ngspice, KLayout and netgen (through `signoff`).
+Other tools used where they lie on the machine: tclsh 8.6 with tcltest, Magic with the kit's sky130A technology, OpenROAD, ngspice, KLayout and netgen (through `signoff`).
 
 ## Cells
 
@@ -24,9 +24,10 @@ Other tools used where they lie on the machine: tclsh 8.6 with tcltest, Magic wi
 | cinder_tgff_1b | transmission-gate master-slave D flip-flop, one bit | 9.18 x 3.40 | 24 | 12 |
 | cinder_lrff_1b | logically reduced flip-flop, our reconstruction, one bit | 9.86 x 3.40 | 23 | 4 |
 | cinder_lrffdt_1b | the LRFF with its fast nfets in LVTN and slow pfets in HVTP, on the same footprint | 9.86 x 3.40 | 23 | 4 |
-| cinder_endtap | end-cap tap slice, one bit tall | 1.02 x 3.40 | 0 | 0 |
+| cinder_endtap | end-cap tap slice, one bit tall (LEF CLASS CORE WELLTAP) | 1.02 x 3.40 | 0 | 0 |
+| cinder_fill_1, _2, _4, _8 | filler slices of one, two, four and eight sites (CLASS CORE SPACER), rails and n-well only | 0.34, 0.68, 1.36, 2.72 x 3.40 | 0 | 0 |
 
-Sizes come from the LEF that the views step writes, and counts from `make count`. The other cells of the release are listed in signoff/pending until they are built.
+Sizes come from the LEF that the views step writes, and counts from `make count`. The LEF of every cell gives each signal pin on met2 alone and puts the rest of the pin's metal under OBS, so that a router lands on the pins' met2 and never on li1 inside a cell. The fillers' n-well reaches past the sides of the one- and two-site cells to the kit's least n-well width, so each passes DRC alone and merges with its neighbours' in a row. The other cells of the release are listed in signoff/pending until they are built.
 
 Both LRFF cells are 29 sites wide against the budget of 24, and stay on the pending list with their width (slice template note). One more cell exists as a schematic only, for the LRFF study. It is not drawn yet and is not in the sign-off configuration.
 
@@ -47,12 +48,13 @@ The LRFF has four devices more than the published 19. The LRFF design note expla
 
 | Target | What it does |
 |---|---|
-| `make` | views and extraction |
+| `make` | views, extraction and the routed block |
 | `make views` | runs each layout script in Magic and writes build/mag, build/gds, build/lef and build/ext |
 | `make extract` | `signoff extract`, the netlists with parasitics that characterisation will use |
+| `make block` | the demonstration block: OpenROAD places and routes it (block/flow.tcl) into build/block, and Magic streams its GDS (scripts/block_gds.tcl) |
 | `make count` | transistors and clocked transistors of each CDL |
 | `make unit` | the tcltest unit tests (tests/all.tcl) |
-| `make test` | unit tests, a clean rebuild, extraction and the whole sign-off run |
+| `make test` | unit tests, a clean rebuild, extraction, the routed block and the whole sign-off run |
 | `make sizing` | the sizing sweep of a drawn cell (CELL, the TGFF by default) on its extracted netlist at the five corners of the 5 % balance row (slow, not part of test) |
 | `make recheck` | the drawn cell's clock-to-Q balance at the corners of both balance rows, written to doc/tgff_recheck.md for the TGFF and doc/lrff_recheck.md for the LRFF (`CELL=cinder_lrff_1b`) |
 | `make clock-charge` | the CLK charge per rising edge over VDD of the drawn cell, and of an older extracted netlist given as OLD, in one ngspice run |
@@ -68,9 +70,10 @@ The LRFF has four devices more than the published 19. The LRFF design note expla
 | cells/ | hand-written CDL of every cell |
 | layout/ | Magic Tcl of every cell and the shared drawing procedures |
 | lef/ | the site LEF, generated by scripts/site_lef.tcl |
-| scripts/ | the set-up step, the views step, the device counter and the site LEF writer |
+| scripts/ | the set-up step, the views step, the block's stream-out, the device counter and the site LEF writer |
+| block/ | the demonstration block: its Verilog netlist, its SDC and the OpenROAD script that places and routes it |
 | sizing/ | the sizing sweep, the balance recheck, the CLK charge measure and the simulator-floor decks |
 | study/ | the LRFF study benches, their report writer and the circuit variants they compare |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
-| doc/ | the design review table, the slice template note, the sizing reports, the balance recheck, the simulator options note, the LRFF design note and the LRFF study results |
+| doc/ | the design review table, the slice template note, the routed block note, the sizing reports, the balance recheck, the simulator options note, the LRFF design note and the LRFF study results |
 | tests/ | unit tests; inputs written here are in tests/cases, inputs taken from elsewhere in tests/fixtures |
