@@ -68,9 +68,9 @@ below is run from the project root.
        They hold no implant, because they have no diffusion and the slices'
        side margin already keeps implants apart.
        The routed block (``make block``) fills every gap with them and
-       passes the routed check in ``make test`` (routed block note). The
-       planted fault no_filler routes the block without filler and must fail
-       routed; a probe run of that change failed on nwell.2a.
+       passes the routed check in ``make test`` at commit 6e7787d (routed
+       block note). The planted fault no_filler routes the block without
+       filler, and the same run caught it by routed on nwell.2a.
    * - R4
      - With orientation taken from the bit index, bit 2 (N) sat on the
        driver row (N), so their rails overlapped and the n-well met the
@@ -98,8 +98,9 @@ below is run from the project root.
        and writes the GDS.
      - scripts/block_gds.tcl loads each cell's Magic layout, reads the kit's
        technology LEF and the routed DEF, and writes
-       build/block/cinder_demo.gds, which the routed check judges in
-       ``make test``. tests/block_gds.test covers its DEF reader.
+       build/block/cinder_demo.gds, which passed the routed check (DRC and
+       LVS) in ``make test`` at commit 6e7787d. tests/block_gds.test covers
+       its DEF reader.
    * - R7
      - ngspice's default gmin of 1e-12 S puts about 1.8 pA across every
        reverse-biased junction. dfxtp_1 reads 57 to 62 pW at tt with CLK low

@@ -27,7 +27,7 @@ The planted fault no_filler (tests/faults/no_filler.patch) routes the block with
 
 ## Figures
 
-From `make block` on this machine (8 cores, OpenROAD 26Q2), on the cells as drawn at this commit:
+From `make test` at commit 6e7787d on an 8-core machine with OpenROAD 26Q2:
 
 | Figure | Value |
 |---|---|
