@@ -15,31 +15,31 @@ proc readCase {name} {
 
 # Components
 test block_gds-1.1 "a DEF gives its design and each master once, sorted" -body {
-    cinder::blockgds::components [readCase block_ok.def]
+    cinder::blockgds::components [readCase block_ok.def.txt]
 } -result {cinder_demo {cinder_endtap cinder_fill_1 cinder_tgff_1b}}
 
 test block_gds-1.2 "a DEF without its DESIGN line fails" -body {
-    cinder::blockgds::components [readCase block_no_design.def]
+    cinder::blockgds::components [readCase block_no_design.def.txt]
 } -returnCodes error -result "block_gds: the DEF has no DESIGN line"
 
 test block_gds-1.3 "a DEF without a COMPONENTS section fails" -body {
-    cinder::blockgds::components [readCase block_no_components.def]
+    cinder::blockgds::components [readCase block_no_components.def.txt]
 } -returnCodes error -result "block_gds: the DEF has no COMPONENTS section"
 
 test block_gds-1.4 "a DEF that places nothing fails" -body {
-    cinder::blockgds::components [readCase block_empty.def]
+    cinder::blockgds::components [readCase block_empty.def.txt]
 } -returnCodes error -result "block_gds: the DEF places no component"
 
 test block_gds-1.5 "one entry fewer than the count fails" -body {
-    cinder::blockgds::components [readCase block_short.def]
+    cinder::blockgds::components [readCase block_short.def.txt]
 } -returnCodes error -result "block_gds: the DEF declares 5 components and 4 entries, of which 4 name a master"
 
 test block_gds-1.6 "one entry more than the count fails" -body {
-    cinder::blockgds::components [readCase block_long.def]
+    cinder::blockgds::components [readCase block_long.def.txt]
 } -returnCodes error -result "block_gds: the DEF declares 3 components and 4 entries, of which 4 name a master"
 
 test block_gds-1.7 "an entry without its master fails" -body {
-    cinder::blockgds::components [readCase block_garbled.def]
+    cinder::blockgds::components [readCase block_garbled.def.txt]
 } -returnCodes error -result "block_gds: the DEF declares 4 components and 4 entries, of which 3 name a master"
 
 # Layouts
