@@ -58,10 +58,12 @@ test: unit
 
 # The sizing sweep of a drawn cell on its extracted netlist at the balance
 # corners. Its pick is written into the CDL by an edit, and recheck then runs
-# the cell drawn at those sizes. Both are slow and not part of test.
+# the cell drawn at those sizes. Both are slow and not part of test. The LRFF
+# cells' sweep keeps today's least CLK-low width at ss, given in ps as
+# CLOCK_LOW from make clock-low.
 CELL ?= cinder_tgff_1b
 sizing: extract
-	$(TCLSH) sizing/sweep.tcl -cell $(CELL) -jobs 4 -extracted build/extracted/$(CELL).spice
+	$(TCLSH) sizing/sweep.tcl -cell $(CELL) -jobs 4 -extracted build/extracted/$(CELL).spice $(if $(CLOCK_LOW),-clock-low $(CLOCK_LOW))
 
 recheck: extract
 	$(TCLSH) sizing/recheck.tcl -cell $(CELL)
@@ -70,7 +72,7 @@ recheck: extract
 clock-charge: extract
 	$(TCLSH) sizing/clock_charge.tcl $(CELL) drawn=build/extracted/$(CELL).spice $(if $(OLD),old=$(OLD))
 
-# The LRFF is not drawn yet, so its sweep runs on the schematic alone
+# The LRFF's sweep on the schematic alone
 sizing-lrff:
 	$(TCLSH) sizing/sweep.tcl -cell cinder_lrff_1b -jobs 3
 
@@ -104,5 +106,22 @@ build/study/setup.rows: study/setup.tcl $(STUDY_INPUTS)
 build/study/threshold.rows: study/threshold.tcl $(STUDY_INPUTS)
 	$(TCLSH) study/threshold.tcl
 
+# The least CLK-low width of the drawn cells and of the kit's dfxtp_1 at tt
+# and ss, on their extracted netlists. Slow, and not part of test.
+CLOCK_LOW_CELLS := cinder_tgff_1b cinder_lrff_1b cinder_lrffdt_1b sky130_fd_sc_hd__dfxtp_1
+.PHONY: clock-low
+clock-low: build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
+	$(TCLSH) sizing/clock_low.tcl -cells "$(CLOCK_LOW_CELLS)" -corners "tt_025C_1v80 ss_100C_1v60" -jobs 2
+
+build/extracted/sky130_fd_sc_hd__dfxtp_1.spice:
+	$(SIGNOFF) extract $(CONFIG) sky130_fd_sc_hd__dfxtp_1
+
 clean:
 	rm -rf build
+
+# The survivors of the fault draw at seed 20261220, each patched into its own
+# copy of the project under build/draw_20261220 and run through the study
+# benches at tt. Slow, and not part of test.
+.PHONY: draw-20261220
+draw-20261220:
+	$(TCLSH) study/draw.tcl -patches tests/faults/draw_20261220 -folder build/draw_20261220 -jobs 2

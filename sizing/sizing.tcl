@@ -1,7 +1,7 @@
 # TGFF sizing sweep: deck writing, result parsing and the pick
 
 namespace eval cinder::sizing {
-    variable models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+    variable models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_hvt}
 }
 
 # Limits file
@@ -179,6 +179,19 @@ proc cinder::sizing::device_key {cdl cell device} {
     error "device_key: no transistor $device in $cdl"
 }
 
+# The kit's model of one device of the schematic
+proc cinder::sizing::device_model {cdl cell device} {
+    set channel [open $cdl r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*$device\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $line -> model]} {
+            return sky130_fd_pr__$model
+        }
+    }
+    error "device_model: no transistor $device in $cdl"
+}
+
 # The extracted subcircuit with the swept widths as parameters. signoff names
 # every piece of a net NET__something, so a device is found by the plain
 # names of its gate, drain and source. Diffusion areas scale with the width
@@ -220,13 +233,17 @@ proc cinder::sizing::extracted_subckt {netlist cdl cell swept {name ""}} {
         if {$inside != 1} {
             continue
         }
-        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__([np])fet_01v8\s+(.*)$} $line -> instance drain gate source bulk kind values]} {
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?)\s+(.*)$} $line -> instance drain gate source bulk model kind values]} {
             set plain [lmap net [list $drain $gate $source] {string tolower [regsub {__.*$} $net {}]}]
             set key [list $kind [lindex $plain 1] [lsort [list [lindex $plain 0] [lindex $plain 2]]]]
             if {[dict exists $keys $key]} {
                 set device [dict get $keys $key]
                 if {[dict exists $seen $device]} {
                     error "extracted_subckt: $device matches two devices in $netlist"
+                }
+                set schematic [device_model $cdl $cell $device]
+                if {$model ne $schematic} {
+                    error "extracted_subckt: $device is $schematic in $cdl but $instance is $model in $netlist"
                 }
                 set param [dict get $swept $device]
                 if {![regexp {\mw=([0-9.eE+-]+)} $values -> width]} {
@@ -243,7 +260,7 @@ proc cinder::sizing::extracted_subckt {netlist cdl cell swept {name ""}} {
                     }
                 }
                 dict set seen $device $instance
-                set line "$instance $drain $gate $source $bulk sky130_fd_pr__${kind}fet_01v8 [join $scaled]"
+                set line "$instance $drain $gate $source $bulk $model [join $scaled]"
             }
         }
         lappend body $line
@@ -296,6 +313,18 @@ proc cinder::sizing::imbalance {rise fall} {
         }
     }
     return [expr {100.0 * abs($rise - $fall) / (($rise + $fall) / 2.0)}]
+}
+
+# How far a delay moves when the clock phases are doubled, in % of the
+# delay at the settled phases
+proc cinder::sizing::phase_shift {settled doubled} {
+    foreach value [list $settled $doubled] {
+        # string is double takes nan and inf
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+            error "phase_shift: delay '$value' is not a positive number"
+        }
+    }
+    return [expr {100.0 * abs($doubled - $settled) / $settled}]
 }
 
 # Rise and fall of copy index from one corner's measures, after checking

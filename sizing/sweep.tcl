@@ -6,6 +6,7 @@ set root [file dirname $here]
 source [file join $here sizing.tcl]
 source [file join $root scripts spice.tcl]
 source [file join $root scripts count_devices.tcl]
+source [file join $here clock_low.tcl]
 
 namespace eval cinder::sweep {
     variable slew 50e-12
@@ -16,7 +17,11 @@ namespace eval cinder::sweep {
     variable range {}
     variable kinds {}
     variable cells [dict create]
-    variable period 1.0
+
+    # Every measured edge follows 3 ns of CLK high and 3 ns of CLK low. After
+    # 1 ns of CLK low the drawn LRFF's rise at ss_100C_1v60 read 4.9 % faster.
+    variable settled 6.0
+    variable period $settled
 }
 
 # Cells
@@ -46,19 +51,52 @@ dict set cinder::sweep::cells cinder_tgff_1b {
 dict set cinder::sweep::cells cinder_lrff_1b {
     name LRFF
     skewed cinder_lrff_1b_imbalance_skewed
-    swept {MN9 wn9 MP9 wp9 MPS wps MP3 wp3 MN12 wn12}
+    swept {MPS wps MP3 wp3 MN12 wn12 MP5 wp5 MP2 wp2}
     roles {
-        MN9 "slave pull-down, S low for a 1"
-        MP9 "output inverter, pull-up"
         MPS "slave pull-up, S high from X for a 0"
-        MP3 "X pull-up, feeds MPS"
+        MP3 "X pull-up, feeds MPS and M's pull-up chain"
         MN12 "output inverter, pull-down"
+        MP5 "clocked pull-up from X to Y, M's pull-up chain"
+        MP2 "master pull-up from Y to M"
     }
     coarse {nfet 0.21 pfet 0.42}
     refinements {0.10 0.21 5p 0.05 0.10 5p 0.02 0.05 5p 0.01 0.02 5p 0.01 0.01 5p}
-    period 2.0
-    design {The LRFF's two clock-to-Q edges take different paths. A captured 1 pulls S low through MN9 and the clocked footer MNF, and Q then rises through MP9. A captured 0 pulls Y low through MNY and MNF, Y turns on MPS, MPS pulls S high from X (held at VPWR through MP3), and Q then falls through MN12. The fall has one more stage and two pfets in series (MP3 and MPS), so at the CDL's first sizes (nfets 0.42 um, pfets 0.84 um) it is by far the slower edge, 184 ps against 110 ps at tt_025C_1v80. We sweep MN9 and MP9 on the rise path and MPS, MP3 and MN12 on the fall path. MNY and MNF keep 0.42 um. In a trial run of each candidate alone at its bounds, MNY at 0.84 um shortened the fall by only 2 ps at tt_025C_1v80, where MP3 at 1.26 um shortened it by 13 ps and MN12 at 0.84 um by 18 ps. MNF at 0.84 um shortened both edges by about 14 ps and adds clock load, so it does not help the balance. Every other device keeps its size in the CDL, and MNM, MNG, MPK, MNK and the master are not swept.}
-    schematic_note {This is a schematic result. The LRFF is not drawn yet, so the sizes have not been run on an extracted netlist.}
+    extracted {
+        axes {MPS {0.84 1.05 1.26} MP3 {0.84 1.05 1.26} MN12 {0.70 0.84} MP5 {0.63 0.84} MP2 {0.84 1.26}}
+        refined {MPS MP3 MN12}
+        refinements {0.05 0.10 5p 0.02 0.04 5p}
+        chunk 2
+        limits {corner ss_100C_1v60 candidates 12}
+    }
+    design {The LRFF's two clock-to-Q edges take different paths. A captured 1 pulls S low through MN9 and the clocked footer MNF, and Q then rises through MP9. A captured 0 pulls Y low through MNY and MNF, Y turns on MPS, MPS pulls S high from X (held at VPWR through MP3), and Q then falls through MN12. The fall has one more stage and two pfets in series (MP3 and MPS), and on the extracted cell it is the slower edge at every corner, so we sweep the fall path (MPS, MP3 and MN12). MN9 and MP9 on the rise path already sit at the least width. After CLK falls, M charges through MP3, MP5 and MP2 in series, which sets the LRFF's CLK-low width at the slow corner, so we also sweep MP5 and MP2. MP5 is clocked, and its width adds to the CLK charge. Every other device keeps its size in the CDL.}
+    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the five widths turned into parameters. A swept device keeps its wiring and its diffusion areas scale with its width, which is how the layout script grows a device. The first pass spans all five devices on a coarse grid, and the refinements move the fall path only, with MP5 and MP2 held at the first pass's pick. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck`.}
+    schematic_note {This is a schematic result, and the recheck on the extracted netlist has not been run yet.}
+}
+
+# The dual-threshold LRFF takes widths of its own on the LRFF's floorplan
+dict set cinder::sweep::cells cinder_lrffdt_1b {
+    name {Dual-threshold LRFF}
+    skewed cinder_lrffdt_1b_imbalance_skewed
+    swept {MPS wps MP3 wp3 MN12 wn12 MP5 wp5 MP2 wp2}
+    roles {
+        MPS "slave pull-up, S high from X for a 0"
+        MP3 "X pull-up, feeds MPS and M's pull-up chain"
+        MN12 "output inverter, pull-down (LVT)"
+        MP5 "clocked pull-up from X to Y, M's pull-up chain (HVT)"
+        MP2 "master pull-up from Y to M (HVT)"
+    }
+    coarse {nfet 0.21 pfet 0.42}
+    refinements {0.10 0.21 5p 0.05 0.10 5p}
+    extracted {
+        axes {MPS {0.84 1.05 1.26} MP3 {0.84 1.05 1.26} MN12 {0.70 0.84} MP5 {0.63 0.84} MP2 {0.84 1.26}}
+        refined {MPS MP3 MN12}
+        refinements {0.05 0.10 5p 0.02 0.04 5p}
+        chunk 2
+        limits {corner ss_100C_1v60 candidates 12}
+    }
+    design {The dual-threshold LRFF has the LRFF's netlist with its fast nfets in LVT and its slow pfets in HVT, so its edges take the LRFF's paths at other strengths. We sweep the same five devices as for the LRFF (MPS, MP3 and MN12 on the fall path, MP5 and MP2 in M's pull-up chain) with widths of its own, on the LRFF's floorplan. MP5 and MP2 are HVT, so M charges more slowly than in the LRFF and its CLK-low width at the slow corner is longer. Every other device keeps its size in the CDL.}
+    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the five widths turned into parameters, as for the LRFF. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck CELL=cinder_lrffdt_1b`.}
+    schematic_note {This is a schematic result, and the recheck on the extracted netlist has not been run yet.}
 }
 
 # Sets the cell that deck, cdl_widths and the report work on, with each
@@ -75,7 +113,8 @@ proc cinder::sweep::select {name} {
     }
     set settings [dict get $cells $name]
     variable period
-    set period [expr {[dict exists $settings period] ? [dict get $settings period] : 1.0}]
+    variable settled
+    set period $settled
     set devices [cdl_devices [file join $root cells $name.cdl] $name [dict keys [dict get $settings swept]]]
     set rules [cinder::count::rules]
     set low [dict get $rules width_min]
@@ -263,8 +302,7 @@ proc cinder::sweep::deck {corner points options tmax} {
         @MEASURES@ [join $measures \n]] $template]
 }
 
-# A time of the stimulus, given in clock periods of 1 ns and scaled to the
-# cell's period
+# A time of the stimulus, given in clock periods and scaled to the period in ns
 proc cinder::sweep::at {time} {
     variable period
     set value [expr {$time * $period}]
@@ -275,11 +313,27 @@ proc cinder::sweep::spoken {time} {
     return "[string range [at $time] 0 end-1] ns"
 }
 
+# Runs script with every stimulus time scaled to another period in ns
+proc cinder::sweep::with_period {value script} {
+    variable period
+    set kept $period
+    set period $value
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set period $kept
+    }
+}
+
+# What every measured edge follows, in words
+proc cinder::sweep::phases {} {
+    return "[spoken 0.5] of CLK high and [spoken 0.5] of CLK low, with D changed [spoken 0.45] before it"
+}
+
 # Two captures of 0 load a known value, then D = 1 is captured at the third
 # rising edge (rise) and D = 0 at the fourth (fall), each with 0.45 of a
 # period of setup.
 proc cinder::sweep::stimulus {} {
-    variable period
     set clock {}
     foreach start {0.5 1.5 2.5 3.5} {
         set fall [expr {$start + 0.5}]
@@ -287,7 +341,8 @@ proc cinder::sweep::stimulus {} {
     }
     set lines [list \
         "* Two captures of 0 load a known value, then D = 1 is captured at [spoken 2.5]" \
-        "* (rise) and D = 0 at [spoken 3.5] (fall), each with about [spoken 0.45] of setup." \
+        "* (rise) and D = 0 at [spoken 3.5] (fall), each with about [spoken 0.45] of setup," \
+        "* after [spoken 0.5] of CLK high and [spoken 0.5] of CLK low." \
         "VCLK clk 0 PWL(0 0 [join [lrange $clock 0 1]]" \
         "+ [join [lrange $clock 2 3]])" \
         "VD d 0 PWL(0 0 [at 2.05] 0 '[at 2.05]+ramp' {vdd} [at 3.05] {vdd} '[at 3.05]+ramp' 0)"]
@@ -336,31 +391,210 @@ proc cinder::sweep::pick {points table} {
     return [list [lindex [cinder::sizing::least $candidates] 0] $rows]
 }
 
-# One pass: a deck per corner holding every point, then the pick.
+# Decks of one pass as {corner chunk first count}: every corner gets one deck
+# of up to size points. The extracted cell's copies slow ngspice down more
+# than in proportion (one copy 13 s, four 42 s, twenty well over ten minutes
+# at ss_100C_1v60 and a 5 ps step limit), so its sweep keeps decks small.
+proc cinder::sweep::chunks {corners count size} {
+    if {![string is integer -strict $size] || $size < 1} {
+        error "chunks: deck size '$size' is not a positive count"
+    }
+    set result {}
+    foreach corner $corners {
+        set chunk 0
+        for {set first 0} {$first < $count} {incr first $size} {
+            lappend result [list $corner $chunk $first [expr {min($size, $count - $first)}]]
+            incr chunk
+        }
+    }
+    return $result
+}
+
+# One pass: decks per corner holding every point, then the pick.
 proc cinder::sweep::pass {name corners points options tmax jobs} {
     variable cell
     global root
     set folder [file join $root build sizing $cell $name]
     file mkdir $folder
+    variable netlist
+    set size [expr {max(1, [llength $points])}]
+    set extracted [setting extracted]
+    if {$netlist ne "" && [dict exists $extracted chunk]} {
+        set size [dict get $extracted chunk]
+    }
+    set pieces [chunks $corners [llength $points] $size]
+    set several [expr {[llength $pieces] > [llength $corners]}]
     set decks {}
-    foreach corner $corners {
-        set path [file join $folder [lindex $corner 0].sp]
+    foreach piece $pieces {
+        lassign $piece corner chunk first count
+        set stem [lindex $corner 0][expr {$several ? "_$chunk" : ""}]
+        set path [file join $folder $stem.sp]
         set channel [open $path w]
-        puts $channel [deck $corner $points $options $tmax]
+        puts $channel [deck $corner [lrange $points $first [expr {$first + $count - 1}]] $options $tmax]
         close $channel
         lappend decks $path
     }
     file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
     run_all $decks $jobs
 
-    set logs [lmap deck $decks {string cat [file rootname $deck] .log}]
-    set table [edges_table $corners $logs [llength $points]]
+    set table [dict create]
+    foreach piece $pieces deck $decks {
+        lassign $piece corner chunk first count
+        set part [edges_table [list $corner] [list [file rootname $deck].log] $count]
+        dict for {index edges} $part {
+            dict set table [expr {$first + $index}] [lindex $corner 0] [dict get $edges [lindex $corner 0]]
+        }
+    }
     lassign [pick $points $table] best rows
     set channel [open [file join $folder points.txt] w]
     puts $channel [join $rows \n]
     close $channel
 
-    return [list [lindex $points $best] [dict get $table $best] [llength $points]]
+    return [list [lindex $points $best] [dict get $table $best] [llength $points] $table]
+}
+
+# Limits beside the balance
+
+# A sized copy's subcircuit with every swept width fixed, for decks that
+# take no parameters
+proc cinder::sweep::fixed_subckt {point name {cdl ""}} {
+    variable netlist
+    variable cell
+    variable swept
+    global root
+    if {$cdl eq ""} {
+        set cdl [file join $root cells $cell.cdl]
+    }
+    set text [cinder::sizing::extracted_subckt $netlist $cdl $cell $swept $name]
+    dict for {device param} $swept {
+        if {[regsub -line "^(\\.subckt $name \[^\n\]*\\m$param=)1\\M" $text "\\1[dict get $point $device]" text] != 1} {
+            error "fixed_subckt: no parameter $param on .subckt $name"
+        }
+    }
+    return $text
+}
+
+# The sized copy's parameters for a point
+proc cinder::sweep::params {point} {
+    variable swept
+    set result [dict create]
+    dict for {device param} $swept {
+        dict set result $param [dict get $point $device]
+    }
+    return $result
+}
+
+# CLK charge over VDD of each point, in fF, all in one ngspice session at
+# the charge measure's corner
+proc cinder::sweep::charges {points options folder} {
+    global env
+    set copies {}
+    set names {}
+    set index 0
+    foreach point $points {
+        lappend names point$index
+        lappend copies point$index [fixed_subckt $point point$index]
+        incr index
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    file mkdir $folder
+    set path [file join $folder charge.sp]
+    set channel [open $path w]
+    puts $channel [cinder::charge::deck $copies $options $library]
+    close $channel
+    file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
+    cinder::spice_run [list $path] 1
+    set result [cinder::charge::parse [cinder::read_text [file rootname $path].log] $names [lindex $cinder::charge::corner 2]]
+    return [lmap name $names {dict get $result $name}]
+}
+
+# Whether each point meets the CLK-low rule at one width (ps) at a corner:
+# the CLK-low bench with that width as its only step, a session per point.
+# A point that meets it there has a least CLK-low width no longer than that.
+proc cinder::sweep::clock_low_meets {points width corner options folder jobs} {
+    variable netlist
+    variable cell
+    variable swept
+    global root
+    set subckt [cinder::sizing::extracted_subckt $netlist [file join $root cells $cell.cdl] $cell $swept]
+    set decks [dict create]
+    set index 0
+    foreach point $points {
+        dict set decks [file join $folder low$index [lindex $corner 0].sp] \
+            [cinder::clock_low::deck $subckt $corner $options [list $width] [params $point]]
+        incr index
+    }
+    cinder::clock_low::write_decks $decks
+    cinder::spice_run [dict keys $decks] $jobs
+    set result {}
+    foreach path [dict keys $decks] {
+        set judged [cinder::clock_low::judge [cinder::clock_low::read_log [file rootname $path].log] [list $width] [lindex $corner 2]]
+        lappend result [expr {[dict get $judged both] ne ""}]
+    }
+    return $result
+}
+
+# Every point a pass ran, once, as {point worst}, least worst-corner
+# imbalance first and a tie to the smaller total width
+proc cinder::sweep::ranked {runs} {
+    set seen [dict create]
+    foreach run $runs {
+        lassign $run points table
+        set index 0
+        foreach point $points {
+            set key [label $point]
+            if {![dict exists $seen $key]} {
+                dict set seen $key [list $point [worst [dict get $table $index]]]
+            }
+            incr index
+        }
+    }
+    set entries {}
+    dict for {key entry} $seen {
+        lassign $entry point largest
+        lappend entries [list $point $largest [total $point]]
+    }
+    return [lmap entry [lsort -command cinder::sweep::by_balance $entries] {lrange $entry 0 1}]
+}
+
+proc cinder::sweep::by_balance {first second} {
+    lassign $first - worst_a total_a
+    lassign $second - worst_b total_b
+    if {$worst_a < $worst_b} {
+        return -1
+    }
+    if {$worst_a > $worst_b} {
+        return 1
+    }
+    return [expr {$total_a < $total_b ? -1 : ($total_a > $total_b ? 1 : 0)}]
+}
+
+# The most balanced point whose CLK charge is no more than today's drawing's
+# at the charge measure's 0.01 fF and which meets the CLK-low rule at today's
+# least width. Candidates are tried in batches in order of balance, at most
+# limit of them. Returns the point, its worst imbalance, its charge and
+# today's, and one line per candidate tried.
+proc cinder::sweep::limited {ranked today low_width low_corner options folder jobs limit} {
+    set tried {}
+    set today_charge ""
+    set batch 4
+    for {set first 0} {$first < min($limit, [llength $ranked])} {incr first $batch} {
+        set part [lrange $ranked $first [expr {min($first + $batch, $limit) - 1}]]
+        set points [lmap entry $part {lindex $entry 0}]
+        set charged [charges [list $today {*}$points] $options [file join $folder charge$first]]
+        set today_charge [lindex $charged 0]
+        set meets [clock_low_meets $points $low_width $low_corner $options [file join $folder clock$first] $jobs]
+        foreach entry $part charge [lrange $charged 1 end] low $meets {
+            lassign $entry point largest
+            set charge_ok [expr {[format %.2f $charge] <= [format %.2f $today_charge]}]
+            lappend tried [format "%s worst %.3f charge %.2f fF (today %.2f) CLK-low %s at %s ps" \
+                [label $point] $largest $charge $today_charge [expr {$low ? "met" : "missed"}] $low_width]
+            if {$charge_ok && $low} {
+                return [list $point $largest $charge $today_charge $tried]
+            }
+        }
+    }
+    error "limited: none of the [llength $tried] most balanced points keeps the CLK charge and the CLK-low width of today's drawing:\n[join $tried \n]"
 }
 
 # Report
@@ -409,7 +643,7 @@ proc cinder::sweep::join_and {items} {
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
-proc cinder::sweep::report {path point edges rows grids command options} {
+proc cinder::sweep::report {path point edges rows grids command options {limited {}}} {
     variable netlist
     set extracted [expr {$netlist ne ""}]
     set name [setting name]
@@ -437,7 +671,7 @@ proc cinder::sweep::report {path point edges rows grids command options} {
     lappend lines "## Edges at the chosen sizes"
     lappend lines ""
     set kind [expr {$extracted ? "Extracted netlist" : "Schematic"}]
-    set bench "$kind, 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q. Each run first captures 0 twice, then captures 1 (rise) and 0 (fall)."
+    set bench "$kind, 50 ps clock transition (20 % to 80 % of a straight ramp), 5 fF on Q, delays from 50 % of CLK rising to 50 % of Q. Each run first captures 0 twice, then captures 1 (rise) and 0 (fall), and every measured edge follows [phases]."
     if {[llength $skewed] == 0} {
         lappend lines "$bench The limit is the specification's [dict get $main name] row ($limit %)."
         lappend lines ""
@@ -507,6 +741,22 @@ proc cinder::sweep::report {path point edges rows grids command options} {
     }
     lappend lines ""
     lappend lines [string trimright "The edges above come from a separate run of the chosen point alone with a 1 ps time step limit. The simulator options were `$options`, and every run folder holds the PDK's ngspice init file, which selects HSPICE compatibility. [setting reading_note]"]
+    if {$limited ne ""} {
+        lassign $limited low_width low_corner charge today_charge tried
+        lappend lines ""
+        lappend lines "## CLK charge and CLK-low width"
+        lappend lines ""
+        lappend lines "The pick may not cost CLK charge or CLK-low time against the drawing it starts from. The candidates were taken in order of worst-corner imbalance over every point of every pass, and the first one kept was the first whose CLK charge per rising edge over VDD at tt_025C_1v80 is no more than today's at 0.01 fF ([format %.2f $today_charge] fF, from the CLK charge measure), and which still meets the CLK-low rule at $low_corner after today's least CLK-low width of $low_width ps (clock-to-Q within 10 % of its settled value, capturing either level, from the CLK-low bench). A point that meets the rule at that width has a least CLK-low width no longer than today's. The pick draws [format %.2f $charge] fF."
+        lappend lines ""
+        lappend lines "| Candidate | Worst imbalance (%) | CLK charge (fF) | CLK-low at $low_width ps |"
+        lappend lines "|---|---|---|---|"
+        foreach line $tried {
+            if {![regexp {^(.*) worst (\S+) charge (\S+) fF \(today \S+\) CLK-low (\S+) at} $line -> name largest candidate_charge met]} {
+                error "report: garbled candidate line '$line'"
+            }
+            lappend lines "| $name | [format %.2f $largest] | $candidate_charge | $met |"
+        }
+    }
     lappend lines ""
     lappend lines "## How it was made"
     lappend lines ""
@@ -529,9 +779,10 @@ proc cinder::sweep::main {arguments} {
     variable cell
     variable range
     variable kinds
-    set usage "usage: sweep.tcl ?-cell NAME? ?-options STRING? ?-jobs N? ?-extracted NETLIST?"
+    set usage "usage: sweep.tcl ?-cell NAME? ?-options STRING? ?-jobs N? ?-extracted NETLIST? ?-clock-low PS?"
     set options ""
     set jobs 2
+    set low_width ""
     set chosen cinder_tgff_1b
     set named 0
     if {[llength $arguments] % 2} {
@@ -543,6 +794,7 @@ proc cinder::sweep::main {arguments} {
             -options {set options $value}
             -jobs {set jobs $value}
             -extracted {set netlist $value}
+            -clock-low {set low_width $value}
             default {error $usage}
         }
     }
@@ -550,6 +802,9 @@ proc cinder::sweep::main {arguments} {
         error "jobs must be 1 to 5, one per corner at most"
     }
     select $chosen
+    if {[setting coarse] eq ""} {
+        error "$cell has recheck settings only, no sweep grid"
+    }
     if {$netlist ne "" && [setting extracted] eq ""} {
         error "$cell has no extracted sweep; run it on the schematic"
     }
@@ -567,6 +822,18 @@ proc cinder::sweep::main {arguments} {
         lappend rows $skewed
     }
     set command "tclsh sizing/sweep.tcl[expr {$named ? " -cell $cell" : ""}] -options \"$options\""
+    set runs {}
+    set moved [dict keys $kinds]
+    set limits_setting {}
+    if {$netlist ne "" && [dict exists [setting extracted] limits]} {
+        set limits_setting [dict get [setting extracted] limits]
+        if {![string is integer -strict $low_width] || $low_width <= 0} {
+            error "$cell's extracted sweep keeps today's CLK-low width: give it as -clock-low PS, from make clock-low"
+        }
+    }
+    if {$netlist ne "" && [dict exists [setting extracted] refined]} {
+        set moved [dict get [setting extracted] refined]
+    }
 
     if {$netlist eq ""} {
         # coarse grid
@@ -578,7 +845,8 @@ proc cinder::sweep::main {arguments} {
             }
             set coarse_values($kind) [expr {[llength [of_kind $kind]] ? [dict get $axes [lindex [of_kind $kind] 0]] : {}}]
         }
-        lassign [pass coarse $corners [points $axes] $options 10p $jobs] best edges count
+        lassign [pass coarse $corners [points $axes] $options 10p $jobs] best edges count table
+        lappend runs [list [points $axes] $table]
         set grids [list [list coarse [join $coarse_values(nfet) {, }] [join $coarse_values(pfet) {, }] $count 10 [label $best] [worst $edges]]]
         set refinements [setting refinements]
     } else {
@@ -588,13 +856,23 @@ proc cinder::sweep::main {arguments} {
         set start [cdl_widths [file join $root cells $cell.cdl]]
         set axes [dict create]
         foreach kind {nfet pfet} {
-            set step [dict get $extracted steps $kind]
             set parts {}
             foreach device [of_kind $kind] {
-                if {$device in [dict get $extracted held]} {
+                if {[dict exists $extracted axes $device]} {
+                    set values [dict get $extracted axes $device]
+                    foreach value $values {
+                        lassign [dict get $range $device] low high
+                        if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+                            error "$device: first-pass width $value is outside $low to $high um"
+                        }
+                    }
+                    dict set axes $device $values
+                    lappend parts "$device [join $values {, }]"
+                } elseif {$device in [dict get $extracted held]} {
                     dict set axes $device [list [dict get $start $device]]
                     lappend parts "$device [dict get $start $device]"
                 } else {
+                    set step [dict get $extracted steps $kind]
                     set values [axis {*}[dict get $range $device] $step]
                     dict set axes $device $values
                     lappend parts "$device [lindex $values 0] to [lindex $values end] by $step"
@@ -602,7 +880,8 @@ proc cinder::sweep::main {arguments} {
             }
             set described($kind) [join $parts {, }]
         }
-        lassign [pass extracted $corners [points $axes] $options 5p $jobs] best edges count
+        lassign [pass extracted $corners [points $axes] $options 5p $jobs] best edges count table
+        lappend runs [list [points $axes] $table]
         set grids [list [list extracted $described(nfet) $described(pfet) $count 5 [label $best] [worst $edges]]]
         set refinements [dict get $extracted refinements]
         append command " -extracted $netlist"
@@ -614,11 +893,27 @@ proc cinder::sweep::main {arguments} {
         set axes {}
         dict for {device kind} $kinds {
             set width [expr {$kind eq "nfet" ? $nstep : $pstep}]
-            dict set axes $device [around $device [dict get $best $device] $width $width]
+            if {$device in $moved} {
+                dict set axes $device [around $device [dict get $best $device] $width $width]
+            } else {
+                dict set axes $device [list [dict get $best $device]]
+            }
         }
-        lassign [pass refine$step $corners [points $axes] $options $tmax $jobs] best edges count
+        lassign [pass refine$step $corners [points $axes] $options $tmax $jobs] best edges count table
+        lappend runs [list [points $axes] $table]
         lappend grids [list "refine $step" "pick +/- $nstep" "pick +/- $pstep" $count [string trimright $tmax p] [label $best] [worst $edges]]
         incr step
+    }
+
+    # the most balanced point within today's CLK charge and CLK-low width
+    set limited_lines {}
+    if {$limits_setting ne ""} {
+        set low_corner [cinder::study::corner [dict get $limits_setting corner]]
+        lassign [limited [ranked $runs] $start $low_width $low_corner $options \
+            [file join $root build sizing $cell limits] $jobs [dict get $limits_setting candidates]] \
+            best largest charge today_charge tried
+        set limited_lines [list $low_width [dict get $limits_setting corner] $charge $today_charge $tried]
+        append command " -clock-low $low_width"
     }
 
     # final run of the pick alone, at the corners of every row
@@ -635,8 +930,11 @@ proc cinder::sweep::main {arguments} {
         dict replace $row edges $row_edges
     }]
     set edges [dict get [lindex $rows 0] edges]
-    set path [file join $root doc [string tolower [setting name]]_sizing.md]
-    set all [report $path $best $edges $rows $grids $command $options]
+    if {![regexp {^cinder_(\w+)_1b$} $cell -> short]} {
+        error "no report name for cell $cell"
+    }
+    set path [file join $root doc ${short}_sizing.md]
+    set all [report $path $best $edges $rows $grids $command $options $limited_lines]
     puts "chosen: [label $best]"
     dict for {corner values} $final {
         puts [format "%-14s rise %.2f ps fall %.2f ps imbalance %.2f %%" $corner {*}[lmap v [lrange $values 0 1] {expr {$v * 1e12}}] [lindex $values 2]]

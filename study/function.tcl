@@ -304,7 +304,18 @@ proc cinder::study::function::judge {measures copies vdd} {
         set high [expr {max($high, [dict get $window high])}]
     }
 
-    set setups [setups $measures $copies]
+    # a value whose settled copies did not capture has no setup
+    set delays [delays $measures $copies]
+    set setups [dict create]
+    set capture_faults {}
+    foreach value {0 1} {
+        lassign [setup_or_fault [dict get $delays $value] $value $samples $copies] setup fault
+        dict set setups $value $setup
+        if {$fault ne ""} {
+            lappend capture_faults $fault
+        }
+    }
+    set faults [list {*}$capture_faults {*}$faults]
 
     set step [expr {round($period * 1e12)}]
     set intervals {}
@@ -319,11 +330,11 @@ proc cinder::study::function::judge {measures copies vdd} {
         set setup [dict get $setups $value]
         set settling {}
         set exempt {}
-        if {[inside $offset $setup [dict get $window high]]} {
+        if {$setup ne "" && [inside $offset $setup [dict get $window high]]} {
             lappend settling 4
             lappend exempt 2
         }
-        if {[inside [expr {$offset - $step}] $setup [dict get $window high]]} {
+        if {$setup ne "" && [inside [expr {$offset - $step}] $setup [dict get $window high]]} {
             lappend settling 6
             lappend exempt 3
         }
@@ -354,10 +365,10 @@ proc cinder::study::function::judge {measures copies vdd} {
         faults $faults swing $swing percent $percent where $where ends [dict get $places $where]]
 }
 
-# Setup of each value in ps from the copies' clock-to-Q at the tested edge,
-# by the setup bench's push-out rule, over offsets that leave the edge
-# before alone
-proc cinder::study::function::setups {measures copies} {
+# Clock-to-Q at the tested edge of each value, value -> offset before the
+# edge in ps -> delay in s, or "" for a copy that did not capture by the next
+# edge. Only offsets that leave the edge before alone are taken.
+proc cinder::study::function::delays {measures copies} {
     variable settled
     variable tested
     variable period
@@ -376,11 +387,44 @@ proc cinder::study::function::setups {measures copies} {
         set delay [expr {[cinder::sizing::measure $measures $key] - $tested}]
         dict set delays $value [expr {-$offset}] [expr {$delay > 0.9 * $period ? "" : $delay}]
     }
+    return $delays
+}
+
+# Setup of each value in ps from the copies' clock-to-Q at the tested edge,
+# by the setup bench's push-out rule
+proc cinder::study::function::setups {measures copies} {
+    set delays [delays $measures $copies]
     set result [dict create]
     foreach value {0 1} {
         dict set result $value [lindex [cinder::study::setup::setup_time [dict get $delays $value]] 0]
     }
     return $result
+}
+
+# Setup of one value, or empty with a fault when the copies that D left
+# longest before the edge did not capture in time. The fault gives Q at the
+# samples around the tested edge of the copy at the longest offset.
+proc cinder::study::function::setup_or_fault {delays value samples copies} {
+    # too few offsets is a fault of the bench, not of the cell
+    if {[dict size $delays] < 2} {
+        cinder::study::fail "setup search needs at least two offsets"
+    }
+    if {![catch {cinder::study::setup::setup_time $delays} result options]} {
+        return [list [lindex $result 0] ""]
+    }
+    if {[dict get $options -errorcode] ne {CINDER STUDY}} {
+        return -options $options $result
+    }
+    set longest [tcl::mathfunc::max {*}[dict keys $delays]]
+    foreach copy $copies {
+        lassign $copy index copy_value offset
+        if {$copy_value == $value && $offset == -$longest} {
+            set voltages [dict get $samples $index]
+            return [list "" [format "D=%s: %s; with D moved %d ps before the tested edge, Q sat at %.3f V before it and %.3f V before the falling edge after it" \
+                $value [string range $result [string length "study: "] end] $longest [lindex $voltages 3] [lindex $voltages 4]]]
+        }
+    }
+    cinder::study::fail "no copy of D=$value at -$longest ps"
 }
 
 # Whether D's move at offset lies inside the capture window that runs from
@@ -392,6 +436,29 @@ proc cinder::study::function::inside {offset setup high} {
         }
     }
     return [expr {$offset > -$setup && $offset <= $high}]
+}
+
+# The measures of one run as text. A copy whose Q never crosses after the
+# tested edge fails its cross measure, which ngspice reports as an error.
+# That is a finding about the cell, so the pair of lines becomes a failed
+# measure that judging reads. Any other error still stops the run.
+proc cinder::study::function::read_run {path} {
+    set lines [split [cinder::study::read_text $path] \n]
+    set kept {}
+    set failed {}
+    for {set number 0} {$number < [llength $lines]} {incr number} {
+        set line [lindex $lines $number]
+        if {[regexp {^Error: measure\s+(cross_[0-9]+)\s+when\(WHEN\) : out of interval$} $line -> name]
+                && [regexp -nocase "^\\s*\\.meas tran $name when .* failed!\\s*\$" [lindex $lines [expr {$number + 1}]]]} {
+            lappend failed "$name = failed"
+            incr number
+            continue
+        }
+        lappend kept $line
+    }
+    set text [join $kept \n]
+    cinder::study::check_log $path $text
+    return [join [list $text {*}$failed] \n]
 }
 
 # Report
@@ -425,7 +492,8 @@ proc cinder::study::function::report {results sizes} {
                 format "%d to %d" [dict get $span low] [dict get $span high]
             }]
             lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %.1f (%.2f %%) | %s | %.0f |" $cell $corner \
-                {*}$spans [dict get $setups 1] [dict get $setups 0] [lindex $function 0] [expr {$swing * 1e3}] $percent [lindex $falling_edge 0] $seconds]
+                {*}$spans {*}[lmap value {1 0} {expr {[dict get $setups $value] eq "" ? "no capture" : [dict get $setups $value]}}] \
+                [lindex $function 0] [expr {$swing * 1e3}] $percent [lindex $falling_edge 0] $seconds]
         }
     }
     set notes {}
@@ -463,7 +531,8 @@ proc cinder::study::function::main {arguments} {
     set folder [file join $root build study function]
     set copies [copies]
 
-    lassign [cinder::study::run_cells $settings $folder cinder::study::function::deck [list $copies]] runs sizes
+    lassign [cinder::study::run_cells $settings $folder cinder::study::function::deck [list $copies] \
+        cinder::study::function::read_run] runs sizes
 
     set results {}
     set rows {}

@@ -26,6 +26,16 @@ namespace eval cinder::study::hold {
     variable routes {normal setup powerup}
     variable listing_marks {{hold device listing begins} {hold device listing ends}}
     variable route_names {normal "normal capture" setup "setup window" powerup power-up}
+
+    # Floating nodes that signoff/pending lists, as {cell corner state net
+    # row}. Each is judged alone, so that it can't hide another node or
+    # state that floats in the same cell.
+    variable known_floating {
+        {cinder_lrff_1b tt_025C_1v80 c1d0q1 DB study:lrff:floating}
+        {cinder_lrff_1b ss_100C_1v60 c1d0q1 DB study:lrff:floating}
+        {cinder_lrffdt_1b tt_025C_1v80 c1d0q1 DB study:lrff:floating}
+        {cinder_lrffdt_1b ss_100C_1v60 c1d0q1 DB study:lrff:floating}
+    }
 }
 
 proc cinder::study::hold::state_name {clk d q} {
@@ -632,35 +642,88 @@ proc cinder::study::hold::normal_misses {judged} {
     return $result
 }
 
-proc cinder::study::hold::floating_row {judged} {
+# Listed floating nodes of one cell at one corner, {state net row} each
+proc cinder::study::hold::known_floating {cell corner} {
+    variable known_floating
+    set result {}
+    foreach item $known_floating {
+        if {[llength $item] != 5} {
+            cinder::study::fail "known floating node '$item' is not {cell corner state net row}"
+        }
+        lassign $item known_cell known_corner state net row
+        if {$known_cell eq $cell && $known_corner eq $corner} {
+            lappend result [list $state $net $row]
+        }
+    }
+    return $result
+}
+
+# The pending row of a floating net in a state, or empty when it is not listed
+proc cinder::study::hold::known_row {known state net} {
+    foreach item $known {
+        lassign $item known_state known_net row
+        if {$known_state eq $state && $known_net eq $net} {
+            return $row
+        }
+    }
+    return ""
+}
+
+# Each floating net is judged in its own state. A net listed in known for
+# that state is a known miss, and any other net or state misses the row.
+proc cinder::study::hold::floating_row {judged {known {}}} {
     variable route_names
     set found [dict create]
     foreach copy $judged {
         foreach net [dict get $copy failing] {
-            set item "$net in [dict get $copy state]"
-            if {![dict exists $found $item]} {
-                dict set found $item [dict create voltage [dict get $copy voltages $net] routes {}]
+            if {![dict exists $copy voltages $net]} {
+                cinder::study::fail "copy [dict get $copy name] has no voltage of its floating net $net"
+            }
+            set key [list $net [dict get $copy state]]
+            if {![dict exists $found $key]} {
+                dict set found $key [dict create voltage [dict get $copy voltages $net] routes {}]
             }
             set route [dict get $route_names [dict get $copy route]]
-            if {$route ni [dict get $found $item routes]} {
-                dict with found $item {
+            if {$route ni [dict get $found $key routes]} {
+                dict with found $key {
                     lappend routes $route
                 }
             }
         }
     }
-    if {[dict size $found] == 0} {
-        return [list pass "no floating gate or storage node in [llength $judged] copies"]
+
+    set failing {}
+    set listed {}
+    dict for {key facts} $found {
+        lassign $key net state
+        set text [format "%s at %.3f V in %s (%s)" $net [dict get $facts voltage] $state [join [dict get $facts routes] {, }]]
+        set row [known_row $known $state $net]
+        if {$row eq ""} {
+            lappend failing $text
+        } else {
+            lappend listed "$text, listed as $row"
+        }
     }
-    set shown {}
-    dict for {item facts} $found {
-        lassign [split $item] net - state
-        lappend shown [format "%s at %.3f V in %s (%s)" $net [dict get $facts voltage] $state [join [dict get $facts routes] {, }]]
+
+    if {[llength $failing] > 3} {
+        set failing [list {*}[lrange $failing 0 2] "[expr {[llength $failing] - 3}] more"]
     }
-    if {[llength $shown] > 3} {
-        set shown [list {*}[lrange $shown 0 2] "[expr {[llength $shown] - 3}] more"]
+    if {[llength $failing] > 0} {
+        set figure "floating [join $failing {, }]"
+        if {[llength $listed] > 0} {
+            append figure "; known miss [join $listed {; }]"
+        }
+        return [list miss $figure]
     }
-    return [list miss "floating [join $shown {, }]"]
+    if {[llength $listed] > 0} {
+        return [list known "floating [join $listed {; }]"]
+    }
+    set figure "no floating gate or storage node in [llength $judged] copies"
+    foreach item $known {
+        lassign $item state net row
+        append figure "; $net in $state ($row) no longer floats"
+    }
+    return [list pass $figure]
 }
 
 proc cinder::study::hold::rails_row {judged limit} {
@@ -696,10 +759,10 @@ proc cinder::study::hold::dc_path_row {judged} {
 
 # A state that the normal capture did not reach was not measured, so every
 # row misses.
-proc cinder::study::hold::rows {judged} {
+proc cinder::study::hold::rows {judged {cell ""} {corner ""}} {
     variable rail_limit
     set misses [normal_misses $judged]
-    set rows [dict create floating [floating_row $judged] rails [rails_row $judged $rail_limit] \
+    set rows [dict create floating [floating_row $judged [known_floating $cell $corner]] rails [rails_row $judged $rail_limit] \
         dc_path [dc_path_row $judged]]
     if {[llength $misses] > 0} {
         set text [join [lmap miss $misses {lassign $miss intended landed; string cat "$intended ended in $landed"}] {, }]
@@ -716,7 +779,7 @@ proc cinder::study::hold::nano {current} {
     return [format %.3f [expr {$current * 1e9}]]
 }
 
-proc cinder::study::hold::state_table {judged} {
+proc cinder::study::hold::state_table {judged {known {}}} {
     variable routes
     variable route_names
     set lines [list "| State | Route | Copies | Supply (nA) | Limit (nA) | Worst storage node (% of VDD) | Floating, failing | Floating, listed |" \
@@ -735,6 +798,9 @@ proc cinder::study::hold::state_table {judged} {
             set listed {}
             foreach copy $landed {
                 foreach net [dict get $copy failing] {
+                    if {[known_row $known $state $net] ne ""} {
+                        set net "$net (known miss)"
+                    }
                     if {$net ni $failing} {
                         lappend failing $net
                     }
@@ -836,7 +902,7 @@ proc cinder::study::hold::off_table {judged devices} {
 
 proc cinder::study::hold::section {cell devices corner result} {
     set judged [dict get $result copies]
-    set lines [list "### $cell at [lindex $corner 0]" "" [state_table $judged] ""]
+    set lines [list "### $cell at [lindex $corner 0]" "" [state_table $judged [known_floating $cell [lindex $corner 0]]] ""]
     set misses [normal_misses $judged]
     if {[llength $misses] > 0} {
         lappend lines "The normal capture did not reach [join [lmap miss $misses {lassign $miss intended landed; string cat "$intended (it ended in $landed)"}] {, }]." ""
@@ -884,12 +950,13 @@ and each copy was judged there device by device, a device conducting when its ga
 Both sessions used the sign-off options ([cinder::spice_options]) on the schematic at [join $corners { and }],\
 and the $runs transients and operating points took [format %.0f $seconds] s with $jobs ngspice processes." ""
     lappend lines "A floating net fails the floating row when it drives a gate or stores state, and the other floating nets, inner nodes of stacks, are listed.\
+A floating net that signoff/pending lists for its cell, corner and state is a known miss, and the row reads known miss while no other net or state floats.\
 The limit of the dc_path row is twice the summed off currents of the devices that are off in the copy, each from a lone device of its model and width at VGS = 0 with VDD across it.\
 Where a route put several copies in one state, the table gives the largest ratio of supply current to limit and the largest storage-node distance among them." ""
     lappend lines "| Cell | Corner | Requirement | Verdict | Deciding figure |" "|---|---|---|---|---|"
     foreach row $rows {
         lassign $row key cell corner verdict figure
-        lappend lines "| $cell | $corner | $key | $verdict | $figure |"
+        lappend lines "| $cell | $corner | $key | [cinder::study::verdict_text $verdict] | $figure |"
     }
     lappend lines "" {*}$sections
     return [join $lines \n]
@@ -965,7 +1032,7 @@ proc cinder::study::hold::main {arguments} {
         set devices [dict get $views $cell devices]
         set result [judge [cinder::study::read_log [file rootname $path]_op.log] $devices [lindex $corner 2] [copies]]
         lappend sections [section $cell $devices $corner $result]
-        dict for {key row} [rows [dict get $result copies]] {
+        dict for {key row} [rows [dict get $result copies] $cell [lindex $corner 0]] {
             lappend rows [list $key $cell [lindex $corner 0] {*}$row]
         }
     }

@@ -25,8 +25,8 @@ proc cinder::study::report::rows {path} {
         if {$requirement ni $order} {
             cinder::study::fail "$path:$number: unknown requirement $requirement"
         }
-        if {$verdict ni {pass miss}} {
-            cinder::study::fail "$path:$number: verdict '$verdict' is neither pass nor miss"
+        if {$verdict ni {pass known miss}} {
+            cinder::study::fail "$path:$number: verdict '$verdict' is not pass, known or miss"
         }
         lappend rows $line
     }
@@ -105,7 +105,7 @@ proc cinder::study::report::write {output command} {
     lappend lines "|---|---|---|---|---|"
     foreach row [sort_rows $rows] {
         lassign $row requirement cell corner verdict figure
-        lappend lines "| $requirement | $cell | $corner | $verdict | $figure |"
+        lappend lines "| $requirement | $cell | $corner | [cinder::study::verdict_text $verdict] | $figure |"
     }
     foreach section $sections {
         lappend lines "" $section
@@ -114,8 +114,7 @@ proc cinder::study::report::write {output command} {
     puts $channel [join $lines \n]
     close $channel
 
-    set misses [lsearch -all -inline -index 3 $rows miss]
-    return $misses
+    return [lsearch -all -inline -index 3 -not $rows pass]
 }
 
 proc cinder::study::report::main {arguments} {
@@ -131,7 +130,7 @@ proc cinder::study::report::main {arguments} {
     set misses [write $output $command]
     puts "wrote $output"
     foreach row $misses {
-        puts "miss: [join $row { | }]"
+        puts "[cinder::study::verdict_text [lindex $row 3]]: [join $row { | }]"
     }
 }
 

@@ -290,18 +290,32 @@ proc cinder::study::setup::write {corners results options} {
 proc cinder::study::setup::main {arguments} {
     set corners {tt_025C_1v80 ss_100C_1v60}
     set jobs 2
+    set cases [cases]
+    set labels [lmap item $cases {lindex $item 0}]
+    set usage "usage: setup.tcl ?-corners LIST? ?-jobs N? ?-cases LIST?"
     if {[llength $arguments] % 2} {
-        error "usage: setup.tcl ?-corners LIST? ?-jobs N?"
+        error $usage
     }
     foreach {key value} $arguments {
         switch -- $key {
             -corners {set corners $value}
             -jobs {set jobs $value}
-            default {error "usage: setup.tcl ?-corners LIST? ?-jobs N?"}
+            -cases {set labels $value}
+            default {error $usage}
         }
     }
+
+    # the row compares the LRFF with the TCFF, so both must run
+    foreach label [concat $labels lrff_equal tcff_equal] {
+        if {$label ni [lmap item $cases {lindex $item 0}]} {
+            cinder::study::fail "no setup case $label"
+        }
+        if {$label ni $labels} {
+            cinder::study::fail "the setup row needs case $label"
+        }
+    }
+    set cases [lmap item $cases {expr {[lindex $item 0] in $labels ? $item : [continue]}}]
     set options [cinder::spice_options]
-    set cases [cases]
     set results [dict create]
     set list {}
     foreach name $corners {

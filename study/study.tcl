@@ -250,10 +250,10 @@ proc cinder::study::run {decks jobs} {
 
 # One deck per cell and corner from the bench's deck command (called with
 # cell, CDL and corner, then extra), run at the settings' job count. A cell may
-# take its CDL from the settings' cdl table. Returns the runs, each a dict of
-# cell, cdl, corner, the ngspice output and its analysis time, and the device
-# widths of each cell's deck.
-proc cinder::study::run_cells {settings folder command {extra {}}} {
+# take its CDL from the settings' cdl table, and each log is read by reader.
+# Returns the runs, each a dict of cell, cdl, corner, the ngspice output and
+# its analysis time, and the device widths of each cell's deck.
+proc cinder::study::run_cells {settings folder command {extra {}} {reader cinder::study::read_log}} {
     variable root
     set decks [dict create]
     set sizes [dict create]
@@ -274,7 +274,7 @@ proc cinder::study::run_cells {settings folder command {extra {}}} {
     set runs {}
     foreach job $jobs log [run $decks [dict get $settings jobs]] {
         lassign $job cell cdl corner
-        set text [read_log $log]
+        set text [{*}$reader $log]
         lappend runs [dict create cell $cell cdl $cdl corner $corner text $text seconds [analysis_time $text]]
     }
     return [list $runs $sizes]
@@ -282,12 +282,16 @@ proc cinder::study::run_cells {settings folder command {extra {}}} {
 
 proc cinder::study::read_log {path} {
     set text [read_text $path]
+    check_log $path $text
+    return $text
+}
+
+proc cinder::study::check_log {path text} {
     foreach pattern {{Error[: ]} {[Ff]atal} {Simulation interrupted} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pattern.*$" $text line]} {
             fail "$path: ngspice reported '[string trim $line]'"
         }
     }
-    return $text
 }
 
 # Analysis time of one ngspice run, from rusage's report
@@ -338,6 +342,16 @@ proc cinder::study::options {script arguments cells corners} {
         }
     }
     return $result
+}
+
+# A row's verdict as the tables print it. A known miss fails only on what
+# signoff/pending lists.
+proc cinder::study::verdict_text {verdict} {
+    switch -- $verdict {
+        pass - miss {return $verdict}
+        known {return "known miss"}
+    }
+    fail "verdict '$verdict' is not pass, known or miss"
 }
 
 # A bench's section and requirement rows, into build/study and to stdout

@@ -256,3 +256,57 @@ tcltest::test function-settling-2 {the same sample is not judged for a capture i
 tcltest::test function-settling-3 {Q off a rail before the next edge is still a fault} -body {
     llength [dict get [cinder::study::function::judge_copy 1 -200 {0 0 0 0 0.9 0.9 1.8 1.8} 1.8 0 0 4] faults]
 } -result 1
+
+# A cell that never captures one value (cinder_lrff_1b without MNY, cut down
+# like function_ok.out)
+
+tcltest::test function-never-1 {crossings that never came are kept as failed measures} -body {
+    set measures [cinder::sizing::parse_measures [cinder::study::function::read_run [file join $function_cases function_never.out]]]
+    list [dict get $measures cross_30] [dict get $measures cross_100] [dict get $measures sample_30_4]
+} -result {failed 3.15317e-09 1.800000e+00}
+
+tcltest::test function-never-2 {a copy that never captures gives a failing row with Q at its samples} -body {
+    set measures [cinder::sizing::parse_measures [cinder::study::function::read_run [file join $function_cases function_never.out]]]
+    set result [cinder::study::function::judge $measures [function_copies] 1.8]
+    list [dict get $result function] [dict get $result setups]
+} -result {{miss {D=0: no capture at the longest offsets 700 675 ps; with D moved 700 ps before the tested edge, Q sat at 1.800 V before it and 1.800 V before the falling edge after it (64 faults)}} {0 {} 1 175}}
+
+tcltest::test function-never-3 {the same row from the copies in reverse order} -body {
+    set measures [cinder::sizing::parse_measures [cinder::study::function::read_run [file join $function_cases function_never.out]]]
+    dict get [cinder::study::function::judge $measures [lreverse [function_copies]] 1.8] function
+} -result {miss {D=0: no capture at the longest offsets 700 675 ps; with D moved 700 ps before the tested edge, Q sat at 1.800 V before it and 1.800 V before the falling edge after it (64 faults)}}
+
+tcltest::test function-never-4 {the report gives no setup for the value that never captured} -body {
+    set measures [cinder::sizing::parse_measures [cinder::study::function::read_run [file join $function_cases function_never.out]]]
+    set result [cinder::study::function::judge $measures [function_copies] 1.8]
+    dict set result cell cinder_lrff_1b
+    dict set result corner tt_025C_1v80
+    dict set result seconds 165
+    set lines [split [cinder::study::function::report [list $result] {cinder_lrff_1b {MP1 0.84}}] \n]
+    lindex $lines [lsearch -glob $lines "| cinder_lrff_1b | tt_025C_1v80 | *"]
+} -result {| cinder_lrff_1b | tt_025C_1v80 | -125 to 0 | -950 to 0 | 175 | no capture | miss | 15.6 (0.87 %) | pass | 165 |}
+
+tcltest::test function-never-5 {a sample ngspice could not take still stops the run} -body {
+    cinder::study::function::read_run [file join $function_cases function_failed.out]
+} -returnCodes error -match glob -result {study: *function_failed.out: ngspice reported 'Error: measure  sample_111_3  find(FIND) : out of interval'}
+
+tcltest::test function-never-6 {a failed crossing without its echo line stops the run} -setup {
+    set path [file join [tcltest::temporaryDirectory] function_never_cut.out]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^ \.meas tran cross_30 .*$} [function_case function_never.out] {}]
+    close $channel
+} -body {
+    cinder::study::function::read_run $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {study: *: ngspice reported 'Error: measure  cross_30  when(WHEN) : out of interval'}
+
+tcltest::test function-never-7 {a crossing missing from the output is an error, not a copy that never captured} -body {
+    set text [regsub -line {^cross_30 = failed$} [cinder::study::function::read_run [file join $function_cases function_never.out]] {}]
+    cinder::study::function::judge [cinder::sizing::parse_measures $text] [function_copies] 1.8
+} -returnCodes error -result {study: measure cross_30 is missing from the ngspice output}
+
+tcltest::test function-never-8 {a garbled sample of a copy that never captured is an error} -body {
+    set text [regsub -line {^(sample_30_4 *= *)1\.800000e\+00} [cinder::study::function::read_run [file join $function_cases function_never.out]] {\11.800000e+}]
+    cinder::study::function::judge [cinder::sizing::parse_measures $text] [function_copies] 1.8
+} -returnCodes error -result {measure sample_30_4 is missing from the ngspice output}

@@ -316,6 +316,96 @@ tcltest::test hold-floating-row-2 {a failing net misses, with its state and rout
         [hold_judged s101m050 c1d0q1 failing DB] [hold_judged nc0d0q0 c0d0q0]]
 } -result {miss {floating DB at 0.043 V in c1d0q1 (normal capture, setup window)}}
 
+# Known misses of the floating row, judged per net and state
+
+tcltest::test hold-known-1 {the listed floating node of the LRFF at tt and ss, and none elsewhere} -body {
+    list [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80] \
+        [cinder::study::hold::known_floating cinder_lrff_1b ss_100C_1v60] \
+        [cinder::study::hold::known_floating cinder_lrff_1b ff_n40C_1v95] \
+        [cinder::study::hold::known_floating cinder_tcff_1b tt_025C_1v80]
+} -result {{{c1d0q1 DB study:lrff:floating}} {{c1d0q1 DB study:lrff:floating}} {} {}}
+
+tcltest::test hold-known-2 {a known node that is not five fields is an error} -setup {
+    set saved $cinder::study::hold::known_floating
+    set cinder::study::hold::known_floating {{cinder_lrff_1b tt_025C_1v80 c1d0q1 DB}}
+} -body {
+    cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80
+} -cleanup {
+    set cinder::study::hold::known_floating $saved
+} -returnCodes error -result {study: known floating node 'cinder_lrff_1b tt_025C_1v80 c1d0q1 DB' is not {cell corner state net row}}
+
+tcltest::test hold-floating-row-3 {the listed node in its state is a known miss, named as such} -body {
+    cinder::study::hold::floating_row [list [hold_judged nc1d0q1 c1d0q1 failing DB] \
+        [hold_judged s101m050 c1d0q1 failing DB] [hold_judged nc0d0q0 c0d0q0]] \
+        [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]
+} -result {known {floating DB at 0.043 V in c1d0q1 (normal capture, setup window), listed as study:lrff:floating}}
+
+tcltest::test hold-floating-row-4 {the listed node in another state misses} -body {
+    cinder::study::hold::floating_row [list [hold_judged nc1d0q1 c1d0q1] [hold_judged nc1d1q1 c1d1q1 failing DB]] \
+        [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]
+} -result {miss {floating DB at 0.043 V in c1d1q1 (normal capture)}}
+
+tcltest::test hold-floating-row-5 {another node in the listed state misses} -body {
+    cinder::study::hold::floating_row [list [hold_judged nc1d0q1 c1d0q1 failing M voltages {M 0.014 DB 0.043 Q 1.8}]] \
+        [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]
+} -result {miss {floating M at 0.014 V in c1d0q1 (normal capture)}}
+
+tcltest::test hold-floating-row-6 {a new node beside the listed one misses, in both orders} -body {
+    set known [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]
+    set listed [hold_judged nc1d0q1 c1d0q1 failing DB]
+    set new [hold_judged nc1d1q0 c1d1q0 failing M voltages {M 0.014 DB 1.8 Q 0.0}]
+    list [cinder::study::hold::floating_row [list $listed $new] $known] \
+        [cinder::study::hold::floating_row [list $new $listed] $known]
+} -result [lrepeat 2 {miss {floating M at 0.014 V in c1d1q0 (normal capture); known miss DB at 0.043 V in c1d0q1 (normal capture), listed as study:lrff:floating}}]
+
+tcltest::test hold-floating-row-7 {the listed node in its state at a corner that does not list it misses} -body {
+    lindex [cinder::study::hold::floating_row [list [hold_judged nc1d0q1 c1d0q1 failing DB]] \
+        [cinder::study::hold::known_floating cinder_lrff_1b ff_n40C_1v95]] 0
+} -result miss
+
+tcltest::test hold-floating-row-8 {a listed node that no longer floats is named in a pass} -body {
+    cinder::study::hold::floating_row [list [hold_judged nc1d0q1 c1d0q1]] \
+        [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]
+} -result {pass {no floating gate or storage node in 1 copies; DB in c1d0q1 (study:lrff:floating) no longer floats}}
+
+tcltest::test hold-floating-row-9 {a floating net without a voltage is an error} -body {
+    cinder::study::hold::floating_row [list [hold_judged nc1d0q1 c1d0q1 failing M]] \
+        [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]
+} -returnCodes error -result {study: copy nc1d0q1 has no voltage of its floating net M}
+
+tcltest::test hold-rows-2 {the rows of the listed cell and corner read the known miss, others miss} -body {
+    set judged [lmap state [cinder::study::hold::states] {hold_judged n$state $state}]
+    lset judged 5 [hold_judged nc1d0q1 c1d0q1 failing DB]
+    list [lindex [dict get [cinder::study::hold::rows $judged cinder_lrff_1b ss_100C_1v60] floating] 0] \
+        [lindex [dict get [cinder::study::hold::rows $judged cinder_tcff_1b ss_100C_1v60] floating] 0] \
+        [lindex [dict get [cinder::study::hold::rows $judged] floating] 0]
+} -result {known miss miss}
+
+tcltest::test hold-rows-3 {from an operating point: a node listed in its state is known, in another state it misses} -setup {
+    set saved $cinder::study::hold::known_floating
+} -body {
+    set text [string map {{-6.71144e-08                   1.8 } {-6.71144e-08                0.0001 }} [hold_case hold_op_ok.out]]
+    set judged [dict get [cinder::study::hold::judge $text [hold_devices] 1.8 [list [hold_copy nc0d1q1]]] copies]
+    set cinder::study::hold::known_floating {{hold_pair tt_025C_1v80 c0d1q1 DB test:listed}}
+    set here [dict get [cinder::study::hold::rows $judged hold_pair tt_025C_1v80] floating]
+    set cinder::study::hold::known_floating {{hold_pair tt_025C_1v80 c1d0q1 DB test:listed}}
+    set elsewhere [dict get [cinder::study::hold::rows $judged hold_pair tt_025C_1v80] floating]
+    list [lindex $here 0] [lindex $elsewhere 0] [string match "floating DB at * V in c0d1q1 (normal capture)" [lindex $elsewhere 1]]
+} -cleanup {
+    set cinder::study::hold::known_floating $saved
+} -result {known miss 1}
+
+tcltest::test hold-state-table-2 {a known floating net is marked in the state table} -body {
+    set judged [list [hold_judged nc1d0q1 c1d0q1 failing DB] [hold_judged nc1d1q1 c1d1q1 failing DB]]
+    set lines [split [cinder::study::hold::state_table $judged [cinder::study::hold::known_floating cinder_lrff_1b tt_025C_1v80]] \n]
+    list [lindex [split [lindex $lines [lsearch $lines "| c1d0q1 | normal capture *"]] |] 7] \
+        [lindex [split [lindex $lines [lsearch $lines "| c1d1q1 | normal capture *"]] |] 7]
+} -result {{ DB (known miss) } { DB }}
+
+tcltest::test hold-verdict-1 {a known miss reads as such, and an unknown verdict is an error} -body {
+    list [cinder::study::verdict_text known] [cinder::study::verdict_text miss] [catch {cinder::study::verdict_text fine} message] $message
+} -result {{known miss} miss 1 {study: verdict 'fine' is not pass, known or miss}}
+
 tcltest::test hold-rows-1 {a state the normal capture missed fails every row} -body {
     set judged {}
     foreach state [cinder::study::hold::states] {

@@ -252,3 +252,38 @@ tcltest::test sizing-extracted-6 {a swept device missing from the schematic is a
 tcltest::test sizing-extracted-7 {nets are told apart by name, not by the order of drain and source} -body {
     cinder::sizing::device_key [file join $sizing_cases sizing_cell.cdl] pair MP2
 } -result {p b {vpwr y}}
+
+tcltest::test sizing-extracted-8 {a swept device of another threshold keeps its model} -body {
+    set text [cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_dt.spice] \
+        [file join $sizing_cases sizing_pair_dt.cdl] pair $sizing_pair_swept]
+    list [regexp -line {^X2 Y__label1xt0 b \S+ \S+ sky130_fd_pr__nfet_01v8_lvt .* w=\{wn2\} l=0\.15$} $text] \
+        [regexp -line {^X3 .* sky130_fd_pr__pfet_01v8 .* w=\{wp2\} l=0\.15$} $text] \
+        [regexp -line {^X1 .* sky130_fd_pr__pfet_01v8_hvt .* w=0\.63 l=0\.15$} $text]
+} -result {1 1 1}
+
+tcltest::test sizing-extracted-9 {a swept device drawn with another threshold than the schematic's is an error} -body {
+    cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted.spice] \
+        [file join $sizing_cases sizing_pair_dt.cdl] pair $sizing_pair_swept
+} -returnCodes error -match glob -result {extracted_subckt: MN2 is sky130_fd_pr__nfet_01v8_lvt in *sizing_pair_dt.cdl but X2 is sky130_fd_pr__nfet_01v8 in *}
+
+tcltest::test sizing-extracted-10 {the same mismatch the other way round is an error} -body {
+    cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_dt.spice] \
+        [file join $sizing_cases sizing_cell.cdl] pair $sizing_pair_swept
+} -returnCodes error -match glob -result {extracted_subckt: MN2 is sky130_fd_pr__nfet_01v8 in *sizing_cell.cdl but X2 is sky130_fd_pr__nfet_01v8_lvt in *}
+
+tcltest::test sizing-subckt-6 {the schematic keeps the fast and slow device types} -body {
+    cinder::sizing::cell_subckt [file join $sizing_cases sizing_pair_dt.cdl] pair {MN2 wn}
+} -result {.subckt pair_sized A Y VPWR VGND wn=1
+XMN1 B A VGND VGND sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XMP1 B A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt W=0.63 L=0.15
+XMN2 Y B VGND VGND sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15
+XMP2 Y B VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+.ends pair_sized}
+
+tcltest::test sizing-shift-1 {the doubled-phase shift is over the settled delay} -body {
+    list [cinder::sizing::phase_shift 200.0 201.0] [format %.4f [cinder::sizing::phase_shift 201.0 200.0]]
+} -result {0.5 0.4975}
+
+tcltest::test sizing-shift-2 {a shift of an infinite delay is an error} -body {
+    cinder::sizing::phase_shift inf 3.07e-10
+} -returnCodes error -result {phase_shift: delay 'inf' is not a positive number}

@@ -140,6 +140,14 @@ tcltest::test study-setup-verdict-3 {longer for either value misses, whichever i
         [cinder::study::setup::verdict {1 {fine 200 1e-10} 0 {fine 180 1e-10}} {1 {fine 330 1e-10} 0 {fine 170 1e-10}}]
 } -result {miss miss}
 
+tcltest::test study-setup-cases-1 {a case the bench does not have is an error} -body {
+    cinder::study::setup::main {-cases {lrff_equal tcff_equal lrff_wide}}
+} -returnCodes error -result {study: no setup case lrff_wide}
+
+tcltest::test study-setup-cases-2 {cases without the TCFF can't give the row} -body {
+    cinder::study::setup::main {-cases {lrff_equal lrff_sized}}
+} -returnCodes error -result {study: the setup row needs case tcff_equal}
+
 # Clock-to-Q of the setup copies from measures
 
 proc setup_measures {pairs} {
@@ -250,9 +258,9 @@ tcltest::test study-report-rows-3 {an unknown requirement is an error} -body {
     cinder::study::report::rows [file join $study_cases report_rows_unknown.txt]
 } -returnCodes error -match glob -result {*:1: unknown requirement speed}
 
-tcltest::test study-report-rows-4 {a verdict other than pass or miss is an error} -body {
+tcltest::test study-report-rows-4 {a verdict other than pass, known or miss is an error} -body {
     cinder::study::report::rows [file join $study_cases report_rows_verdict.txt]
-} -returnCodes error -match glob -result {*:1: verdict 'fine' is neither pass nor miss}
+} -returnCodes error -match glob -result {*:1: verdict 'fine' is not pass, known or miss}
 
 tcltest::test study-report-rows-5 {a file with no row is an error} -body {
     cinder::study::report::rows [file join $study_cases report_rows_empty.txt]

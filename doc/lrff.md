@@ -67,6 +67,34 @@ We also measured one alternative to the footered M hold. A single nfet from M to
 
 The slave keeper's feedback node is QK, the output of MPK and MNK, which drives the gates of MP7 and MN7. It is the node that the planted fault lrff_feedback_cut cuts. With QK cut, S has no keeper while CLK is low, and only the static-hold bench with D moved against the stored value can catch the loss.
 
+## Fault draw
+
+Ten single faults were drawn at random (seed 20261220) into copies of cells/cinder_lrff_1b.cdl, each a gate, drain or source moved, a device deleted, a type flipped or a width cut, and run through the study's function, hold, capture and setup benches at tt. Four were caught. The six that survived are kept as patches in tests/faults/draw_20261220, which generate.tcl there writes from the current CDL, and `make draw-20261220` runs the four benches at tt on a copy of the project with each patch applied. It prints one line per fault, the bench and row that caught it or the figures that moved. The figures below are from one run of it on 2026-12-20, on the work tree over commit 1353786.
+
+Two of the six were hidden behind the floating row's listed miss, because the row already failed on DB in c1d0q1. The hold bench now judges each floating net in each state, and a net fails the row unless signoff/pending lists it for that cell, corner and state. The list holds DB in c1d0q1 at tt and ss, so the clean cell reads known miss, and both faults now fail the row. Two caught faults that stop every capture of 0 (MNY deleted, and MPS's drain moved to VPWR) had also stopped the function bench with a simulator error, because Q never crossed and ngspice reports the failed measure as an error. The bench now gives a failing function row with Q's level at the samples instead.
+
+| Fault | Change | Result at tt |
+|---|---|---|
+| m07 | MNG deleted | caught by the floating row, M floats at 14 mV in c1d1q0 |
+| m10 | MP7's gate moved from QK to VPWR | caught by the floating row, S floats at 1.80 V in c0d0q0 and c0d1q0, and capture-1 setup at equal sizes grows from 186 to 266 ps against the TCFF's 270 ps |
+| m08 | MPS's source moved from X to VPWR | survives, clock-to-Q fall 152.9 to 121.7 ps at the CDL's widths |
+| m01 | MP2 cut from 0.84 to 0.42 um | survives, equivalent |
+| m03 | MP4 cut from 0.84 to 0.42 um | survives, equivalent |
+| m06 | MP1 cut from 0.84 to 0.42 um | survives, equivalent |
+
+With its source on VPWR, MPS lifts S straight from the supply rather than through MP3 and X, so the capture of 0 gets faster. The cell still works, but its fall edge drops to 121.7 ps while its rise stays at 153.7 ps, an imbalance of 23 % at tt. No study row judges balance. The balance row of the sign-off would, and its edges bench is not written yet, so m08 stays on the pending list.
+
+We count the three width cuts as equivalent faults. Each passes every row of the four benches with room to spare. The study's setup row compares the cells at equal sizes, so a width cut can't reach it, and the setup at the CDL's widths that the cuts do move is reported without a limit. The hold currents follow each narrower device's own off current, and the dc_path row's limit follows them, so the row's worst state stays under half its limit.
+
+| Fault | Setup, capture 1 (ps) | Setup, capture 0 (ps) | Clock-to-Q rise (ps) | Clock-to-Q fall (ps) | Largest Q swing (mV) | dc_path row (nA) | Hold supply that moves most (nA) |
+|---|---|---|---|---|---|---|---|
+| none | 182 | 112 | 154.5 | 152.9 | 13.1 | 0.863 against 2 x 1.097 | |
+| m01, MP2 | 220 | 98 | 155.0 | 151.8 | 15.2 | 0.659 against 2 x 0.672 | c0d0q0, 0.237 to 0.038 |
+| m03, MP4 | 190 | 110 | 153.2 | 151.3 | 14.3 | 0.652 against 2 x 0.665 | c1d0q0, 0.450 to 0.252 |
+| m06, MP1 | 182 | 130 | 154.2 | 154.8 | 13.0 | 0.652 against 2 x 0.864 | c0d1q0, 0.448 to 0.249 |
+
+The setup and clock-to-Q figures are the setup bench's at the CDL's widths, and the other figures come from the function and hold benches. The ratioed-write figure stays at 12.7 to 12.8 %. The pulse-width bench and the balance rows at the other corners were not run on the width cuts.
+
 ## Dual-threshold variant
 
 cinder_lrffdt_1b is the same netlist with each device either fast (nfet_01v8_lvt, pfet_01v8) or slow (nfet_01v8, pfet_01v8_hvt). SKY130 has no high-threshold nfet, so a slow nfet is the ordinary nfet_01v8. Each device is made slow alone in a cell that is otherwise all fast, and it stays fast if that pushes either clock-to-Q edge by more than 2 % at tt or ss. The device types section of the study results lists the push-out of every device and the choice.
@@ -83,6 +111,31 @@ The supply current of each hold state after a normal capture shows what the slow
 | cinder_lrffdt_1b | ss_100C_1v60 | 0.126 | 1.500 | 0.127 | 1.497 | 0.128 | 1.518 | 0.128 | 1.518 |
 
 In the states with a stored 1 the dual-threshold cell still draws about 0.24 nA at tt, nearly all of it through one fast pfet that is off with the whole supply across it, MPS while CLK is low and MP3 while CLK is high. The state names give CLK, D and the stored Q (c1d0q1 is CLK high, D low, Q high).
+
+## CLK-low width
+
+When CLK falls with D high over a stored 0, Y and M both start at VGND and charge from VPWR through MP3, MP5 and MP2 in series. MP3's gate is M itself, so the pull-up weakens as M rises, and M is finished only once MB has fallen far enough for MP4 to take over Y. A capture of 1 therefore needs a much longer CLK-low phase than a capture of 0, for which MN2 alone discharges M. One copy of the bench at ss_100C_1v60 with M, Y and MB saved (a separate run, not part of `make clock-low`) shows the order. Y reaches 1.1 V within 200 ps of the falling edge, M stops near 1.0 V (VDD less a pfet threshold) about 600 ps after it, and MB is still at 0.5 V when CLK rises after 850 ps.
+
+A capture alone is not a safe width, because a master that is only partly written makes the capture late. The least CLK-low width is the shortest CLK-low phase, with D settled before it, after which clock-to-Q stays within 10 % of its settled value. It is taken for a capture of 1 over a stored 0 and of 0 over a stored 1, and settled means after phases of 3 ns.
+
+`make clock-low` runs sizing/clock_low.tcl on the extracted netlists, one ngspice session per cell and corner. Each session holds 82 copies of the cell, each with a CLK and a D of its own. A copy makes two loading captures with 3 ns of CLK low and high, D moves to the new value halfway through the second high phase, and CLK then stays low for the copy's width before the capture edge and 3 ns of CLK high. The widths run from 100 to 2050 ps in steps of 50 ps for each value, and one more copy per value with 3 ns of CLK low gives the settled clock-to-Q. A copy has captured when Q is within 10 % of the new rail at the end of its high phase and again at the end of the run. The figure for each value is the least width from which every wider step captures with clock-to-Q within 10 % of settled, and the figure for both is the longer of the two. Clock transitions are 50 ps (20 % to 80 % of a straight ramp), Q carries 5 fF, and the simulator options are the sign-off's.
+
+| Cell | Corner | Least CLK low, capture of 1 (ps) | Capture of 0 (ps) | Both (ps) | First capture of 1 (ps) | First capture of 0 (ps) | Settled clock-to-Q, 1 / 0 (ps) |
+|---|---|---|---|---|---|---|---|
+| cinder_tgff_1b | tt_025C_1v80 | 200 | 250 | 250 | 200 | 250 | 307 / 311 |
+| cinder_tgff_1b | ss_100C_1v60 | 300 | 350 | 350 | 250 | 350 | 451 / 447 |
+| cinder_lrff_1b | tt_025C_1v80 | 550 | 400 | 550 | 450 | 250 | 244 / 282 |
+| cinder_lrff_1b | ss_100C_1v60 | 850 | 550 | 850 | 650 | 350 | 375 / 435 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 650 | 500 | 650 | 550 | 250 | 223 / 239 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 1000 | 750 | 1000 | 800 | 400 | 337 / 368 |
+| sky130_fd_sc_hd__dfxtp_1 | tt_025C_1v80 | 250 | 250 | 250 | 200 | 250 | 323 / 325 |
+| sky130_fd_sc_hd__dfxtp_1 | ss_100C_1v60 | 400 | 450 | 450 | 350 | 400 | 524 / 538 |
+
+At ss the LRFF needs 850 ps of CLK low, against 350 ps for the TGFF and 450 ps for dfxtp_1. The dual-threshold cell needs 1000 ps, because MP5 and MP2 in its chain are slow pfets. In every LRFF row the first capture of 1 comes 100 to 200 ps earlier than the rule allows, and it is late there. After 650 ps of CLK low at ss the LRFF's clock-to-Q is 572 ps against 375 ps settled. dfxtp_1's netlist from `signoff extract` holds capacitance only, while ours hold wire resistance as well. A run writes every step's clock-to-Q into build/clock_low/clock_low.md.
+
+A hand estimate agrees with the bench. We take the Elmore time constant of the chain, with each pfet's switching resistance 3/4 VDD/Idsat at ss (10.7 kΩ for MP3, 11.4 kΩ for MP5 and MP2) and the capacitance of Y (6.0 fF) and M (6.9 fF) from the extracted netlist, counting wiring, gate oxide and junctions at zero bias. That gives 363 ps, and the 2.3 time constants (ln 10) that M needs to come within 10 % of VDD give 837 ps, against the bench's 850 ps. The unit test holds the two within a factor of 1.5 of each other, from the figures in tests/cases/clock_low_hand.txt. We first tried the linear on-resistance, from the same kind of operating point with 50 mV across each pfet (5.4 kΩ for MP3 and 5.8 kΩ for MP5 and MP2), with M's capacitance alone. That gives a time constant of 117 ps and misses the bench by a factor of three even at 2.3 time constants, because Y must charge as well and over most of the swing each pfet carries less current than its linear on-resistance suggests.
+
+The table comes from one run of `make clock-low` on 2026-12-20, on the cells drawn at commit 1353786, with sizing/clock_low.tcl not yet committed, and the hand figures from `tclsh sizing/clock_low.tcl -hand` after it. The run took 67 minutes with two sessions at once, 19 to 24 minutes for each session of our cells and about 3 minutes for each of dfxtp_1, at 1.3 to 1.6 GB each.
 
 ## Requirements
 
