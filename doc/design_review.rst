@@ -7,7 +7,8 @@ that held. This table keeps each case with its fix and the test or run that
 covers it, so we can see what is still open.
 
 Findings R1 to R11 come from the first design review, S1 to S3 from the
-second and D1 to D4 from the review of the dense template. Decks of the second review are in ``doc/review/`` and every command
+second, D1 to D4 from the review of the dense template and T1 to T5 from the
+review of the LRFF repairs and the characterisation rules. Decks of the second review are in ``doc/review/`` and every command
 below is run from the project root.
 
 .. list-table::
@@ -50,9 +51,13 @@ below is run from the project root.
        report), and ``make recheck`` runs the cell drawn at its pick. On the
        dense drawing that reads 1.87 % worst at tt_n40C_1v80, and 2.42 % at
        sf_025C_1v80 for the skewed row (TGFF balance on the drawn cell).
-       The drawn LRFF misses: 18.90 % worst at ss_100C_1v60 and 22.27 % at
-       fs_025C_1v80 (LRFF balance on the drawn cell, commit 0a2820e), and
-       the sweep has not been run on its extracted netlist. The edges bench
+       After settled CLK phases (T2) the TGFF reads 1.93 % and 2.50 %
+       (commit 1353786). The drawn LRFF misses: 16.78 % worst at
+       tt_125C_1v80 and 21.51 % at fs_025C_1v80 (LRFF balance on the drawn
+       cell, commit 1353786). The sweep on its extracted netlist
+       (``make sizing CELL=cinder_lrff_1b CLOCK_LOW=850``, LRFF sizing
+       report) picks widths at 6.33 % worst that the floorplan cannot draw
+       yet, so the redraw and its recheck are not done. The edges bench
        under the sign-off is not built yet. The TCFF is not yet covered,
        part not built.
    * - R3
@@ -239,6 +244,58 @@ below is run from the project root.
      - ``place-pitch-1`` to ``place-pitch-6`` and ``place-tgff-1`` in
        tests/place.test, ``rules-13.1`` to ``rules-13.4`` in
        tests/rules.test, and the TGFF's drc in ``make test``.
+   * - T1
+     - At ss_100C_1v60 the drawn LRFF first captures a 1 after 650 ps of
+       CLK low, with clock-to-Q 572 ps against 375 ps settled, so a pulse
+       width set by a correct capture publishes a delay that is 53 % late.
+     - high
+     - The least CLK-low width is the shortest phase after which clock-to-Q
+       stays within 10 % of its settled value, capturing either level.
+     - sizing/clock_low.tcl and tests/clock_low.test, with the hand check
+       of M's pull-up chain (837 ps against the bench's 850 ps). ``make
+       clock-low`` on the cells of commit 1353786 reads 850 ps for the LRFF,
+       1000 ps for the dual-threshold LRFF, 350 ps for the TGFF and 450 ps
+       for dfxtp_1 at ss_100C_1v60 (CLK-low width in the LRFF design note).
+       The characteriser that publishes it is not built yet.
+   * - T2
+     - The LRFF's rise at ss_100C_1v60 reads 356.7 ps after 1 ns of CLK low
+       and 375.1 ps after 3 ns, which moves its imbalance by 4 points, so
+       the balance verdict turned on a stimulus the plan did not fix.
+     - high
+     - Every measured edge follows CLK phases of at least 3 ns with D
+       settled, and doubling the phases moves the delay by less than 0.5 %.
+     - The sweep and the recheck run at 3 ns phases, and the recheck runs
+       every corner again at doubled phases and fails at a shift of 0.5 %
+       (tests/recheck.test). ``make recheck`` for the three drawn cells at
+       commit 1353786: the largest shift is 0.234 % (the dual-threshold
+       LRFF's fall at ss_100C_1v60). The characteriser is not built yet.
+   * - T3
+     - A width cut that moves no limited figure would stand on the pending
+       list forever, so a random draw's score would become a gate.
+     - medium
+     - A survivor that moves no limited figure is named equivalent with its
+       figures and gets no row.
+     - ``make draw-20261220`` on the CDL of commit 1353786: m07 and m10 are
+       caught by the hold bench's per-node floating row, m08 keeps its
+       draw:20261220:m08 row, and m01, m03 and m06 are named equivalent in
+       the LRFF design note (Fault draw). The patches have not been run
+       again on resized widths, because the LRFF is not redrawn yet.
+   * - T4
+     - The TCFF work item said its device table had been compared with the
+       paper's circuit figure, which no document the project holds contains.
+     - low
+     - The item says the figure was read in a public copy of the paper that
+       is not among the references.
+     - The TCFF's work item says so. Not yet covered here, part not built.
+   * - T5
+     - From the template's own figures the TCFF's best width is 8.10 um
+       against a budget of 8.16 um, with nothing left for unequal widths,
+       split gates or met2 crossings.
+     - medium
+     - The budget stays at 24 sites, and the drawing needs gate contacts
+       moved off the links or staggered halves; a miss stays on the
+       pending list with its width.
+     - Not yet covered, part not built.
 
 S1. Short through the M repair
 ------------------------------

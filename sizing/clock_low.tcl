@@ -505,16 +505,6 @@ proc cinder::clock_low::step_table {cell corner result} {
     return [join $lines \n]
 }
 
-# Which drawing was run, as the recheck words it
-proc cinder::clock_low::drawing {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        return "outside git"
-    }
-    set changed [exec git -C $root status --porcelain -- cells layout rules]
-    return "at commit $commit[expr {$changed eq "" ? "" : " with local changes to the cells' sources"}]"
-}
-
 # Main
 
 proc cinder::clock_low::options {arguments} {
@@ -598,7 +588,7 @@ proc cinder::clock_low::main {arguments} {
     set text [list "<!-- Written by sizing/clock_low.tcl -->" "# Least CLK-low width" "" {*}$lines ""]
     lappend text "CLK low was stepped from [lindex $widths 0] to [lindex $widths end] ps by\
         $cinder::clock_low::step, against settled references after $cinder::clock_low::settled ps,\
-        on the extracted netlists [drawing], with options `$options`. Command: `$command`." ""
+        on the extracted netlists [cinder::sizing::drawing $root], with options `$options`. Command: `$command`." ""
     set text [join $text \n]
     append text \n[join $details \n\n]\n
     set channel [open [file join $folder clock_low.md] w]
@@ -801,7 +791,7 @@ proc cinder::clock_low::hand_fixture {} {
     set resistance [switching_resistance [file join $root cells $cell.cdl] $cell $corner [file join $root build clock_low hand]]
 
     set lines [list "# Figures of the CLK-low hand check of $cell at $name, written by `tclsh sizing/clock_low.tcl -hand`" \
-        "# on the cell [drawing], after `[dict get $saved command]`." \
+        "# on the cell [cinder::sizing::drawing $root], after `[dict get $saved command]`." \
         "# Resistance in ohm, 3/4 VDD over the current of each pfet alone at |Vgs| = |Vds| = VDD." \
         "# Capacitance in F from build/extracted/$cell.spice: wiring, gate oxide and zero-bias junctions." \
         "# Bench: the least CLK low for a capture of 1 by the 10 % rule, in s."]

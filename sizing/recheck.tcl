@@ -69,16 +69,6 @@ proc cinder::recheck::read_measures {path} {
     return [cinder::sizing::parse_measures $text]
 }
 
-# Which drawing was run: the commit, and whether the cell's sources differed from it
-proc cinder::recheck::drawing {} {
-    global root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        return "on a drawing outside git"
-    }
-    set changed [exec git -C $root status --porcelain -- cells layout rules]
-    return "on the cell drawn at commit $commit[expr {$changed eq "" ? "" : " with local changes to its sources"}]"
-}
-
 proc cinder::recheck::report_path {cell} {
     global root
     if {![regexp {^cinder_(\w+)_1b$} $cell -> short]} {
@@ -161,7 +151,7 @@ proc cinder::recheck::report {path cell rows options} {
         lappend text "Doubling the phases moves [cinder::sweep::join_and $named_moves] by $shift_limit % or more, so the edges above are not settled and the recheck fails."
     }
     lappend text ""
-    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d], [drawing], with `$command` (`tclsh sizing/recheck.tcl -cell $cell`, options `$options`), from the project root."
+    lappend text "Made on [clock format [clock seconds] -format %Y-%m-%d], on the cell drawn [cinder::sizing::drawing $root], with `$command` (`tclsh sizing/recheck.tcl -cell $cell`, options `$options`), from the project root."
     set channel [open $path w]
     puts $channel [join $text \n]
     close $channel

@@ -6,6 +6,15 @@ namespace eval cinder::sizing {
 
 # Limits file
 
+# Which drawing a run used: the commit, and whether the cells' sources differ from it
+proc cinder::sizing::drawing {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        return "outside git"
+    }
+    set changed [exec git -C $root status --porcelain -- cells layout rules]
+    return "at commit $commit[expr {$changed eq "" ? "" : " with local changes to the cells' sources"}]"
+}
+
 # Reads the [[corner]] tables and one [[spec]] row of the locked limits.
 # Returns a dict with max, and corners as a list of {name process vdd temp}
 # in the order the row lists them.

@@ -88,11 +88,11 @@ dict set cinder::sweep::cells cinder_lrffdt_1b {
     coarse {nfet 0.21 pfet 0.42}
     refinements {0.10 0.21 5p 0.05 0.10 5p}
     extracted {
-        axes {MPS {0.84 1.05 1.26} MP3 {0.84 1.05 1.26} MN12 {0.70 0.84} MP5 {0.63 0.84} MP2 {0.84 1.26}}
+        axes {MPS {0.84 1.05 1.26} MP3 {0.84 1.05 1.26} MN12 {0.84} MP5 {0.70 0.77 0.84} MP2 {0.84 1.26}}
         refined {MPS MP3 MN12}
-        refinements {0.05 0.10 5p 0.02 0.04 5p}
+        refinements {0.05 0.10 5p}
         chunk 2
-        limits {corner ss_100C_1v60 candidates 12}
+        limits {corner ss_100C_1v60 candidates 24}
     }
     design {The dual-threshold LRFF has the LRFF's netlist with its fast nfets in LVT and its slow pfets in HVT, so its edges take the LRFF's paths at other strengths. We sweep the same five devices as for the LRFF (MPS, MP3 and MN12 on the fall path, MP5 and MP2 in M's pull-up chain) with widths of its own, on the LRFF's floorplan. MP5 and MP2 are HVT, so M charges more slowly than in the LRFF and its CLK-low width at the slow corner is longer. Every other device keeps its size in the CDL.}
     extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the five widths turned into parameters, as for the LRFF. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck CELL=cinder_lrffdt_1b`.}
@@ -746,7 +746,7 @@ proc cinder::sweep::report {path point edges rows grids command options {limited
         lappend lines ""
         lappend lines "## CLK charge and CLK-low width"
         lappend lines ""
-        lappend lines "The pick may not cost CLK charge or CLK-low time against the drawing it starts from. The candidates were taken in order of worst-corner imbalance over every point of every pass, and the first one kept was the first whose CLK charge per rising edge over VDD at tt_025C_1v80 is no more than today's at 0.01 fF ([format %.2f $today_charge] fF, from the CLK charge measure), and which still meets the CLK-low rule at $low_corner after today's least CLK-low width of $low_width ps (clock-to-Q within 10 % of its settled value, capturing either level, from the CLK-low bench). A point that meets the rule at that width has a least CLK-low width no longer than today's. The pick draws [format %.2f $charge] fF."
+        lappend lines "The pick may not cost CLK charge or CLK-low time against the drawing it starts from. The candidates were taken in order of worst-corner imbalance over every point of every pass, and the first one kept was the first whose CLK charge per rising edge over VDD at tt_025C_1v80 is no more than today's at 0.01 fF ([format %.2f $today_charge] fF, from the CLK charge measure), and which still meets the CLK-low rule at $low_corner after today's least CLK-low width of $low_width ps (clock-to-Q within 10 % of its settled value, capturing either level, from the CLK-low bench). Where clock-to-Q falls steadily as CLK low grows, as in every run of the CLK-low bench so far, a point that meets the rule at that width has a least CLK-low width no longer than today's. The pick draws [format %.2f $charge] fF."
         lappend lines ""
         lappend lines "| Candidate | Worst imbalance (%) | CLK charge (fF) | CLK-low at $low_width ps |"
         lappend lines "|---|---|---|---|"
@@ -760,7 +760,8 @@ proc cinder::sweep::report {path point edges rows grids command options {limited
     lappend lines ""
     lappend lines "## How it was made"
     lappend lines ""
-    lappend lines "Made on [clock format [clock seconds] -format %Y-%m-%d] with"
+    global root
+    lappend lines "Made on [clock format [clock seconds] -format %Y-%m-%d], on the cell drawn [cinder::sizing::drawing $root], with"
     lappend lines ""
     lappend lines "    $command"
     lappend lines ""
