@@ -387,24 +387,6 @@ proc cinder::clock_low::netlist {path} {
     return [cinder::read_text $path]
 }
 
-proc cinder::clock_low::write_decks {decks} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set init [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
-    if {![file readable $init]} {
-        fail "cannot read $init"
-    }
-    dict for {path text} $decks {
-        file mkdir [file dirname $path]
-        file copy -force $init [file join [file dirname $path] .spiceinit]
-        set channel [open $path w]
-        puts $channel $text
-        close $channel
-    }
-}
-
 # The least CLK-low width of one subcircuit with ports D, CLK and Q at one
 # corner, params being the values its .subckt line takes: one ngspice
 # session in folder, judged
@@ -413,7 +395,7 @@ proc cinder::clock_low::run {subckt corner folder {widths ""} {params {}}} {
         set widths [widths $cinder::clock_low::step_count]
     }
     set path [file join $folder [lindex $corner 0].sp]
-    write_decks [dict create $path [deck $subckt $corner [cinder::spice_options] $widths $params]]
+    cinder::study::write_decks [dict create $path [deck $subckt $corner [cinder::spice_options] $widths $params]]
     cinder::spice_run [list $path] 1
     return [judge [read_log [file rootname $path].log] $widths [lindex $corner 2]]
 }
@@ -568,7 +550,7 @@ proc cinder::clock_low::main {arguments} {
             lappend jobs [list $cell $corner $path]
         }
     }
-    write_decks $decks
+    cinder::study::write_decks $decks
     cinder::spice_run [dict keys $decks] [dict get $settings jobs]
 
     set results {}
@@ -697,7 +679,7 @@ proc cinder::clock_low::switching_resistance {cdl cell corner folder} {
     }
     lappend lines .control "set num_threads=1" op {*}$prints "print [string tolower [join $names]]" "rusage time" quit .endc .end
     set path [file join $folder resistance.sp]
-    write_decks [dict create $path [join $lines \n]]
+    cinder::study::write_decks [dict create $path [join $lines \n]]
     cinder::spice_run [list $path] 1
     set text [read_log [file rootname $path].log]
     set vdd [lindex $corner 2]

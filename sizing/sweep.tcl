@@ -524,7 +524,7 @@ proc cinder::sweep::clock_low_meets {points width corner options folder jobs} {
             [cinder::clock_low::deck $subckt $corner $options [list $width] [params $point]]
         incr index
     }
-    cinder::clock_low::write_decks $decks
+    cinder::study::write_decks $decks
     cinder::spice_run [dict keys $decks] $jobs
     set result {}
     foreach path [dict keys $decks] {
@@ -731,7 +731,17 @@ proc cinder::sweep::report {path point edges rows grids command options {limited
     lappend lines ""
     lappend lines "## Sweep"
     lappend lines ""
-    lappend lines "Each pass runs one ngspice session per corner, with every sizing point as its own copy of the cell in one transient. The pick is the point with the least worst-corner imbalance, and a tie goes to the smaller total width of the [count_word [dict size $point]] devices. Each later pass is centred on the previous pick and clipped to the allowed widths, so the search is local to the first pass's best point."
+    set extracted_settings [setting extracted]
+    if {$extracted && [dict exists $extracted_settings chunk]} {
+        set sessions "Each pass runs ngspice sessions of at most [count_word [dict get $extracted_settings chunk]] sizing points per corner, each point its own copy of the cell in one transient, because the extracted copies slow a session down more than in proportion."
+    } else {
+        set sessions "Each pass runs one ngspice session per corner, with every sizing point as its own copy of the cell in one transient."
+    }
+    set moved ""
+    if {$extracted && [dict exists $extracted_settings refined]} {
+        set moved " The later passes move [join_and [dict get $extracted_settings refined]] only, and hold the other devices at the first pass's pick."
+    }
+    lappend lines "$sessions The pick is the point with the least worst-corner imbalance, and a tie goes to the smaller total width of the [count_word [dict size $point]] devices. Each later pass is centred on the previous pick and clipped to the allowed widths, so the search is local to the first pass's best point.$moved"
     lappend lines ""
     lappend lines "| Pass | [join [of_kind nfet] {, }] (um) | [join [of_kind pfet] {, }] (um) | Points | Time step limit (ps) | Pick | Worst imbalance (%) |"
     lappend lines "|---|---|---|---|---|---|---|"

@@ -227,10 +227,13 @@ proc cinder::study::clock {count period ramp} {
     return "PWL($points)"
 }
 
-# Writes each deck into its folder with the kit's ngspice init file beside
-# it, runs them at most jobs at a time and returns the log paths.
-proc cinder::study::run {decks jobs} {
+# Writes each deck of a dict path -> text into its folder with the kit's
+# ngspice init file beside it, and returns the paths
+proc cinder::study::write_decks {decks} {
     global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
     set init [file join $env(PDK_ROOT) sky130A libs.tech combined spinit]
     if {![file readable $init]} {
         fail "cannot read $init"
@@ -244,6 +247,12 @@ proc cinder::study::run {decks jobs} {
         close $channel
         lappend paths $path
     }
+    return $paths
+}
+
+# Writes the decks, runs them at most jobs at a time and returns the log paths
+proc cinder::study::run {decks jobs} {
+    set paths [write_decks $decks]
     cinder::spice_run $paths $jobs
     return [lmap path $paths {string cat [file rootname $path] .log}]
 }

@@ -38,7 +38,7 @@ Note that MPS (1.26 um), MP3 (1.26 um) and MN12 (0.84 um) sit on the bounds that
 
 ## Sweep
 
-Each pass runs one ngspice session per corner, with every sizing point as its own copy of the cell in one transient. The pick is the point with the least worst-corner imbalance, and a tie goes to the smaller total width of the five devices. Each later pass is centred on the previous pick and clipped to the allowed widths, so the search is local to the first pass's best point.
+Each pass runs ngspice sessions of at most two sizing points per corner, each point its own copy of the cell in one transient, because the extracted copies slow a session down more than in proportion. The pick is the point with the least worst-corner imbalance, and a tie goes to the smaller total width of the five devices. Each later pass is centred on the previous pick and clipped to the allowed widths, so the search is local to the first pass's best point. The later passes move MPS, MP3 and MN12 only, and hold the other devices at the first pass's pick.
 
 | Pass | MN12 (um) | MPS, MP3, MP5, MP2 (um) | Points | Time step limit (ps) | Pick | Worst imbalance (%) |
 |---|---|---|---|---|---|---|
