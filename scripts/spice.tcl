@@ -60,6 +60,65 @@ proc cinder::spice_options {{toml ""}} {
     return [string trim $options]
 }
 
+# Runs each command of runs, a list of {command folder log}, in its folder
+# (the current one where folder is empty) with its output written to log, at
+# most jobs at a time. Returns each run's status in order: ok, or error and
+# the first line of what closing it said.
+proc cinder::run_commands {runs jobs} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "run: jobs must be a positive count, not '$jobs'"
+    }
+    variable run_pending
+    variable run_active 0
+    variable run_done 0
+    variable run_status [dict create]
+    set run_pending {}
+    for {set index 0} {$index < [llength $runs]} {incr index} {
+        lappend run_pending $index
+    }
+    while {[llength $run_pending] > 0 || $run_active > 0} {
+        while {$run_active < $jobs && [llength $run_pending] > 0} {
+            set index [lindex $run_pending 0]
+            set run_pending [lrange $run_pending 1 end]
+            lassign [lindex $runs $index] command folder log
+            set previous [pwd]
+            if {$folder ne ""} {
+                cd $folder
+            }
+            set channel [open "|$command 2>@1" r]
+            cd $previous
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list cinder::run_finished $channel $index $log]
+            incr run_active
+        }
+        vwait cinder::run_done
+    }
+    return [lmap index [lsort -integer [dict keys $run_status]] {dict get $run_status $index}]
+}
+
+proc cinder::run_finished {channel index log} {
+    variable run_active
+    variable run_done
+    variable run_output
+    variable run_status
+    append run_output($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    set file [open $log w]
+    puts -nonewline $file $run_output($index)
+    close $file
+    unset run_output($index)
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        dict set run_status $index [list error [lindex [split $message \n] 0]]
+    } else {
+        dict set run_status $index ok
+    }
+    incr run_active -1
+    incr run_done
+}
+
 # Runs ngspice -b on each deck in its own folder, at most jobs at a time,
 # one thread each, and writes DECK.log beside it. Any failed run fails all.
 proc cinder::spice_run {decks jobs} {
@@ -71,46 +130,16 @@ proc cinder::spice_run {decks jobs} {
         error "spice run: ngspice is not on PATH"
     }
     set env(OMP_NUM_THREADS) 1
-    variable run_pending $decks
-    variable run_active 0
-    variable run_failures {}
-    variable run_done 0
-    while {[llength $run_pending] > 0 || $run_active > 0} {
-        while {$run_active < $jobs && [llength $run_pending] > 0} {
-            set deck [lindex $run_pending 0]
-            set run_pending [lrange $run_pending 1 end]
-            set previous [pwd]
-            cd [file dirname $deck]
-            set channel [open "|ngspice -b [list [file tail $deck]] 2>@1" r]
-            cd $previous
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list cinder::spice_finished $channel $deck]
-            incr run_active
+    set runs [lmap deck $decks {
+        list "ngspice -b [list [file tail $deck]]" [file dirname $deck] [file rootname $deck].log
+    }]
+    set failures {}
+    foreach deck $decks status [run_commands $runs $jobs] {
+        if {$status ne "ok"} {
+            lappend failures "$deck: [lindex $status 1]"
         }
-        vwait cinder::run_done
     }
-    if {[llength $run_failures] > 0} {
-        error "ngspice failed: [join $run_failures {; }]"
+    if {[llength $failures] > 0} {
+        error "ngspice failed: [join $failures {; }]"
     }
-}
-
-proc cinder::spice_finished {channel deck} {
-    variable run_active
-    variable run_failures
-    variable run_done
-    variable run_output
-    append run_output($deck) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    set log [open [file rootname $deck].log w]
-    puts -nonewline $log $run_output($deck)
-    close $log
-    unset run_output($deck)
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend run_failures "$deck: [lindex [split $message \n] 0]"
-    }
-    incr run_active -1
-    incr run_done
 }

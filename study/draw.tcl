@@ -83,46 +83,20 @@ proc cinder::study::draw::command {copy bench} {
 # Runs every {name copy bench} job, at most jobs at once and each with one
 # ngspice run at a time. Returns name -> bench -> exit status and log path.
 proc cinder::study::draw::run_jobs {jobs limit} {
-    variable pending $jobs
-    variable active 0
-    variable done 0
-    variable outcome [dict create]
-    while {[llength $pending] > 0 || $active > 0} {
-        while {$active < $limit && [llength $pending] > 0} {
-            lassign [lindex $pending 0] name copy bench
-            set pending [lrange $pending 1 end]
-            set log [file join $copy build draw $bench.log]
-            file mkdir [file dirname $log]
-            puts "started $name $bench"
-            set channel [open "|[command $copy $bench] 2>@1" r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list cinder::study::draw::finished $channel $name $bench $log]
-            incr active
-        }
-        vwait cinder::study::draw::done
+    set runs {}
+    foreach job $jobs {
+        lassign $job name copy bench
+        set log [file join $copy build draw $bench.log]
+        file mkdir [file dirname $log]
+        lappend runs [list [command $copy $bench] "" $log]
+    }
+    set outcome [dict create]
+    foreach job $jobs run $runs status [cinder::run_commands $runs $limit] {
+        lassign $job name copy bench
+        dict set outcome $name $bench [list [expr {$status eq "ok" ? "ok" : "error"}] [lindex $run 2]]
+        puts "finished $name $bench ([lindex $status 0])"
     }
     return $outcome
-}
-
-proc cinder::study::draw::finished {channel name bench log} {
-    variable active
-    variable done
-    variable outcome
-    variable output
-    append output($log) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    set file [open $log w]
-    puts -nonewline $file $output($log)
-    close $file
-    unset output($log)
-    fconfigure $channel -blocking 1
-    set status [expr {[catch {close $channel}] ? "error" : "ok"}]
-    dict set outcome $name $bench [list $status $log]
-    puts "finished $name $bench ($status)"
-    incr active -1
-    incr done
 }
 
 # Why a bench stopped: the first line of its output, which is the error

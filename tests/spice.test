@@ -33,3 +33,42 @@ tcltest::test spice-options-caller {the default file is the project's, whichever
     close $channel
     string equal [source $script] [cinder::spice_options [file join $spice_root signoff cinder.toml]]
 } -result 1
+
+# Commands run side by side
+
+tcltest::test spice-run-1 {each run's status comes back in the order given, with its output in its log} -setup {
+    set folder [tcltest::makeDirectory runs]
+} -body {
+    set runs [list [list "sh -c {sleep 0.2; echo first}" $folder [file join $folder one.log]] \
+        [list "sh -c {echo second; exit 3}" "" [file join $folder two.log]] \
+        [list "sh -c pwd" $folder [file join $folder three.log]]]
+    set statuses [cinder::run_commands $runs 2]
+    list [lindex $statuses 0] [lindex $statuses 1 0] [string trim [cinder::read_text [file join $folder one.log]]] \
+        [string trim [cinder::read_text [file join $folder two.log]]] \
+        [expr {[string trim [cinder::read_text [file join $folder three.log]]] eq [file normalize $folder]}]
+} -cleanup {
+    tcltest::removeDirectory runs
+} -result {ok error first second 1}
+
+tcltest::test spice-run-2 {no jobs fails} -body {
+    cinder::run_commands {{true "" /dev/null}} 0
+} -returnCodes error -result {run: jobs must be a positive count, not '0'}
+
+tcltest::test spice-run-3 {one job runs them one after the other} -setup {
+    set folder [tcltest::makeDirectory runs]
+} -body {
+    set runs [list [list "sh -c {echo a >> [file join $folder order]}" "" [file join $folder a.log]] \
+        [list "sh -c {echo b >> [file join $folder order]}" "" [file join $folder b.log]]]
+    list [cinder::run_commands $runs 1] [split [string trim [cinder::read_text [file join $folder order]]] \n]
+} -cleanup {
+    tcltest::removeDirectory runs
+} -result {{ok ok} {a b}}
+
+tcltest::test spice-run-4 {a failed ngspice run fails the whole set} -setup {
+    set folder [tcltest::makeDirectory runs]
+    tcltest::makeFile "* broken deck\n.tran 1p\n.end\nthis is not spice" broken.sp $folder
+} -body {
+    cinder::spice_run [list [file join $folder broken.sp]] 1
+} -cleanup {
+    tcltest::removeDirectory runs
+} -returnCodes error -match glob -result {ngspice failed: *broken.sp*}
