@@ -66,9 +66,11 @@ The template gained what that needs:
 
 The dual-threshold cell paints nfetlvt over MNY, MNF, MN9 and MN12 and pfethvt over MP1, MP2, MP6, MP4, MP5, MP7 and MPK. These are the device types the LRFF study fixed. The placement spaces by the groups in both cells, and only this cell paints them. The planted fault dt_device_fast drops MP6 from the painted list, which is a slip in the layout source alone, and lvs catches it.
 
-Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no diffusion areas, and the drawing adds junction and wire capacitance. In the balance deck at a 1 ns period, the drawn cell read 290.9 ps rise and 273.9 ps fall at tt_025C_1v80 (extracted at commit 6516036), against 154.5 and 152.9 ps for the schematic in the same deck. At ss_100C_1v60 the master does not write a 1 in 0.5 ns of CLK low, where the schematic does. So the balance deck runs the LRFF at a 2 ns clock period, where the recheck reads 241.6 ps rise and 280.8 ps fall at tt_025C_1v80. The worst imbalance is 18.90 % at ss_100C_1v60 and 22.27 % at fs_025C_1v80 (LRFF balance on the drawn cell, commit 0a2820e). The sweep has not been run on the extracted netlist yet, and these rows stay on the pending list.
+Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no diffusion areas, and the drawing adds junction and wire capacitance. In the balance deck at a 1 ns period, the drawn cell read 290.9 ps rise and 273.9 ps fall at tt_025C_1v80 (extracted at commit 6516036), against 154.5 and 152.9 ps for the schematic in the same deck. At ss_100C_1v60 the master does not write a 1 in 0.5 ns of CLK low, where the schematic does. The balance deck now runs every cell after 3 ns of CLK high and 3 ns of CLK low, where the recheck reads 244.3 ps rise and 281.9 ps fall at tt_025C_1v80. The worst imbalance is 16.78 % at tt_125C_1v80 and 21.51 % at fs_025C_1v80 (LRFF balance on the drawn cell, commit 1353786), and these rows stay on the pending list.
+
+The sweep on the extracted netlist picks MPS and MP3 at 1.26 um (LRFF sizing report), and the dual-threshold cell's sweep picks MP3 and MP2 at 1.26 um and MPS at 1.05 um. This floorplan can't draw them. Each split gate's contact sits at a height set for today's widths, and MPS stops at 0.88 um, MP3 at 0.89 um and MP2 and MP5 at 0.84 um before a contact leaves its window, so the floorplan has to be laid out again before the picks can be drawn.
 
 Not done:
 - The placement code does not stagger the nfet and pfet halves, or split wide devices into fingers.
 - It has no router. The LRFF floorplan file sets every met1 and met2 height and every contact height itself. Those values were changed one at a time until the placement code's spacing check passed, and then Magic's DRC.
-- The LRFF sizing report was made at the old 1 ns period, on the schematic.
+- The floorplan can't draw the swept widths of either LRFF cell yet.
