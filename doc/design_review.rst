@@ -54,10 +54,11 @@ below is run from the project root.
        After settled CLK phases (T2) the TGFF reads 1.93 % and 2.50 %
        (commit 1353786). The drawn LRFF misses: 16.78 % worst at
        tt_125C_1v80 and 21.51 % at fs_025C_1v80 (LRFF balance on the drawn
-       cell, commit 1353786). The sweep on its extracted netlist
-       (``make sizing CELL=cinder_lrff_1b CLOCK_LOW=850``, LRFF sizing
-       report) picks widths at 6.33 % worst that the floorplan cannot draw
-       yet, so the redraw and its recheck are not done. The edges bench
+       cell, commit 1353786). The sweep on its extracted netlist (the LRFF
+       sizing report names its command) picks widths at 6.33 % worst, and
+       the dual-threshold cell's sweep picks widths at 2.81 % worst, which
+       the floorplan cannot draw yet, so the redraw and its recheck are not
+       done. The edges bench
        under the sign-off is not built yet. The TCFF is not yet covered,
        part not built.
    * - R3
