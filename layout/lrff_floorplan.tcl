@@ -1,21 +1,37 @@
-# Floorplan of the LRFF slices, shared by cinder_lrff_1b and cinder_lrffdt_1b,
-# so that the two cells have one footprint and differ in implants alone.
+# Floorplan of the LRFF slices, shared by cinder_lrff_1b and cinder_lrffdt_1b:
+# one order of devices, one width and one set of wires, with the implants
+# painted in the dual-threshold cell alone.
+#
+# FINGERS is the cell's split of its wide pfets (the placement code's
+# fingers key). MP3 and MPS are drawn in two fingers each: one finger stays
+# in its split gate (MNW/MP3.1 and MN9/MPS.1), short enough that the gate's
+# two contacts fit between the diffusions, and the other stands alone in the
+# pfet row at an end of the second run. Where MP2 is split too, its second
+# finger shares MN2's gate line (both take DB), so the master's Y reaches
+# the pfet row on the column after MN2.
 
 # Three runs of shared diffusion. The first holds the input inverter, the
 # master with its footer (G) and the clocked pull-up network down to Y; the
-# second the write and keeper stack from X to F; the third the keeper
-# inverter and the output inverter, so that Q ends at the right side. A
-# column net of - leaves that row without diffusion; the X column that starts
-# the second run has no pfet beside it, so its li1 strap alone carries X up
-# to the pfet row.
-proc cinder::lrff_floorplan {} {
-    set spec [dict create runs {
-        {{DB DB} {MN1 MP1} {VGND X} {MNG MP5} {G Y} {MNM MP2} {M M} {MN2 -} {VGND -}
+# second the write and keeper stack from X to F, between the two lone
+# fingers; the third the keeper inverter and the output inverter, so that Q
+# ends at the right side. A column net of - leaves that row without
+# diffusion; the X column after MPS.2 has no pfet on its right, so its li1
+# strap alone carries X up past MNX.
+proc cinder::lrff_floorplan {fingers} {
+    if {[dict exists $fingers MP2]} {
+        set mp2 MP2.1
+        set master {{MNM MP2.1} {M M} {MN2 MP2.2} {VGND Y}}
+    } else {
+        set mp2 MP2
+        set master {{MNM MP2} {M M} {MN2 -} {VGND -}}
+    }
+    set spec [dict create runs [subst {
+        {{DB DB} {MN1 MP1} {VGND X} {MNG MP5} {G Y} $master
          {MNF -} {F VPWR} {MNY MP4} {Y Y}}
-        {{X X} {MNX -} {MB MB} {MN6 MP6} {VGND VPWR} {MNW MP3} {W X} {MN7 MP7} {S S}
-         {MN9 MPS} {F X}}
+        {{- S} {- MPS.2} {X X} {MNX -} {MB MB} {MN6 MP6} {VGND VPWR} {MNW MP3.1} {W X} {MN7 MP7} {S S}
+         {MN9 MPS.1} {F X} {- MP3.2} {- VPWR}}
         {{QK QK} {MNK MPK} {VGND VPWR} {MN12 MP9} {Q Q}}
-    }]
+    }]]
 
     # The dual-threshold cell's implant groups: the placement keeps the
     # threshold pitch wherever a group changes, in both cells
@@ -40,22 +56,23 @@ proc cinder::lrff_floorplan {} {
         {Y 2.55 {link}} \
         {F 0.51 {link}} \
         [list CLK $high [list spine {MNG 1.915} {MNF 1.915} {MNX 1.92}] m2] \
-        {DB 1.57 {link MP2 MN2}} \
+        [list DB 1.57 [list link $mp2 MN2]] \
         [list MB 0.85 [list [list MNM $low] {MNY 1.515}] m2] \
         {MB 1.515 {MNY link}} \
-        [list Y $low {link MNW}] \
-        [list Y 2.27 [list {link 2.55 4.3} [list MPS $high]] m2] \
-        [list M 0.51 [list link {MP3 1.865} [list MN9 $low]] m2] \
+        [list Y $low {link MPS.2 MNW}] \
+        [list Y 2.27 [list {link 2.55 4.3} [list MPS.1 $high]] m2] \
+        [list M 0.51 [list link {MP3.1 1.865} [list MN9 $low] {MP3.2 1.14}] m2] \
         {QK 1.48 {MN7 link}} \
-        {S 2.55 {link point=8.15}} \
-        [list S 2.55 [list {via 2.55 8.15} [list MN12 $high]] m2]]
+        {S 2.55 {link point=8.8}} \
+        [list S 2.55 [list {via 2.55 8.8} [list MN12 $high]] m2]]
 
     # Contacts held off their wire's height: a split gate's two contacts keep
     # poly.2 between their pads and li.3 to the columns beside them
-    dict set spec contacts {MNG 1.835 MNM 1.145 MP2 1.685 MP3 1.785 MPS 1.795 MNF 1.835 MNY 1.295 MNW 1.145 MN9 1.145}
+    dict set spec contacts [subst {MNG 1.835 MNM 1.145 $mp2 1.685 MP3.1 1.785 MPS.1 1.795 MP3.2 1.145 MNF 1.835 MNY 1.295 MNW 1.145 MN9 1.145}]
 
     # MN6 and MNK take their gate through a poly strip to the next contact of
     # the same net, where two contact pads would sit too close
-    dict set spec poly_joins {{MN6 MP3} {MNK MN12}}
+    dict set spec fingers $fingers
+    dict set spec poly_joins {{MN6 MP3.1} {MNK MN12}}
     return $spec
 }

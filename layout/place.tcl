@@ -52,6 +52,75 @@ proc cinder::place::devices {path cell} {
     return $devices
 }
 
+# Split devices into fingers: {name count} or {name {width width ...}}
+# pairs. Each finger is a device of its own, named NAME.1 to NAME.N, on the
+# same nets, at the width over N or at the widths given, which add up to the
+# schematic's; LVS merges them again as parallel devices. A threshold or
+# implant list that names the device names its fingers instead.
+proc cinder::place::split_fingers {devices fingers least {lists {}}} {
+    dict for {name split} $fingers {
+        if {![dict exists $devices $name]} {
+            fail "fingers of $name: no such device in the schematic"
+        }
+        set device [dict get $devices $name]
+        set total [dict get $device width]
+        if {[string is integer -strict $split]} {
+            if {$split < 2} {
+                fail "fingers of $name: '$split' is not a count of two or more"
+            }
+            set widths [lrepeat $split [expr {$total / $split}]]
+        } else {
+            set widths $split
+            if {[llength $widths] < 2} {
+                fail "fingers of $name: '$split' is neither a count nor two or more widths"
+            }
+            foreach width $widths {
+                if {![string is double -strict $width]} {
+                    fail "fingers of $name: '$width' is not a width"
+                }
+            }
+            set sum [tcl::mathop::+ {*}$widths]
+            if {abs($sum - $total) > 1e-6} {
+                fail "fingers of $name: the widths add up to [format %.3f $sum] um, not the schematic's [format %.3f $total] um"
+            }
+        }
+        foreach width $widths {
+            if {$width < $least - 1e-9} {
+                fail "fingers of $name: [format %.3f $width] um is under the least width $least um"
+            }
+            if {abs($width / 0.005 - round($width / 0.005)) > 1e-6} {
+                fail "fingers of $name: [format %.4f $width] um is off the 0.005 um grid"
+            }
+        }
+        dict unset devices $name
+        set names {}
+        set index 0
+        foreach width $widths {
+            incr index
+            dict set devices $name.$index [dict replace $device width $width]
+            lappend names $name.$index
+        }
+        set renamed {}
+        foreach group $lists {
+            set expanded {}
+            dict for {key members} $group {
+                set out {}
+                foreach member $members {
+                    if {$member eq $name} {
+                        lappend out {*}$names
+                    } else {
+                        lappend out $member
+                    }
+                }
+                dict set expanded $key $out
+            }
+            lappend renamed $expanded
+        }
+        set lists $renamed
+    }
+    return [list $devices {*}$lists]
+}
+
 proc cinder::place::supply {net} {
     variable supplies
     return [expr {$net in $supplies}]
@@ -528,6 +597,11 @@ proc cinder::place::slice {rules devices spec} {
     set through [expr {[dict exists $spec through] ? [dict get $spec through] : {}}]
     set thresholds [expr {[dict exists $spec thresholds] ? [dict get $spec thresholds] : {}}]
     set implants [expr {[dict exists $spec implants] ? [dict get $spec implants] : {}}]
+    if {[dict exists $spec fingers]} {
+        lassign [split_fingers $devices [dict get $spec fingers] \
+            [dict get $rules width_min] [list $thresholds $implants]] \
+            devices thresholds implants
+    }
     dict for {layer members} $implants {
         if {$layer ni {nfetlvt pfethvt}} {
             fail "implant layer $layer is neither nfetlvt nor pfethvt"

@@ -579,3 +579,73 @@ tcltest::test place-join-4 {a join that names a device outside the schematic is 
 tcltest::test place-join-5 {a joined gate whose pfet is on a wire is refused by name} -body {
     place_joined {{X 1.53 {MN2 MP1}} {Y 1.87 {MN3}}} {{MN1 MN2}}
 } -returnCodes error -match glob -result {place: *}
+
+# Fingers: a device drawn as parallel devices of its own, which LVS merges
+
+proc place_fingered {fingers} {
+    set devices [dict create \
+        {*}[place_device mn1 A X VGND 0.42] {*}[place_device mp1 A X VPWR 1.26]]
+    return [cinder::place::split_fingers $devices $fingers 0.42 \
+        [list [dict create hvt {MP1 MN1}] [dict create pfethvt {MP1}]]]
+}
+
+tcltest::test place-finger-1 {a count splits a device into equal fingers on its own nets} -body {
+    lassign [place_fingered {MP1 2}] devices
+    lmap name [lsort [dict keys $devices]] {
+        list $name [format %.3f [dict get $devices $name width]] [dict get $devices $name drain] [dict get $devices $name source]
+    }
+} -result {{MN1 0.420 A VGND} {MP1.1 0.630 A VPWR} {MP1.2 0.630 A VPWR}}
+
+tcltest::test place-finger-2 {widths split a device unequally, in the order given} -body {
+    lassign [place_fingered {MP1 {0.42 0.84}}] devices
+    list [dict get $devices MP1.1 width] [dict get $devices MP1.2 width]
+} -result {0.42 0.84}
+
+tcltest::test place-finger-3 {threshold and implant lists name the fingers instead of the device} -body {
+    lassign [place_fingered {MP1 2}] - thresholds implants
+    list $thresholds $implants
+} -result {{hvt {MP1.1 MP1.2 MN1}} {pfethvt {MP1.1 MP1.2}}}
+
+tcltest::test place-finger-4 {fingers just under the least width are refused} -body {
+    set devices [dict create {*}[place_device mp1 A X VPWR 1.25]]
+    cinder::place::split_fingers $devices {MP1 3} 0.42
+} -returnCodes error -result {place: fingers of MP1: 0.417 um is under the least width 0.42 um}
+
+tcltest::test place-finger-5 {three fingers of 0.42 um are taken} -body {
+    set devices [dict create {*}[place_device mp1 A X VPWR 1.26]]
+    lassign [cinder::place::split_fingers $devices {MP1 3} 0.42] devices
+    lsort [dict keys $devices]
+} -result {MP1.1 MP1.2 MP1.3}
+
+tcltest::test place-finger-6 {widths that miss the schematic's width are refused, over and under} -body {
+    list [catch {place_fingered {MP1 {0.63 0.635}}} over] $over \
+        [catch {place_fingered {MP1 {0.63 0.625}}} under] $under
+} -result {1 {place: fingers of MP1: the widths add up to 1.265 um, not the schematic's 1.260 um} 1 {place: fingers of MP1: the widths add up to 1.255 um, not the schematic's 1.260 um}}
+
+tcltest::test place-finger-7 {a finger under the least width is refused even when the sum is right} -body {
+    place_fingered {MP1 {0.415 0.845}}
+} -returnCodes error -result {place: fingers of MP1: 0.415 um is under the least width 0.42 um}
+
+tcltest::test place-finger-8 {a count of one, a garbled width and an unknown device are refused} -body {
+    list [catch {place_fingered {MP1 1}} one] $one \
+        [catch {place_fingered {MP1 {0.63 wide}}} garbled] $garbled \
+        [catch {place_fingered {MP9 2}} unknown] $unknown
+} -result {1 {place: fingers of MP1: '1' is not a count of two or more} 1 {place: fingers of MP1: 'wide' is not a width} 1 {place: fingers of MP9: no such device in the schematic}}
+
+tcltest::test place-finger-9 {a finger off the 0.005 um grid is refused} -body {
+    set devices [dict create {*}[place_device mp1 A X VPWR 0.865]]
+    cinder::place::split_fingers $devices {MP1 2} 0.42
+} -returnCodes error -result {place: fingers of MP1: 0.4325 um is off the 0.005 um grid}
+
+tcltest::test place-finger-10 {a slice places each finger once and refuses the unsplit name in a run} -body {
+    set devices [dict create \
+        {*}[place_device mn1 Z A VGND 0.42] {*}[place_device mp1 Z A VPWR 1.26]]
+    set spec [dict create fingers {MP1 2} runs {{{VGND VPWR} {MN1 MP1.1} {Z Z} {- MP1.2} {- VPWR}}} \
+        wires {{A 1.2 {MN1 MP1.2}}}]
+    set plan [cinder::place::slice $::place_rules $devices $spec]
+    set placed [lmap gate [dict get $plan gates] {dict get $gate p}]
+    dict set spec runs {{{VGND VPWR} {MN1 MP1} {Z Z}}}
+    list $placed [catch {cinder::place::slice $::place_rules $devices $spec} message] $message
+} -result {{MP1.1 MP1.2} 1 {place: run 0: no device MP1 in the schematic}}
+
+tcltest::cleanupTests
