@@ -201,11 +201,26 @@ proc cinder::sizing::device_model {cdl cell device} {
     error "device_model: no transistor $device in $cdl"
 }
 
+# The width of one device of the schematic, in um
+proc cinder::sizing::device_width {cdl cell device} {
+    set channel [open $cdl r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*$device\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+.*\\mW=(\[0-9.eE+-\]+)" $line -> width]} {
+            return $width
+        }
+    }
+    error "device_width: no width for transistor $device in $cdl"
+}
+
 # The extracted subcircuit with the swept widths as parameters. signoff names
 # every piece of a net NET__something, so a device is found by the plain
-# names of its gate, drain and source. Diffusion areas scale with the width
-# and perimeters follow it, which holds while the layout only grows a device
-# in height.
+# names of its gate, drain and source. A device drawn in fingers is found as
+# several devices on the same three nets, whose widths must add up to the
+# schematic's; each finger then takes its share of the parameter. Diffusion
+# areas scale with the width and perimeters follow it, which holds while the
+# layout only grows a device in height.
 proc cinder::sizing::extracted_subckt {netlist cdl cell swept {name ""}} {
     if {$name eq ""} {
         set name ${cell}_sized
@@ -221,9 +236,12 @@ proc cinder::sizing::extracted_subckt {netlist cdl cell swept {name ""}} {
     set lines [split [read $channel] \n]
     close $channel
 
+    # First the lines of the subcircuit and the devices that each swept
+    # device is drawn as
     set body {}
-    set seen [dict create]
+    set found [dict create]
     set inside 0
+    set device_pattern {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?)\s+(.*)$}
     foreach line $lines {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
             set params {}
@@ -242,44 +260,54 @@ proc cinder::sizing::extracted_subckt {netlist cdl cell swept {name ""}} {
         if {$inside != 1} {
             continue
         }
-        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?)\s+(.*)$} $line -> instance drain gate source bulk model kind values]} {
+        lappend body $line
+        if {[regexp $device_pattern $line -> instance drain gate source bulk model kind values]} {
             set plain [lmap net [list $drain $gate $source] {string tolower [regsub {__.*$} $net {}]}]
             set key [list $kind [lindex $plain 1] [lsort [list [lindex $plain 0] [lindex $plain 2]]]]
             if {[dict exists $keys $key]} {
                 set device [dict get $keys $key]
-                if {[dict exists $seen $device]} {
-                    error "extracted_subckt: $device matches two devices in $netlist"
-                }
                 set schematic [device_model $cdl $cell $device]
                 if {$model ne $schematic} {
                     error "extracted_subckt: $device is $schematic in $cdl but $instance is $model in $netlist"
                 }
-                set param [dict get $swept $device]
                 if {![regexp {\mw=([0-9.eE+-]+)} $values -> width]} {
                     error "extracted_subckt: no width on $instance in $netlist"
                 }
-                set scaled {}
-                foreach pair $values {
-                    lassign [split $pair =] key value
-                    switch -- $key {
-                        w {lappend scaled "w={$param}"}
-                        ad - as {lappend scaled "$key={$value*$param/$width}"}
-                        pd - ps {lappend scaled "$key={$value+2*($param-$width)}"}
-                        default {lappend scaled $pair}
-                    }
-                }
-                dict set seen $device $instance
-                set line "$instance $drain $gate $source $bulk $model [join $scaled]"
+                dict lappend found $device [list [expr {[llength $body] - 1}] $width]
             }
         }
-        lappend body $line
     }
     if {$inside != 2} {
         error "extracted_subckt: no complete subcircuit $cell in $netlist"
     }
+
+    # Then each swept device's fingers, which must add up to its width
     dict for {device param} $swept {
-        if {![dict exists $seen $device]} {
+        if {![dict exists $found $device]} {
             error "extracted_subckt: no device of $netlist matches $device"
+        }
+        set fingers [dict get $found $device]
+        set total [tcl::mathop::+ {*}[lmap finger $fingers {lindex $finger 1}]]
+        set schematic [device_width $cdl $cell $device]
+        if {abs($total - $schematic) > 0.0005} {
+            error "extracted_subckt: $device matches [llength $fingers] devices in $netlist, of [format %.3f $total] um in all against its [format %.3f $schematic] um"
+        }
+        foreach finger $fingers {
+            lassign $finger index width
+            regexp $device_pattern [lindex $body $index] -> instance drain gate source bulk model kind values
+            # A lone device keeps the plain parameter; a finger takes its share
+            set share [expr {[llength $fingers] == 1 ? $param : "$param*$width/$total"}]
+            set scaled {}
+            foreach pair $values {
+                lassign [split $pair =] key value
+                switch -- $key {
+                    w {lappend scaled "w={$share}"}
+                    ad - as {lappend scaled "$key={$value*$param/$total}"}
+                    pd - ps {lappend scaled "$key={$value+2*($share-$width)}"}
+                    default {lappend scaled $pair}
+                }
+            }
+            lset body $index "$instance $drain $gate $source $bulk $model [join $scaled]"
         }
     }
     return [join $body \n]

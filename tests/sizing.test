@@ -224,10 +224,31 @@ tcltest::test sizing-extracted-1 {the swept devices take their widths as paramet
         [regexp -line {^X0 .* w=0\.42 l=0\.15$} $text] [regexp -line {^Rw0 } $text]
 } -result {1 1 1 1 1}
 
-tcltest::test sizing-extracted-2 {a device of the schematic with two matches is an error} -body {
+tcltest::test sizing-extracted-2 {a device of the schematic with two matches wider than it in all is an error} -body {
     cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_twice.spice] \
         [file join $sizing_cases sizing_cell.cdl] pair $sizing_pair_swept
-} -returnCodes error -match glob -result {*MN2 matches two devices*}
+} -returnCodes error -match glob -result {*MN2 matches 2 devices in *, of 0.840 um in all against its 0.420 um}
+
+tcltest::test sizing-extracted-11 {a device drawn in fingers that add up to its width gives each finger its share} -body {
+    set text [cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_fingers.spice] \
+        [file join $sizing_cases sizing_cell.cdl] pair $sizing_pair_swept]
+    list [regexp -line {^X3 .* ad=\{0\.1\*wp2/0\.84\} pd=\{0\.9\+2\*\(wp2\*0\.42/0\.84-0\.42\)\} .* w=\{wp2\*0\.42/0\.84\} l=0\.15$} $text] \
+        [regexp -line {^X5 .* as=\{0\.1\*wp2/0\.84\} ps=\{0\.9\+2\*\(wp2\*0\.42/0\.84-0\.42\)\} w=\{wp2\*0\.42/0\.84\} l=0\.15$} $text] \
+        [regexp -line {^X2 .* w=\{wn2\} l=0\.15$} $text]
+} -result {1 1 1}
+
+tcltest::test sizing-extracted-12 {fingers 0.001 um past the schematic's width in all are an error} -body {
+    cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_fingers_over.spice] \
+        [file join $sizing_cases sizing_cell.cdl] pair $sizing_pair_swept
+} -returnCodes error -match glob -result {*MP2 matches 2 devices in *, of 0.841 um in all against its 0.840 um}
+
+tcltest::test sizing-extracted-13 {the fingers at the parameter's schematic value simulate at their drawn widths} -body {
+    set text [cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_fingers.spice] \
+        [file join $sizing_cases sizing_cell.cdl] pair $sizing_pair_swept]
+    regexp -line {^X3 .* w=\{(\S+)\} l=0\.15$} $text -> share
+    set wp2 0.84
+    format %.3f [expr [string map {wp2 $wp2} $share]]
+} -result 0.420
 
 tcltest::test sizing-extracted-3 {a swept device missing from the layout is an error} -body {
     cinder::sizing::extracted_subckt [file join $sizing_cases sizing_pair_extracted_short.spice] \
