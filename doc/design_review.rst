@@ -55,12 +55,16 @@ below is run from the project root.
        (commit 1353786). The drawn LRFF misses: 16.78 % worst at
        tt_125C_1v80 and 21.51 % at fs_025C_1v80 (LRFF balance on the drawn
        cell, commit 1353786). The sweep on its extracted netlist (the LRFF
-       sizing report names its command) picks widths at 6.33 % worst, and
-       the dual-threshold cell's sweep picks widths at 2.81 % worst, which
-       the floorplan cannot draw yet, so the redraw and its recheck are not
-       done. The edges bench
-       under the sign-off is not built yet. The TCFF is not yet covered,
-       part not built.
+       sizing report names its command) picked widths at 6.33 % worst, and
+       the dual-threshold cell's sweep picked widths at 2.81 % worst. Both
+       cells are drawn at those widths, with MP3 and MPS in fingers, and
+       ``make recheck`` on them reads 9.12 % worst for the LRFF
+       (tt_125C_1v80) and 9.25 % for the dual-threshold cell
+       (ss_100C_1v60), with both skewed rows within 20 % (LRFF and
+       dual-threshold LRFF balance on the drawn cell, commit e384caf). The
+       rows stay on the pending list; a second sweep on the redrawn
+       netlists is not run. The edges bench under the sign-off is not
+       built yet. The TCFF is not yet covered, part not built.
    * - R3
      - Routed rows leave gaps of one to three sites between slices, which
        puts n-wells closer than the kit's 1.27 um spacing. The kit's fill

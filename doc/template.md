@@ -71,7 +71,7 @@ Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no d
 
 The sweep on the extracted netlist picked MPS and MP3 at 1.26 um (LRFF sizing report), and the dual-threshold cell's sweep picked MP3 and MP2 at 1.26 um and MPS at 1.05 um. The floorplan of commit 1353786 couldn't draw them: each split gate's contact sat at a height set for those widths, and MPS stopped at 0.88 um, MP3 at 0.89 um and MP2 and MP5 at 0.84 um before a contact left its window. The redraw with fingers draws every picked width. A floorplan with no split gate at all was also tried in the placement code's plan: pairing MNW with MPS, MN9 with MP3 and MN2 with MP2, each on one gate net, places in 29 sites. But every gate of its second run then stands beside a 1.26 um pfet, which leaves each contact between 1.065 and 1.45 um, and S and F each end on two straps in different rows. No set of wires for it was found, and it was not drawn.
 
-On the redrawn cells the recheck reads 9.12 % worst for the LRFF (tt_125C_1v80) and 9.25 % for the dual-threshold cell (ss_100C_1v60), against the 6.33 % and 2.81 % that the sweeps read at their picks (LRFF and dual-threshold LRFF balance on the drawn cell, commit e384caf). The sweeps scaled each device in place on the netlist of the old drawing, so they could not see the wiring of the redraw, whose lone fingers sit apart from their partners. The skewed rows now pass, at 13.41 % and 11.26 %. A second sweep on the redrawn netlists is not run.
+On the redrawn cells the recheck reads 9.12 % worst for the LRFF (tt_125C_1v80) and 9.25 % for the dual-threshold cell (ss_100C_1v60), against the 6.33 % and 2.81 % that the sweeps read at their picks (LRFF and dual-threshold LRFF balance on the drawn cell, commit e384caf). The sweeps scaled each device in place on the netlist of the old drawing, so they could not see the wiring of the redraw, whose lone fingers sit apart from their partners. The skewed rows now pass, at 13.41 % and 11.26 %. The fall is still the slow edge at every corner but sf_025C_1v80. The LRFF sweep's pick sat at the widths that one device could take in the cell's height (MPS and MP3 at 1.26 um, MN12 at 0.84 um); with fingers MPS and MP3 can be wider than that. A second sweep on the redrawn netlists, with those bounds lifted, is not run.
 
 Not done:
 - The placement code does not stagger the nfet and pfet halves.
