@@ -22,14 +22,14 @@ Other tools used where they lie on the machine: tclsh 8.6 with tcltest, Magic wi
 | Cell | Contents | Size (um) | Transistors | Clocked |
 |---|---|---|---|---|
 | cinder_tgff_1b | transmission-gate master-slave D flip-flop, one bit | 9.18 x 3.40 | 24 | 12 |
-| cinder_lrff_1b | logically reduced flip-flop, our reconstruction, one bit | 9.86 x 3.40 | 23 | 4 |
-| cinder_lrffdt_1b | the LRFF with its fast nfets in LVTN and slow pfets in HVTP, on the same footprint | 9.86 x 3.40 | 23 | 4 |
+| cinder_lrff_1b | logically reduced flip-flop, our reconstruction, one bit | 11.22 x 3.40 | 23 | 4 |
+| cinder_lrffdt_1b | the LRFF with its fast nfets in LVTN and slow pfets in HVTP and widths of its own, on the LRFF's floorplan and width | 11.22 x 3.40 | 23 | 4 |
 | cinder_endtap | end-cap tap slice, one bit tall (LEF CLASS CORE WELLTAP) | 1.02 x 3.40 | 0 | 0 |
 | cinder_fill_1, _2, _4, _8 | filler slices of one, two, four and eight sites (CLASS CORE SPACER), rails and n-well only | 0.34, 0.68, 1.36, 2.72 x 3.40 | 0 | 0 |
 
 Sizes come from the LEF that the views step writes, and counts from `make count`. The LEF of every cell gives each signal pin on met2 alone and puts the rest of the pin's metal under OBS, so that a router lands on the pins' met2 and never on li1 inside a cell. The fillers' n-well reaches past the sides of the one- and two-site cells to the kit's least n-well width, so each passes DRC alone and merges with its neighbours' in a row. The other cells of the release are listed in signoff/pending until they are built.
 
-Both LRFF cells are 29 sites wide against the budget of 24, and stay on the pending list with their width (slice template note). One more cell exists as a schematic only, for the LRFF study. It is not drawn yet and is not in the sign-off configuration.
+Both LRFF cells are 33 sites wide against the budget of 24, and stay on the pending list with their width (slice template note). They are drawn at the widths that the sizing sweep picked on their extracted netlists, with the widest pfets in two fingers each; a transistor count gives the schematic's devices, and LVS merges the fingers again. One more cell exists as a schematic only, for the LRFF study. It is not drawn yet and is not in the sign-off configuration.
 
 | Cell | Contents | Transistors | Clocked |
 |---|---|---|---|

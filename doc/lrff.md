@@ -99,7 +99,7 @@ The setup and clock-to-Q figures are the setup bench's at the CDL's widths, and 
 
 cinder_lrffdt_1b is the same netlist with each device either fast (nfet_01v8_lvt, pfet_01v8) or slow (nfet_01v8, pfet_01v8_hvt). SKY130 has no high-threshold nfet, so a slow nfet is the ordinary nfet_01v8. Each device is made slow alone in a cell that is otherwise all fast, and it stays fast if that pushes either clock-to-Q edge by more than 2 % at tt or ss. The device types section of the study results lists the push-out of every device and the choice.
 
-The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because their slow types move neither clock-to-Q edge by more than 2 %. The dual-threshold cell keeps the LRFF's widths. Its fast nfets make its falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %), so it misses the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it. The sweep on its extracted netlist has since picked them (dual-threshold LRFF sizing report), and until they are drawn the row stays on the pending list.
+The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because their slow types move neither clock-to-Q edge by more than 2 %. At the LRFF's widths, the fast nfets make the dual-threshold cell's falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %), so it misses the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it. The sweep on its extracted netlist has since picked them (dual-threshold LRFF sizing report), and the cell is drawn at them: MPS 1.05, MP3 1.26, MN12 0.84, MP5 0.70 and MP2 1.26 um, against the LRFF's MPS 1.26, MP3 1.26, MN12 0.84, MP5 0.63 and MP2 0.84 um. Drawn, it reads 9.25 % worst at ss_100C_1v60 (dual-threshold LRFF balance on the drawn cell, commit e384caf), and the row stays on the pending list.
 
 The supply current of each hold state after a normal capture shows what the slow devices save (nA, the study run below).
 
