@@ -173,45 +173,39 @@ proc cinder::sizing::cell_subckt {cdl cell swept {name ""}} {
 
 # Extracted netlist
 
-# The schematic's nets and kind of one device: {n|p gate {drain source}}, the
-# last two in lower case and sorted.
-proc cinder::sizing::device_key {cdl cell device} {
+# The first line of the schematic that matches a device's pattern, as the
+# pattern's groups; WHAT names the lookup in the error when none matches
+proc cinder::sizing::device_line {cdl device pattern what} {
     set channel [open $cdl r]
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*$device\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+(\[np\])fet_" $line -> drain gate source kind]} {
-            return [list [string tolower $kind] [string tolower $gate] \
-                [lsort [list [string tolower $drain] [string tolower $source]]]]
+        set groups [regexp -nocase -inline "^\\s*$device\\s+$pattern" $line]
+        if {[llength $groups] > 0} {
+            return [lrange $groups 1 end]
         }
     }
-    error "device_key: no transistor $device in $cdl"
+    error "$what: no transistor $device in $cdl"
+}
+
+# The schematic's nets and kind of one device: {n|p gate {drain source}}, the
+# last two in lower case and sorted.
+proc cinder::sizing::device_key {cdl cell device} {
+    lassign [device_line $cdl $device {(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+([np])fet_} device_key] drain gate source kind
+    return [list [string tolower $kind] [string tolower $gate] \
+        [lsort [list [string tolower $drain] [string tolower $source]]]]
 }
 
 # The kit's model of one device of the schematic
 proc cinder::sizing::device_model {cdl cell device} {
-    set channel [open $cdl r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*$device\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+(\\S+)" $line -> model]} {
-            return sky130_fd_pr__$model
-        }
-    }
-    error "device_model: no transistor $device in $cdl"
+    lassign [device_line $cdl $device {\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} device_model] model
+    return sky130_fd_pr__$model
 }
 
 # The width of one device of the schematic, in um
 proc cinder::sizing::device_width {cdl cell device} {
-    set channel [open $cdl r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*$device\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+.*\\mW=(\[0-9.eE+-\]+)" $line -> width]} {
-            return $width
-        }
-    }
-    error "device_width: no width for transistor $device in $cdl"
+    lassign [device_line $cdl $device {\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+.*\mW=([0-9.eE+-]+)} device_width] width
+    return $width
 }
 
 # The extracted subcircuit with the swept widths as parameters. signoff names
