@@ -257,11 +257,14 @@ below is run from the project root.
      - The least CLK-low width is the shortest phase after which clock-to-Q
        stays within 10 % of its settled value, capturing either level.
      - sizing/clock_low.tcl and tests/clock_low.test, with the hand check
-       of M's pull-up chain (837 ps against the bench's 850 ps). ``make
-       clock-low`` on the cells of commit 1353786 reads 850 ps for the LRFF,
-       1000 ps for the dual-threshold LRFF, 350 ps for the TGFF and 450 ps
-       for dfxtp_1 at ss_100C_1v60 (CLK-low width in the LRFF design note).
-       The characteriser that publishes it is not built yet.
+       of M's pull-up chain (1000 ps against the bench's 900 ps on the
+       redrawn LRFF, 837 against 850 ps before). ``make clock-low`` on the
+       cells of commit 1353786 reads 850 ps for the LRFF, 1000 ps for the
+       dual-threshold LRFF, 350 ps for the TGFF and 450 ps for dfxtp_1 at
+       ss_100C_1v60; the same bench on the LRFF cells redrawn at the swept
+       widths (commit 042ed72) reads 900 and 1050 ps (CLK-low width in the
+       LRFF design note). The characteriser that publishes it is not built
+       yet.
    * - T2
      - The LRFF's rise at ss_100C_1v60 reads 356.7 ps after 1 ns of CLK low
        and 375.1 ps after 3 ns, which moves its imbalance by 4 points, so
