@@ -46,7 +46,10 @@ proc cinder::lrff_floorplan {fingers} {
     # nfet contact takes the low track and its pfet contact a higher one.
     # X, Y and F also run over the diffusion rows, where only their columns
     # reach. CLK, M, Y, MB and S cross the cell on met2 where the band is
-    # full, each dropping to its contacts at their own heights.
+    # full, each dropping to its contacts at their own heights. The lone
+    # fingers sit on these wires: MPS.2 on Y's low wire to MNW, and MP3.2
+    # under M's met2 wire, its via held low enough to clear QK's wire. S
+    # leaves met1 for met2 at x = 8.8, between MP3.2 and the third run.
     set low 1.12
     set high [dict get [cinder::rules::load] clk_track]
     dict set spec wires [list \
@@ -70,9 +73,10 @@ proc cinder::lrff_floorplan {fingers} {
     # poly.2 between their pads and li.3 to the columns beside them
     dict set spec contacts [subst {MNG 1.835 MNM 1.145 $mp2 1.685 MP3.1 1.785 MPS.1 1.795 MP3.2 1.145 MNF 1.835 MNY 1.295 MNW 1.145 MN9 1.145}]
 
+    dict set spec fingers $fingers
+
     # MN6 and MNK take their gate through a poly strip to the next contact of
     # the same net, where two contact pads would sit too close
-    dict set spec fingers $fingers
     dict set spec poly_joins {{MN6 MP3.1} {MNK MN12}}
     return $spec
 }
