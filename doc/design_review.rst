@@ -283,11 +283,12 @@ below is run from the project root.
      - medium
      - A survivor that moves no limited figure is named equivalent with its
        figures and gets no row.
-     - ``make draw-20261220`` on the CDL of commit 1353786: m07 and m10 are
-       caught by the hold bench's per-node floating row, m08 keeps its
-       draw:20261220:m08 row, and m01, m03 and m06 are named equivalent in
-       the LRFF design note (Fault draw). The patches have not been run
-       again on resized widths, because the LRFF is not redrawn yet.
+     - ``make draw-20261220`` on the CDL of commit 1353786, and again on
+       the CDL at the swept widths (commit 042ed72, patches written again
+       at commit e5f8982): both times m07 and m10 are caught by the hold
+       bench's per-node floating row, m08 keeps its draw:20261220:m08 row,
+       and m01, m03 and m06 are named equivalent in the LRFF design note
+       (Fault draw) with the second run's figures.
    * - T4
      - The TCFF work item said its device table had been compared with the
        paper's circuit figure, which no document the project holds contains.

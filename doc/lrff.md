@@ -69,7 +69,7 @@ The slave keeper's feedback node is QK, the output of MPK and MNK, which drives 
 
 ## Fault draw
 
-Ten single faults were drawn at random (seed 20261220) into copies of cells/cinder_lrff_1b.cdl, each a gate, drain or source moved, a device deleted, a type flipped or a width cut, and run through the study's function, hold, capture and setup benches at tt. Four were caught. The six that survived are kept as patches in tests/faults/draw_20261220, which generate.tcl there writes from the current CDL, and `make draw-20261220` runs the four benches at tt on a copy of the project with each patch applied. It prints one line per fault, the bench and row that caught it or the figures that moved. The figures below are from one run of it on 2026-12-20, on the work tree over commit 1353786.
+Ten single faults were drawn at random (seed 20261220) into copies of cells/cinder_lrff_1b.cdl, each a gate, drain or source moved, a device deleted, a type flipped or a width cut, and run through the study's function, hold, capture and setup benches at tt. Four were caught. The six that survived are kept as patches in tests/faults/draw_20261220, which generate.tcl there writes from the current CDL, and `make draw-20261220` runs the four benches at tt on a copy of the project with each patch applied. It prints one line per fault, the bench and row that caught it or the figures that moved. The figures below are from one run of it on 2026-12-20, on the CDL at the swept widths (commit 042ed72, patches written again at commit e5f8982). A first run, on the CDL of commit 1353786, gave the same verdicts.
 
 Two of the six were hidden behind the floating row's listed miss, because the row already failed on DB in c1d0q1. The hold bench now judges each floating net in each state, and a net fails the row unless signoff/pending lists it for that cell, corner and state. The list holds DB in c1d0q1 at tt and ss, so the clean cell reads known miss, and both faults now fail the row. Two caught faults that stop every capture of 0 (MNY deleted, and MPS's drain moved to VPWR) had also stopped the function bench with a simulator error, because Q never crossed and ngspice reports the failed measure as an error. The bench now gives a failing function row with Q's level at the samples instead.
 
@@ -77,23 +77,23 @@ Two of the six were hidden behind the floating row's listed miss, because the ro
 |---|---|---|
 | m07 | MNG deleted | caught by the floating row, M floats at 14 mV in c1d1q0 |
 | m10 | MP7's gate moved from QK to VPWR | caught by the floating row, S floats at 1.80 V in c0d0q0 and c0d1q0, and capture-1 setup at equal sizes grows from 186 to 266 ps against the TCFF's 270 ps |
-| m08 | MPS's source moved from X to VPWR | survives, clock-to-Q fall 152.9 to 121.7 ps at the CDL's widths |
+| m08 | MPS's source moved from X to VPWR | survives, clock-to-Q fall 137.2 to 113.6 ps at the CDL's widths |
 | m01 | MP2 cut from 0.84 to 0.42 um | survives, equivalent |
 | m03 | MP4 cut from 0.84 to 0.42 um | survives, equivalent |
 | m06 | MP1 cut from 0.84 to 0.42 um | survives, equivalent |
 
-With its source on VPWR, MPS lifts S straight from the supply rather than through MP3 and X, so the capture of 0 gets faster. The cell still works, but its fall edge drops to 121.7 ps while its rise stays at 153.7 ps, an imbalance of 23 % at tt. No study row judges balance. The balance row of the sign-off would, and its edges bench is not written yet, so m08 stays on the pending list.
+With its source on VPWR, MPS lifts S straight from the supply rather than through MP3 and X, so the capture of 0 gets faster. The cell still works, but its fall edge drops to 113.6 ps while its rise stays at 154.4 ps, an imbalance of 30 % at tt on the schematic, against 12.5 % for the clean schematic at the same widths. No study row judges balance. The balance row of the sign-off would, and its edges bench is not written yet, so m08 stays on the pending list.
 
 We count the three width cuts as equivalent faults. Each passes every row of the four benches with room to spare. The study's setup row compares the cells at equal sizes, so a width cut can't reach it, and the setup at the CDL's widths that the cuts do move is reported without a limit. The hold currents follow each narrower device's own off current, and the dc_path row's limit follows them, so the row's worst state stays under half its limit.
 
 | Fault | Setup, capture 1 (ps) | Setup, capture 0 (ps) | Clock-to-Q rise (ps) | Clock-to-Q fall (ps) | Largest Q swing (mV) | dc_path row (nA) | Hold supply that moves most (nA) |
 |---|---|---|---|---|---|---|---|
-| none | 182 | 112 | 154.5 | 152.9 | 13.1 | 0.863 against 2 x 1.097 | |
-| m01, MP2 | 220 | 98 | 155.0 | 151.8 | 15.2 | 0.659 against 2 x 0.672 | c0d0q0, 0.237 to 0.038 |
-| m03, MP4 | 190 | 110 | 153.2 | 151.3 | 14.3 | 0.652 against 2 x 0.665 | c1d0q0, 0.450 to 0.252 |
-| m06, MP1 | 182 | 130 | 154.2 | 154.8 | 13.0 | 0.652 against 2 x 0.864 | c0d1q0, 0.448 to 0.249 |
+| none | 208 | 126 | 155.5 | 137.2 | 13.7 | 0.725 against 2 x 0.937 | |
+| m01, MP2 | 250 | 110 | 156.0 | 135.9 | 16.5 | 0.550 against 2 x 0.563 | c0d0q0, 0.237 to 0.038 |
+| m03, MP4 | 218 | 124 | 154.4 | 135.7 | 15.2 | 0.725 against 2 x 0.738 | c1d0q0, 0.342 to 0.143 |
+| m06, MP1 | 208 | 142 | 155.2 | 138.3 | 13.5 | 0.725 against 2 x 0.937 | c0d1q0, 0.448 to 0.249 |
 
-The setup and clock-to-Q figures are the setup bench's at the CDL's widths, and the other figures come from the function and hold benches. The ratioed-write figure stays at 12.7 to 12.8 %. The pulse-width bench and the balance rows at the other corners were not run on the width cuts.
+The setup and clock-to-Q figures are the setup bench's at the CDL's widths, and the other figures come from the function and hold benches. The ratioed-write figure stays at 12.4 to 12.5 %. The pulse-width bench and the balance rows at the other corners were not run on the width cuts.
 
 ## Dual-threshold variant
 
