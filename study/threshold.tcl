@@ -41,24 +41,36 @@ proc cinder::study::threshold::models {devices slowed} {
     return $result
 }
 
-# Copies: {label cdl cell models}. All fast, each device slow alone, all
-# slow, the single-threshold LRFF and, once it exists, the dual-threshold cell.
+# Copies: {label cdl cell models}. All fast, each device slow alone and all
+# slow, on the dual-threshold cell's own netlist and widths once it exists
+# (on the single-threshold LRFF's before), then both cells as drawn.
 proc cinder::study::threshold::copies {} {
     set root $cinder::study::root
-    set lrff [file join $root cells cinder_lrff_1b.cdl]
-    set devices [cinder::study::devices $lrff cinder_lrff_1b]
+    lassign [base] base cell
+    set devices [cinder::study::devices $base $cell]
     set names [lmap device $devices {dict get $device name}]
-    set result [list [list all_fast $lrff cinder_lrff_1b [models $devices {}]]]
+    set result [list [list all_fast $base $cell [models $devices {}]]]
     foreach name $names {
-        lappend result [list slow_$name $lrff cinder_lrff_1b [models $devices [list $name]]]
+        lappend result [list slow_$name $base $cell [models $devices [list $name]]]
     }
-    lappend result [list all_slow $lrff cinder_lrff_1b [models $devices $names]]
+    lappend result [list all_slow $base $cell [models $devices $names]]
+    set lrff [file join $root cells cinder_lrff_1b.cdl]
     lappend result [list lrff $lrff cinder_lrff_1b {}]
     set dual [file join $root cells cinder_lrffdt_1b.cdl]
     if {[file exists $dual]} {
         lappend result [list lrffdt $dual cinder_lrffdt_1b {}]
     }
     return $result
+}
+
+# The netlist whose devices are slowed one at a time: {cdl cell}
+proc cinder::study::threshold::base {} {
+    set root $cinder::study::root
+    set dual [file join $root cells cinder_lrffdt_1b.cdl]
+    if {[file exists $dual]} {
+        return [list $dual cinder_lrffdt_1b]
+    }
+    return [list [file join $root cells cinder_lrff_1b.cdl] cinder_lrff_1b]
 }
 
 # Deck
@@ -148,7 +160,7 @@ proc cinder::study::threshold::assign {pushouts} {
 }
 
 # Devices whose type in the dual-threshold CDL differs from the assignment,
-# after checking that the two CDLs differ in device types alone.
+# after checking that the two CDLs differ in device types and widths alone.
 proc cinder::study::threshold::mismatches {lrff_cdl dual_cdl assignment} {
     variable fast
     variable slow
@@ -163,7 +175,8 @@ proc cinder::study::threshold::mismatches {lrff_cdl dual_cdl assignment} {
     set result {}
     foreach one $single other $dual {
         set name [dict get $one name]
-        foreach key {name drain gate source body width length} {
+        # The widths may differ: the dual-threshold cell is sized on its own
+        foreach key {name drain gate source body length} {
             if {[dict get $one $key] ne [dict get $other $key]} {
                 cinder::study::fail "$name differs in $key between the two cells ([dict get $one $key], [dict get $other $key])"
             }
@@ -209,7 +222,8 @@ proc cinder::study::threshold::write {corners edges assignment mismatched} {
     set lines {}
     lappend lines "## Device types"
     lappend lines ""
-    lappend lines "Each device of cinder_lrff_1b is made slow alone (nfet_01v8 for an nfet, pfet_01v8_hvt for a pfet) in a cell whose other devices are fast (nfet_01v8_lvt, pfet_01v8), and its clock-to-Q rise and fall at the reference point are compared with the all-fast cell's. A device stays fast when its slow type pushes either edge by more than [expr {round($tolerance * 100)}] % at any corner, and becomes slow otherwise, because a slow device leaks less in every state in which it is off. The off-state currents that this saves are in the hold-state tables."
+    lassign [base] base cell
+    lappend lines "Each device of $cell, at its own widths, is made slow alone (nfet_01v8 for an nfet, pfet_01v8_hvt for a pfet) in a cell whose other devices are fast (nfet_01v8_lvt, pfet_01v8), and its clock-to-Q rise and fall at the reference point are compared with the all-fast cell's. A device stays fast when its slow type pushes either edge by more than [expr {round($tolerance * 100)}] % at any corner, and becomes slow otherwise, because a slow device leaks less in every state in which it is off. The off-state currents that this saves are in the hold-state tables."
     lappend lines ""
     set header "| Device | Kind |"
     set rule "|---|---|"
@@ -220,7 +234,7 @@ proc cinder::study::threshold::write {corners edges assignment mismatched} {
     append header " Type |"
     append rule "---|"
     lappend lines $header $rule
-    set devices [cinder::study::devices [file join $cinder::study::root cells cinder_lrff_1b.cdl] cinder_lrff_1b]
+    set devices [cinder::study::devices $base $cell]
     foreach device $devices {
         set name [dict get $device name]
         set row "| $name | [kind [dict get $device model]]fet |"
@@ -243,7 +257,7 @@ proc cinder::study::threshold::write {corners edges assignment mismatched} {
     }
     lappend lines ""
     if {[llength $mismatched] == 0} {
-        lappend lines "cells/cinder_lrffdt_1b.cdl carries this assignment and differs from cells/cinder_lrff_1b.cdl in device types alone."
+        lappend lines "cells/cinder_lrffdt_1b.cdl carries this assignment, and it differs from cells/cinder_lrff_1b.cdl in device types and widths alone."
     } else {
         lappend lines "cells/cinder_lrffdt_1b.cdl does not carry this assignment for [join $mismatched {, }]."
     }

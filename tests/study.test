@@ -224,10 +224,33 @@ tcltest::test study-threshold-cdl-2 {devices whose type differs from the assignm
         {MP1 fast MN1 slow MNF slow}
 } -result {MP1 MNF}
 
-tcltest::test study-threshold-cdl-3 {a width that differs is an error} -body {
+tcltest::test study-threshold-cdl-3 {a width of the dual-threshold cell's own is taken} -body {
     cinder::study::threshold::mismatches [file join $study_cases threshold_single.cdl] [file join $study_cases threshold_dual_width.cdl] \
         {MP1 slow MN1 slow MNF fast}
-} -returnCodes error -result {study: MN1 differs in width between the two cells (0.42, 0.50)}
+} -result {}
+
+tcltest::test study-threshold-cdl-7 {a body that differs is an error} -body {
+    cinder::study::threshold::mismatches [file join $study_cases threshold_single.cdl] [file join $study_cases threshold_dual_body.cdl] \
+        {MP1 slow MN1 slow MNF fast}
+} -returnCodes error -result {study: MN1 differs in body between the two cells (VGND, Q)}
+
+tcltest::test study-threshold-base-1 {devices are slowed on the dual-threshold cell's own widths once it exists} -setup {
+    set saved_root $cinder::study::root
+    set folder [file join [tcltest::temporaryDirectory] threshold_base]
+    file delete -force $folder
+    file mkdir [file join $folder cells]
+    file copy [file join $study_cases threshold_single.cdl] [file join $folder cells cinder_lrff_1b.cdl]
+    set cinder::study::root $folder
+} -body {
+    set before [lindex [cinder::study::threshold::copies] 0]
+    file copy [file join $study_cases threshold_dual_width.cdl] [file join $folder cells cinder_lrffdt_1b.cdl]
+    set after [cinder::study::threshold::copies]
+    list [file tail [lindex $before 1]] [lindex $before 2] \
+        [file tail [lindex $after 0 1]] [lindex $after 0 2] [lmap copy [lrange $after end-1 end] {lindex $copy 0}]
+} -cleanup {
+    set cinder::study::root $saved_root
+    file delete -force $folder
+} -result {cinder_lrff_1b.cdl cinder_lrff_1b cinder_lrffdt_1b.cdl cinder_lrffdt_1b {lrff lrffdt}}
 
 tcltest::test study-threshold-cdl-4 {a net that differs is an error} -body {
     cinder::study::threshold::mismatches [file join $study_cases threshold_single.cdl] [file join $study_cases threshold_dual_net.cdl] \
