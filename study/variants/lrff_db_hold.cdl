@@ -17,16 +17,16 @@ MNG G CLK VGND VGND nfet_01v8 W=0.42 L=0.15
 MND DB M G VGND nfet_01v8 W=0.42 L=0.15
 
 * shared pull-ups
-MP3 X M VPWR VPWR pfet_01v8 W=0.89 L=0.15
+MP3 X M VPWR VPWR pfet_01v8 W=1.26 L=0.15
 MP4 Y MB VPWR VPWR pfet_01v8 W=0.84 L=0.15
-MP5 X CLK Y VPWR pfet_01v8 W=0.84 L=0.15
+MP5 X CLK Y VPWR pfet_01v8 W=0.63 L=0.15
 
 * hold and write
 MNX X CLK MB VGND nfet_01v8 W=0.42 L=0.15
 MNY Y MB F VGND nfet_01v8 W=0.42 L=0.15
 MNF F CLK VGND VGND nfet_01v8 W=0.42 L=0.15
 MN9 S M F VGND nfet_01v8 W=0.42 L=0.15
-MPS S Y X VPWR pfet_01v8 W=0.88 L=0.15
+MPS S Y X VPWR pfet_01v8 W=1.26 L=0.15
 MNW W Y VGND VGND nfet_01v8 W=0.42 L=0.15
 
 * slave keeper, fed from its own inverter so that the load on Q stays out of the loop
@@ -37,5 +37,5 @@ MNK QK S VGND VGND nfet_01v8 W=0.42 L=0.15
 
 * output
 MP9 Q S VPWR VPWR pfet_01v8 W=0.42 L=0.15
-MN12 Q S VGND VGND nfet_01v8 W=0.82 L=0.15
+MN12 Q S VGND VGND nfet_01v8 W=0.84 L=0.15
 .ENDS lrff_db_hold
