@@ -151,14 +151,15 @@ below is run from the project root.
        and measures a separate keeper inverter on S for comparison.
      - The LRFF study's pulse-width bench (``make study``) runs both at 5,
        50 and 160 fF at tt and ss on the schematic. The keeper inverter
-       (MPK, MNK) is adopted and needs the same width at every load, 90 ps
+       (MPK, MNK) is adopted and needs the same width at every load, 80 ps
        at tt and 140 ps at ss up to 160 fF, where the keeper fed from Q
-       needs 2000 and 3000 ps
-       (``make -j3 study STUDY_JOBS=2`` at commit 3c1c306, 2026-12-20).
+       needs 2000 and 3000 ps, both at the LRFF's swept widths
+       (``make -j2 study`` at commit 4652ccc, 2026-12-20).
        Drawn and extracted (commit 6516036), the LRFF does not capture a 1
        at ss_100C_1v60 with 0.5 ns of CLK low, where M reaches 0.69 of
-       1.60 V; with 1 ns it does. The balance deck runs it at a 2 ns period,
-       and the CLK-low width stays on the pending list for characterisation.
+       1.60 V; with 1 ns it does. The sweep and the recheck now take every
+       edge after 3 ns of CLK low and of CLK high, and the least CLK-low
+       width is measured on its own and stays on the pending list (T1).
    * - R11
      - After a missed setup, or at power-up with CLK high and D = 1, the
        LRFF candidate leaves M at about 0.58 V because only P2 into Y can
@@ -172,7 +173,7 @@ below is run from the project root.
        and by power-up, and judges each at an operating point seeded from the
        transient. With MNM and MNG, M ends at its rail in every copy, and
        the supply current stays under twice the summed off-state current in
-       every state (0.86 nA against 2.19 nA at tt in the worst state, same
+       every state (0.73 nA against 1.87 nA at tt in the worst state, same
        run as R10). DB floats in one state, which is listed on the pending
        list. Schematic only.
    * - S1

@@ -48,20 +48,20 @@ The candidate had two faults that our benches reproduce, and each costs two devi
 
 **M near a pfet threshold (R11).** When D rises just too late for the edge, the candidate correctly keeps 0, but M is partly charged. With CLK high and D = 1, MN2 is off and M can discharge only through MP2 into Y, which stops at a pfet threshold. The design review found M at about 0.58 V, MN9 partly on and the cell drawing about 300 nA (R11 in the design review table). The repair holds M low while CLK is high and MB is high. A single nfet from M to F gated by MB shorts the supplies while CLK is low and D = 0 (through MP3, MP5, MNY and MN2, the second review's case S1), so the nfet gets a clocked footer of its own, MNM and MNG, as the TCFF's N3 and N5 do. This costs setup time for a captured 1, because MNM pulls against M while M is still rising at the edge. The setup section of the study results gives the figures.
 
-**Capture undone at the falling edge (R10).** In the candidate, Q fed the slave keeper. A capture of 0 over a stored 1 lifts S through MPS, but while Q has not yet fallen, MN7 is still on. When CLK falls, MNW turns back on and MN7 pulls S back before Q could turn MN7 off. A separate keeper inverter (MPK, MNK) driving QK takes the load out of the loop. The table gives the CLK-high width that a capture needs, with the same widths in both cells (the study run below).
+**Capture undone at the falling edge (R10).** In the candidate, Q fed the slave keeper. A capture of 0 over a stored 1 lifts S through MPS, but while Q has not yet fallen, MN7 is still on. When CLK falls, MNW turns back on and MN7 pulls S back before Q could turn MN7 off. A separate keeper inverter (MPK, MNK) driving QK takes the load out of the loop. The table gives the CLK-high width that a capture needs, with the same widths in both cells (the study of commit 4652ccc).
 
 | Cell | Corner | 5 fF (ps) | 50 fF (ps) | 160 fF (ps) |
 |---|---|---|---|---|
-| keeper inverter on S (adopted) | tt_025C_1v80 | 90 | 90 | 90 |
+| keeper inverter on S (adopted) | tt_025C_1v80 | 80 | 80 | 80 |
 | keeper inverter on S (adopted) | ss_100C_1v60 | 140 | 140 | 140 |
 | keeper fed from Q | tt_025C_1v80 | 80 | 500 | 2000 |
-| keeper fed from Q | ss_100C_1v60 | 140 | 800 | 3000 |
+| keeper fed from Q | ss_100C_1v60 | 120 | 800 | 3000 |
 
 Each figure is the worse of the two directions. The kit's dfxtp_1 publishes 169 ps at tt and 375 ps at ss, with a max_capacitance of 0.162 pF. The tables will claim up to 160 fF, so the adopted cell's min_pulse_width is the 160 fF figure.
 
 We also measured one alternative to the footered M hold. A single nfet from M to Y gated by CLK holds M at Y while CLK is high. Y is low when M = 0 and high when M = 1, so the nfet pulls M towards its own value and helps whichever way M resolves at the edge. It is off while CLK is low, so the S1 path can't form. That variant has 22 devices and setup close to the candidate's. It is kept in study/variants with its figures in the study results. It changes the reviewed plan, so it is not adopted until it has had the same review.
 
-**DB in one hold state.** With CLK high, D = 0 and a stored 1 (c1d0q1), MNX pulls X down to MB, which is low. MP1 then has no gate drive towards a node at 0 V, and MN1 is off, so DB is held only by leakage. DB drives MP2 and MN2, so the floating-node row misses. Both leakage paths of DB lead to nodes at 0 V, and the operating point leaves DB at 43 mV at tt and 3 mV at ss, far below MN2's threshold. The TCFF holds DB in the same state with N4 into its master footer. The LRFF already has that footer (G), so one nfet MND from DB to G, gated by M, would close the row. That 24-device cell is kept in study/variants and runs in the setup bench. At equal sizes its capture-0 setup is 138 ps at tt and 200 ps at ss, against the TCFF's 136 ps and 196 ps, so it trades the floating-node miss for a setup miss. At the LRFF's widths it costs 56 ps of setup for a captured 1 at tt and 72 ps at ss. The hold bench was not run on it, so that MND holds DB is known by reading the circuit only. We keep 23 devices and list the miss.
+**DB in one hold state.** With CLK high, D = 0 and a stored 1 (c1d0q1), MNX pulls X down to MB, which is low. MP1 then has no gate drive towards a node at 0 V, and MN1 is off, so DB is held only by leakage. DB drives MP2 and MN2, so the floating-node row misses. Both leakage paths of DB lead to nodes at 0 V, and the operating point leaves DB at 43 mV at tt and 3 mV at ss, far below MN2's threshold. The TCFF holds DB in the same state with N4 into its master footer. The LRFF already has that footer (G), so one nfet MND from DB to G, gated by M, would close the row. That 24-device cell is kept in study/variants and runs in the setup bench. At equal sizes its capture-0 setup is 138 ps at tt and 200 ps at ss, against the TCFF's 136 ps and 196 ps, so it trades the floating-node miss for a setup miss. At the LRFF's widths it costs 56 ps of setup for a captured 1 at tt and 58 ps at ss (study of commit 4652ccc). The hold bench was not run on it, so that MND holds DB is known by reading the circuit only. We keep 23 devices and list the miss.
 
 ## Feedback node
 
@@ -99,18 +99,18 @@ The setup and clock-to-Q figures are the setup bench's at the CDL's widths, and 
 
 cinder_lrffdt_1b is the same netlist with each device either fast (nfet_01v8_lvt, pfet_01v8) or slow (nfet_01v8, pfet_01v8_hvt). SKY130 has no high-threshold nfet, so a slow nfet is the ordinary nfet_01v8. Each device is made slow alone in a cell that is otherwise all fast, and it stays fast if that pushes either clock-to-Q edge by more than 2 % at tt or ss. The device types section of the study results lists the push-out of every device and the choice.
 
-The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because their slow types move neither clock-to-Q edge by more than 2 %. At the LRFF's widths, the fast nfets make the dual-threshold cell's falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %), so it misses the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it. The sweep on its extracted netlist has since picked them (dual-threshold LRFF sizing report), and the cell is drawn at them: MPS 1.05, MP3 1.26, MN12 0.84, MP5 0.70 and MP2 1.26 um, against the LRFF's MPS 1.26, MP3 1.26, MN12 0.84, MP5 0.63 and MP2 0.84 um. Drawn, it reads 9.25 % worst at ss_100C_1v60 (dual-threshold LRFF balance on the drawn cell, commit e384caf), and the row stays on the pending list.
+The assignment makes 16 of the 23 devices slow. The seven that stay fast are MP3, MNY, MNF, MN9, MPS, MP9 and MN12, which are the two write paths of S and the output inverter. The clocked devices MP5, MNX and MNG are slow, because their slow types move neither clock-to-Q edge by more than 2 %. At the LRFF's widths, the fast nfets made the dual-threshold cell's falling edge faster than its rising one, 141.3 ps against 128.6 ps at tt (9.4 %) and 223.6 ps against 195.3 ps at ss (13.5 %, study of commit 3c1c306), so it missed the 5 % balance row on the schematic. Its balance needs widths of its own, which this study does not give it. The sweep on its extracted netlist has since picked them (dual-threshold LRFF sizing report), the study now slows each device on the cell's own netlist and widths, and the assignment is the same. The cell is drawn at those widths: MPS 1.05, MP3 1.26, MN12 0.84, MP5 0.70 and MP2 1.26 um, against the LRFF's MPS 1.26, MP3 1.26, MN12 0.84, MP5 0.63 and MP2 0.84 um. Drawn, it reads 9.25 % worst at ss_100C_1v60 (dual-threshold LRFF balance on the drawn cell, commit e384caf), and the row stays on the pending list. Its schematic at these widths reads 141.2 ps against 119.3 ps at tt and 235.7 ps against 180.8 ps at ss (device types section, study of commit 4652ccc); the sweep balanced the extracted cell, whose wiring the schematic lacks.
 
-The supply current of each hold state after a normal capture shows what the slow devices save (nA, the study run below).
+The supply current of each hold state after a normal capture shows what the slow devices save (nA, the study of commit 4652ccc, both cells at their swept widths).
 
 | Cell | Corner | c0d0q0 | c0d0q1 | c0d1q0 | c0d1q1 | c1d0q0 | c1d0q1 | c1d1q0 | c1d1q1 |
 |---|---|---|---|---|---|---|---|---|---|
-| cinder_lrff_1b | tt_025C_1v80 | 0.237 | 0.652 | 0.448 | 0.863 | 0.450 | 0.662 | 0.659 | 0.665 |
-| cinder_lrffdt_1b | tt_025C_1v80 | 0.017 | 0.236 | 0.019 | 0.237 | 0.022 | 0.246 | 0.020 | 0.249 |
-| cinder_lrff_1b | ss_100C_1v60 | 1.631 | 4.256 | 3.022 | 5.644 | 3.022 | 4.277 | 4.412 | 4.278 |
-| cinder_lrffdt_1b | ss_100C_1v60 | 0.126 | 1.500 | 0.127 | 1.497 | 0.128 | 1.518 | 0.128 | 1.518 |
+| cinder_lrff_1b | tt_025C_1v80 | 0.237 | 0.725 | 0.448 | 0.936 | 0.342 | 0.622 | 0.550 | 0.625 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 0.017 | 0.292 | 0.019 | 0.293 | 0.022 | 0.315 | 0.020 | 0.317 |
+| cinder_lrff_1b | ss_100C_1v60 | 1.631 | 4.562 | 3.022 | 5.949 | 2.482 | 4.023 | 3.872 | 4.024 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 0.126 | 1.793 | 0.127 | 1.790 | 0.128 | 1.805 | 0.128 | 1.805 |
 
-In the states with a stored 1 the dual-threshold cell still draws about 0.24 nA at tt, nearly all of it through one fast pfet that is off with the whole supply across it, MPS while CLK is low and MP3 while CLK is high. The state names give CLK, D and the stored Q (c1d0q1 is CLK high, D low, Q high).
+In the states with a stored 1 the dual-threshold cell still draws about 0.3 nA at tt, nearly all of it through one fast pfet that is off with the whole supply across it, MPS while CLK is low and MP3 while CLK is high. The state names give CLK, D and the stored Q (c1d0q1 is CLK high, D low, Q high).
 
 ## CLK-low width
 
@@ -141,7 +141,7 @@ The TGFF and dfxtp_1 rows come from one run of `make clock-low` on 2026-12-20, o
 
 ## Requirements
 
-The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1v60 on the schematic, for the LRFF and beside it the TCFF. Every figure comes from one run of `make study` at commit 3c1c306, on 2026-12-20. The study results hold each bench's method and its full tables, and the sizing figures come from the LRFF sizing report.
+The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1v60 on the schematic, for the LRFF and beside it the TCFF. Every figure comes from one run of `make study` at commit 4652ccc, on 2026-12-20, with the cells at their swept widths. The study results hold each bench's method and its full tables. The balance row's figures come from the LRFF sizing report and the LRFF balance on the drawn cell, both on the extracted netlist.
 
 | Requirement | Bench | LRFF, tt | LRFF, ss | TCFF, tt | TCFF, ss |
 |---|---|---|---|---|---|
@@ -149,17 +149,17 @@ The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1
 | CLK the only clock | count | pass | | pass | |
 | fewer clocked devices than the TGFF's 12 | count | pass, 4 | | 3 | |
 | positive-edge function over D offsets | function | pass | pass | pass | pass |
-| Q still while CLK is low and at the falling edge | function | pass, 0.7 % of VDD | pass, 7.2 % | pass, 1.8 % | pass, 4.7 % |
+| Q still while CLK is low and at the falling edge | function | pass, 0.8 % of VDD | pass, 8.1 % | pass, 1.8 % | pass, 4.7 % |
 | no floating gate or storage node | hold | miss, DB in c1d0q1 | miss, DB in c1d0q1 | pass | pass |
 | storage nodes within 10 % of a rail, however reached | hold | pass | pass | pass | pass |
-| CLK-high width at 160 fF within min_pulse_width | pulse | pass, 90 ps | pass, 140 ps | pass, 90 ps | pass, 160 ps |
-| no ratioed write | capture | pass, 12.8 % | pass, 11.5 % | pass, 8.6 % | pass, 6.9 % |
-| no DC path in a hold state | hold | pass, 0.86 against 2.19 nA | pass, 5.64 against 14.3 nA | pass | pass |
+| CLK-high width at 160 fF within min_pulse_width | pulse | pass, 80 ps | pass, 140 ps | pass, 90 ps | pass, 160 ps |
+| no ratioed write | capture | pass, 12.5 % | pass, 11.2 % | pass, 8.6 % | pass, 6.9 % |
+| no DC path in a hold state | hold | pass, 0.73 against 1.87 nA | pass, 5.95 against 15.5 nA | pass | pass |
 | setup shorter than the TCFF's at equal sizes, capture 1 and 0 | setup | pass, 186 and 108 ps | pass, 312 and 156 ps | 270 and 136 ps | 452 and 196 ps |
-| balance within 5 % at the five corners (sizing) | sizing sweep | pass, 2.48 % worst | | not sized | |
+| balance within 5 % at the five corners | sizing sweep and recheck, extracted | miss, 6.33 % worst on the sweep, 9.12 % drawn | | not sized | |
 
 The figure beside a ratioed-write verdict is the current of the device that fights the write at S's midpoint, as a share of the writer's. The capture section of the study results explains why that and not the supply current decides the row.
 
 One figure was checked against a hand calculation. In c0d0q0 at tt, reading the circuit gives three pfets that are off with the whole supply across them, MP2 (0.84 um), MPK and MP9 (0.42 um each). Their lone off currents are 211.2, 12.6 and 12.6 pA, which sum to 236.4 pA, and the cell draws 236.7 pA at its operating point. The unit test of the hand check repeats that comparison on every run of the tests.
 
-`make study` runs every bench and writes the study results again. It is slow and not part of `make test`, whose unit tests cover the benches' parsing and judging. The run above took 30 minutes under `make -j3 study STUDY_JOBS=2`, so six ngspice sessions at once, each of about 3 GB.
+`make study` runs every bench and writes the study results again. It is slow and not part of `make test`, whose unit tests cover the benches' parsing and judging. The run above took 19 minutes under `make -j2 study` with STUDY_JOBS at its default of 2, so up to four ngspice sessions at once on the two cores.
