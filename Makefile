@@ -6,12 +6,13 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 OPENROAD ?= openroad
 CONFIG := signoff/cinder.toml
+JOBS ?= 2
 
 LAYOUT_INPUTS := layout/draw.tcl layout/place.tcl layout/lrff_floorplan.tcl rules/template.tcl rules/rules.tcl scripts/views.tcl
 
-.PHONY: all views extract block count test unit signoff sizing sizing-lrff recheck clock-charge study clean fresh
+.PHONY: all views extract char lib verilog block count test unit signoff sizing sizing-lrff recheck clock-charge study clean fresh
 
-all: views extract block
+all: views extract lib verilog block
 
 views: $(CELLS:%=build/gds/%.gds) build/lef/cinder_bit.lef
 
@@ -25,6 +26,35 @@ build/lef/cinder_bit.lef: rules/template.tcl rules/rules.tcl scripts/site_lef.tc
 
 extract: views
 	$(SIGNOFF) extract $(CONFIG)
+
+# Characterisation of the flip-flops on their extracted netlists: one
+# ngspice session per cell and corner, each in a run folder of its own
+CHAR_CELLS := cinder_tgff_1b cinder_lrff_1b cinder_lrffdt_1b
+LIB_CORNERS := tt_025C_1v80 ss_100C_1v60
+CHAR_INPUTS := char/char.tcl study/study.tcl sizing/sizing.tcl scripts/spice.tcl signoff/cinder.toml signoff/cinder.limits.toml
+CHAR_RESULTS := $(foreach cell,$(CHAR_CELLS),$(foreach corner,$(LIB_CORNERS),build/char/$(cell)/$(corner).results))
+
+char: $(CHAR_RESULTS)
+
+define char_rule
+build/char/%/$(1).results: build/extracted/%.spice $$(CHAR_INPUTS)
+	$$(TCLSH) char/char.tcl -cells $$* -corners $(1) -jobs 1
+endef
+$(foreach corner,$(LIB_CORNERS),$(eval $(call char_rule,$(corner))))
+
+# Liberty of each corner, and the Verilog models with specify values from
+# the typical one. The committed copies in lib/ and verilog/ are held equal
+# to these by the sign-off's rebuilt check.
+LIBS := $(LIB_CORNERS:%=build/lib/cinder_%.lib)
+lib: $(LIBS)
+
+build/lib/cinder_%.lib: char/liberty.tcl $(CHAR_INPUTS) $(foreach cell,$(CHAR_CELLS),build/char/$(cell)/%.results build/lef/$(cell).lef)
+	$(TCLSH) char/liberty.tcl -corner $* -cells "$(CHAR_CELLS)" -results build/char -lef build/lef -out $@
+
+verilog: $(CHAR_CELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: cells/%.v char/verilog.tcl build/lib/cinder_tt_025C_1v80.lib
+	$(TCLSH) char/verilog.tcl -cells $* -lib build/lib/cinder_tt_025C_1v80.lib -out build/verilog
 
 # The demonstration block: OpenROAD places and routes it, Magic streams its GDS
 BLOCK := build/block/cinder_demo
@@ -46,14 +76,17 @@ unit:
 
 # Everything is rebuilt from source before the sign-off judges it
 fresh:
-	rm -rf build/gds build/lef build/mag build/ext build/extracted build/block build/work/views build/work/block_gds
+	rm -rf build/gds build/lef build/mag build/ext build/extracted build/block build/work/views build/work/block_gds \
+		build/char build/lib build/verilog
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit
 	$(MAKE) fresh
-	$(MAKE) views extract block count
+	$(MAKE) views extract
+	$(MAKE) -j$(JOBS) lib verilog
+	$(MAKE) block count
 	$(MAKE) signoff
 
 # The sizing sweep of a drawn cell on its extracted netlist at the balance
@@ -125,3 +158,9 @@ clean:
 .PHONY: draw-20261220
 draw-20261220:
 	$(TCLSH) study/draw.tcl -patches tests/faults/draw_20261220 -folder build/draw_20261220 -jobs 2
+
+# The plain ngspice run and the CLK figures behind the characteriser's hand
+# checks, written to tests/cases/char_hand.txt. Not part of test.
+.PHONY: char-hand
+char-hand: build/extracted/cinder_lrff_1b.spice
+	$(TCLSH) char/hand.tcl

@@ -123,7 +123,12 @@ below is run from the project root.
        gmin = 1e-15 and abstol = 1e-15. The LRFF recheck on the drawn cell
        (``make recheck CELL=cinder_lrff_1b`` at commit 0a2820e) reads its
        options, gmin = 1e-15 and abstol = 1e-14, from signoff's [spice] and
-       names them in its report.
+       names them in its report. The characteriser takes the same options
+       (char/char.tcl) and holds each leakage state for 100 us; in the
+       ``signoff run`` of the characterisation note every leakage state that
+       the arcs check simulates again agrees with the Liberty at the
+       configured gmin and at 1e-15 (the smallest, the dual-threshold
+       LRFF's c0d0q0 at tt, 33.9 against 33.4 pW).
    * - R8
      - At 90 s per cell and corner, nine cells at two corners need 13.5 min
        on 2 cores against a 12 min stage, before the registers.
@@ -131,7 +136,14 @@ below is run from the project root.
      - The first characterisation step times cinder_lrff_1b and
        cinder_lrff_4b, runs a register's bits as parallel copies in one
        transient and rebalances the stage table.
-     - Not yet covered, part not built.
+     - The one-bit cells are timed (characterisation note): 42 to 55 s of
+       analysis per cell and corner on one core plus about 7 s to read the
+       models, against 60 s, and 2 min 43 s of wall time for the three cells
+       at two corners under ``make -j2 lib``. Parallel copies in one
+       transient cost more than one copy run again (40 copies took 83 times
+       one), because the kit's models are instantiated per device, so a
+       register will run its bits one after another. cinder_lrff_4b is not
+       built yet, so its time and the rebalanced table are open.
    * - R9
      - Without a reset, dfxtp_1 powered up holding 1 at tt, ff and sf and 0
        at ss and fs, so a bench that assumes a stored value measures the wrong
@@ -139,8 +151,11 @@ below is run from the project root.
      - low
      - Every bench loads a known value with capture cycles before it
        measures.
-     - No bench built yet. The decks of S1 and S2 load their value with
-       capture cycles.
+     - The decks of S1 and S2 load their value with capture cycles. Every
+       run of the characteriser (char/char.tcl) first loads the other value
+       with a capture, and its searches refuse a trial whose Q did not hold
+       that value before the edge (tests/char.test, ``char-search-4``). The
+       edges and static-hold benches are not built yet.
    * - R10
      - In the LRFF candidate Q closes the slave loop, so a capture that is
        still running when CLK falls is undone. The CLK-high width needed at
@@ -160,6 +175,13 @@ below is run from the project root.
        1.60 V; with 1 ns it does. The sweep and the recheck now take every
        edge after 3 ns of CLK low and of CLK high, and the least CLK-low
        width is measured on its own and stays on the pending list (T1).
+       The characteriser searches the least CLK high at the smallest load
+       and at max_capacitance, the last load of each cell's grid, and
+       publishes the longer (characterisation note). Drawn, the LRFF cells
+       drive Q high so weakly that their max_capacitance is 45 fF, not the
+       160 fF the study assumed; the LRFF needs 198 ps at tt and 320 ps at
+       ss, and the arcs check of the ``signoff run`` in that note finds the
+       cells working at those widths and disturbed 30 % short of them.
    * - R11
      - After a missed setup, or at power-up with CLK high and D = 1, the
        LRFF candidate leaves M at about 0.58 V because only P2 into Y can
@@ -264,8 +286,10 @@ below is run from the project root.
        dual-threshold LRFF, 350 ps for the TGFF and 450 ps for dfxtp_1 at
        ss_100C_1v60; the same bench on the LRFF cells redrawn at the swept
        widths (commit 042ed72) reads 900 and 1050 ps (CLK-low width in the
-       LRFF design note). The characteriser that publishes it is not built
-       yet.
+       LRFF design note). The characteriser publishes it as the Liberty's
+       min_pulse_width by the same rule (characterisation note): 885 ps for
+       the LRFF and 1050 ps for the dual-threshold LRFF at ss_100C_1v60,
+       346 ps for the TGFF.
    * - T2
      - The LRFF's rise at ss_100C_1v60 reads 356.7 ps after 1 ns of CLK low
        and 375.1 ps after 3 ns, which moves its imbalance by 4 points, so
@@ -277,7 +301,9 @@ below is run from the project root.
        every corner again at doubled phases and fails at a shift of 0.5 %
        (tests/recheck.test). ``make recheck`` for the three drawn cells at
        commit 1353786: the largest shift is 0.234 % (the dual-threshold
-       LRFF's fall at ss_100C_1v60). The characteriser is not built yet.
+       LRFF's fall at ss_100C_1v60). The characteriser measures every
+       table edge after 4 ns of CLK high and low, and every search trial
+       after 3 ns phases (tests/char.test, ``char-table-1``).
    * - T3
      - A width cut that moves no limited figure would stand on the pending
        list forever, so a random draw's score would become a gate.

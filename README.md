@@ -8,10 +8,10 @@ Every layout is hand-placed Magic Tcl. Each script lists its devices in runs of 
 
 On a fresh Debian machine with the chip tools and the sky130A kit under `PDK_ROOT`, these two commands do everything:
 
-    scripts/setup.sh && make    # install what is missing, then build every view, the extracted netlists and the routed block
+    scripts/setup.sh && make    # install what is missing, then build every view, the extracted netlists, Liberty, Verilog and the routed block
     .ci/run                     # install what is missing, then run the tests and the whole sign-off
 
-scripts/setup.sh installs the Debian packages that the build calls directly (tcl and make) where they are missing. It runs apt-get through sudo only when it is not run as root, so it also works on a machine that has no sudo. `make test` is the test command that CI runs. It runs the unit tests, rebuilds every cell from source, extracts them, places and routes the demonstration block and runs `signoff run signoff/cinder.toml` whole.
+scripts/setup.sh installs the Debian packages that the build calls directly (tcl and make) where they are missing. It runs apt-get through sudo only when it is not run as root, so it also works on a machine that has no sudo. `make test` is the test command that CI runs. It runs the unit tests, rebuilds every cell from source, extracts them, characterises the flip-flops and writes their Liberty and Verilog, places and routes the demonstration block and runs `signoff run signoff/cinder.toml` whole.
 
 The project needs the sign-off command `signoff`, installed on the machine (read `signoff help`). It judges DRC, abutment, LVS, parasitics, LEF, originality, the routed block, the models and the specification rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
@@ -48,13 +48,17 @@ The LRFF has four devices more than the published 19. The LRFF design note expla
 
 | Target | What it does |
 |---|---|
-| `make` | views, extraction and the routed block |
+| `make` | views, extraction, Liberty, Verilog and the routed block |
 | `make views` | runs each layout script in Magic and writes build/mag, build/gds, build/lef and build/ext |
-| `make extract` | `signoff extract`, the netlists with parasitics that characterisation will use |
+| `make extract` | `signoff extract`, the netlists with parasitics that characterisation uses |
+| `make char` | characterises the three flip-flops at tt_025C_1v80 and ss_100C_1v60 on their extracted netlists, one ngspice session per cell and corner under build/char (char/char.tcl) |
+| `make lib` | the characterisation, then one Liberty library per corner in build/lib (char/liberty.tcl); lib/ holds committed copies |
+| `make verilog` | each flip-flop's model from cells/CELL.v with a specify block from the tt Liberty, in build/verilog (char/verilog.tcl); verilog/ holds committed copies |
+| `make char-hand` | the plain ngspice run and CLK figures behind the characteriser's hand checks, written to tests/cases/char_hand.txt |
 | `make block` | the demonstration block: OpenROAD places and routes it (block/flow.tcl) into build/block, and Magic streams its GDS (scripts/block_gds.tcl) |
 | `make count` | transistors and clocked transistors of each CDL |
 | `make unit` | the tcltest unit tests (tests/all.tcl) |
-| `make test` | unit tests, a clean rebuild, extraction, the routed block and the whole sign-off run |
+| `make test` | unit tests, a clean rebuild, extraction, characterisation, Liberty and Verilog, the routed block and the whole sign-off run |
 | `make sizing` | the sizing sweep of a drawn cell (CELL, the TGFF by default) on its extracted netlist at the five corners of the 5 % balance row, after settled CLK phases of 3 ns; for the LRFF cells also within today's CLK charge and least CLK-low width at ss, given as CLOCK_LOW in ps (slow, not part of test) |
 | `make recheck` | the drawn cell's clock-to-Q balance at the corners of both balance rows after settled CLK phases, with the shift when the phases are doubled, written to doc/tgff_recheck.md for the TGFF, doc/lrff_recheck.md for the LRFF (`CELL=cinder_lrff_1b`) and doc/lrffdt_recheck.md for the dual-threshold LRFF (`CELL=cinder_lrffdt_1b`) |
 | `make clock-charge` | the CLK charge per rising edge over VDD of the drawn cell, and of an older extracted netlist given as OLD, in one ngspice run |
@@ -69,7 +73,10 @@ The LRFF has four devices more than the published 19. The LRFF design note expla
 | Path | Contents |
 |---|---|
 | rules/ | the template rule table and its reader |
-| cells/ | hand-written CDL of every cell |
+| cells/ | hand-written CDL of every cell, and the behavioural Verilog of each flip-flop without its specify block |
+| char/ | the characteriser, the Liberty writer, the Verilog generator and the hand checks' figures |
+| lib/ | the Liberty of each characterised corner, generated by char/liberty.tcl |
+| verilog/ | the flip-flops' Verilog models with specify blocks, generated by char/verilog.tcl |
 | layout/ | Magic Tcl of every cell and the shared drawing procedures |
 | lef/ | the site LEF, generated by scripts/site_lef.tcl |
 | scripts/ | the set-up step, the views step, the block's stream-out, the device counter and the site LEF writer |
@@ -77,5 +84,5 @@ The LRFF has four devices more than the published 19. The LRFF design note expla
 | sizing/ | the sizing sweep, the balance recheck, the CLK charge measure, the CLK-low width bench and the simulator-floor decks |
 | study/ | the LRFF study benches, their report writer, the fault draw's runner and the circuit variants they compare |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
-| doc/ | the design review table, the slice template note, the routed block note, the sizing reports, the balance recheck, the simulator options note, the LRFF design note and the LRFF study results |
+| doc/ | the design review table, the slice template note, the routed block note, the sizing reports, the balance recheck, the simulator options note, the LRFF design note, the LRFF study results and the characterisation note |
 | tests/ | unit tests; inputs written here are in tests/cases, inputs taken from elsewhere in tests/fixtures |

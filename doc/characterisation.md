@@ -1,0 +1,62 @@
+# Characterisation
+
+The flip-flops get their Liberty from our own characteriser, char/char.tcl. It runs ngspice on the netlists that `signoff extract` writes (parasitics = "rc"), with the kit's combined models and the options of signoff's [spice] table, at the two corners that carry Liberty (tt_025C_1v80 and ss_100C_1v60). Each cell at each corner is one ngspice session in a run folder of its own under build/char, on one thread. The session holds every run and every measure, and char/char.tcl reads its log into build/char/CELL/CORNER.results. char/liberty.tcl writes one library per corner from those results, and char/verilog.tcl puts the Liberty's figures at the reference point into the specify block of each hand-written model (cells/CELL.v). `make -j2 lib verilog` does all of it, and lib/ and verilog/ hold committed copies that the sign-off's rebuilt check compares with build/.
+
+## How a session runs
+
+A session holds one copy of the cell. Every measurement is a run of its own, whose sources are changed with `alter` from a control script that the Tcl writes. We tried one transient with many copies first, but the kit's device models are instantiated per device, so 40 copies of the LRFF took 83 times as long as one (with KLU) and 10 copies 18 times (with the default solver). One copy run again and again is cheaper, and the model library is read once per session.
+
+| Run | What it measures |
+|---|---|
+| table, one per load | clock-to-Q delay (50 % to 50 %), Q transition (20 % to 80 %) and VPWR's charge for a capture of 1 and of 0 at each CLK transition |
+| pins | VPWR's charge and the pin's own charge for CLK edges that do not move Q, and for D edges while CLK is high and while it is low |
+| leakage | the current of VPWR, CLK and D in each of the eight CLK, D and Q states |
+| searches | setup and hold for D rising and falling, and the least CLK high and low, each a bisection of trials |
+
+Every run first loads a known value with a capture, and every measured edge follows CLK phases of at least 3 ns with D moved 2.7 ns before the edge (4 ns in the table runs, so that Q settles at the largest load before CLK falls). The inputs are straight ramps whose 20 % to 80 % time is the Liberty transition. Integration is Gear's with trtol=0.15 and steps of at most 100 ps. Trapezoidal steps of 20 ps read the TGFF's fall transition at 10 ps and 5 fF as 44.1 ps at tt, where this setting reads 40.8 ps and the sign-off's re-simulation 40.3 ps, in half the time.
+
+### Tables
+
+Delay and transition tables are indexed by CLK transition (0.01, 0.05, 0.15 and 0.5 ns) and load. Each cell's load grid ends at its max_capacitance, the load at which its Q transition at ss_100C_1v60 stays within 1.5 ns, the kit's default_max_transition. The TGFF reads 1.64 ns at 160 fF, so its grid ends at 140 fF. Both LRFF cells drive Q high through a pfet sized for balance at 5 fF and read 1.79 ns at 60 fF, so theirs ends at 45 fF. The reference point of the balance rows (50 ps, 5 fF) is a point of every grid.
+
+Internal energy of an output edge is VPWR's energy over 3.5 ns from the start of the CLK edge, less the mean leakage over that window and, for a rising Q, the charge the load took times VDD. The load's share is taken from Q's actual rise over the window rather than C VDD², so that a tail still charging at the window's end is not booked to the cell. CLK's and D's internal energy come from the pins run (for D, the larger of its CLK-high and CLK-low figures), and each pin's capacitance is the charge its source gave over the edge divided by VDD, the larger over the CLK states.
+
+### Leakage
+
+Each state is held for 100 us and its current averaged over the last 10 us. Nodes that only leakage moves settle over tens of us. The dual-threshold LRFF's c0d0q0 reads 28.3 pA after 0.4 us, 23.3 pA after 4 us and 18.1 pA after 40 us, against 18.5 pA at the DC operating point that the sign-off solves. Power counts VPWR, and CLK and D where they are high.
+
+### Searches
+
+A trial passes when Q went from the other value to the captured one and clock-to-Q is at most 10 % past the settled figure of the table run at the same CLK transition and load. The bisection starts at its upper bound, which must pass, keeps the passing side and must see at least one failing trial. The Tcl judges every trial again from the figures that ngspice prints and refuses the session if the two verdicts differ.
+
+| Search | Trial | Range (ns) | Steps | Resolution (ps) |
+|---|---|---|---|---|
+| setup | D moves to the value x before the edge | -0.4 to 2.0 | 8 | 9.4 |
+| hold | D moves to the value 2.7 ns before the edge and back x after it | -1.0 to 1.4 | 8 | 9.4 |
+| CLK high | CLK falls x after the capturing edge | ramp to 1.2 | 7 | 9 |
+| CLK low | CLK rises x after it fell | ramp to 2.0 | 8 | 7.5 |
+
+Setup and hold run at the smallest load, where a push-out is the largest share of clock-to-Q, on a grid of CLK transition (0.05 and 0.5 ns) by D transition (0.05 and 0.5 ns). The least CLK high is searched at the smallest and the largest load (R10), the least CLK low at the smallest, each storing either level, and the Liberty's min_pulse_width is the longest of them.
+
+## Results
+
+The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from the run of `make -j2 lib verilog` on the cells of commit 862207e, with the characteriser as committed with this note. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
+
+| Cell | Corner | Clock-to-Q rise / fall | Setup D rise / fall | Hold D rise / fall | CLK high / low | CLK / D pin | Leakage | max_capacitance (fF) |
+|---|---|---|---|---|---|---|---|---|
+| cinder_tgff_1b | tt_025C_1v80 | 306.9 / 310.1 | 88 / 78 | -44 / -6 | 145 / 227 | 3.25 / 2.61 | 1.27 | 140 |
+| cinder_lrff_1b | tt_025C_1v80 | 254.9 / 270.9 | 416 / 247 | -288 / -53 | 198 / 593 | 5.09 / 2.89 | 0.92 | 45 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 232.6 / 244.7 | 444 / 322 | -316 / -62 | 171 / 661 | 5.07 / 2.81 | 0.17 | 45 |
+| cinder_tgff_1b | ss_100C_1v60 | 451.1 / 446.5 | 144 / 134 | -72 / 3 | 215 / 346 | 3.21 / 2.58 | 7.39 | 140 |
+| cinder_lrff_1b | ss_100C_1v60 | 393.5 / 426.7 | 650 / 378 | -438 / -72 | 320 / 885 | 5.02 / 2.83 | 5.87 | 45 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 353.0 / 386.3 | 744 / 519 | -494 / -128 | 285 / 1050 | 5.00 / 2.75 | 1.21 | 45 |
+
+The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 885 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 288 ps before the edge and the LRFF still captures the 0 it held.
+
+Each session's analysis took 42 to 55 s on one core (tt 45 to 55 s, ss 42 to 44 s), plus about 7 s to read the model library, against the plan's 60 s per cell and corner. The six sessions of the three cells take 2 min 43 s of wall time under `make -j2`.
+
+## Checks
+
+signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. At commit 862207e plus this work, logic and liberty pass for all three cells at both corners, and arcs passes every item but three, which stand on the pending list with their figures. The rise transition at the smallest load is 5.8 % (LRFF, ss) and 5.3 % (dual-threshold cell, tt) above the re-simulation's, and the dual-threshold cell's hold for D falling at ss sits within 10 ps of a capture that fails. Our own reruns of the transition with D moved 2.7 ns and 3.7 ns before the edge agree within 0.1 ps, so the difference lies in how the two runs reach the state before the edge, and that is not found yet.
+
+The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the four clocked gates (5.60 fF against 5.09 fF in the Liberty).
