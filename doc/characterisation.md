@@ -40,7 +40,7 @@ Setup and hold run at the smallest load, where a push-out is the largest share o
 
 ## Results
 
-The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from the run of `make -j2 lib verilog` on the cells of commit 862207e, with the characteriser as committed with this note. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
+The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -B -j2 lib verilog` at commit 5d96d1f, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
 
 | Cell | Corner | Clock-to-Q rise / fall | Setup D rise / fall | Hold D rise / fall | CLK high / low | CLK / D pin | Leakage | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
@@ -53,10 +53,12 @@ The figures below are at the reference point (50 ps CLK and D transitions, 5 fF)
 
 The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 885 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 288 ps before the edge and the LRFF still captures the 0 it held.
 
-Each session's analysis took 42 to 55 s on one core (tt 45 to 55 s, ss 42 to 44 s), plus about 7 s to read the model library, against the plan's 60 s per cell and corner. The six sessions of the three cells take 2 min 43 s of wall time under `make -j2`.
+Each session's analysis took 42 to 55 s on one core (tt 45 to 55 s, ss 42 to 44 s), plus about 7 s to read the model library, against the plan's 60 s per cell and corner, and the six sessions took 2 min 43 s of wall time under `make -j2`. That run was made on the same sources before the commit, with nothing else on the machine. The rerun at commit 5d96d1f shared the cores with another ngspice run for its first half and read 42 to 64 s and 3 min 7 s.
 
 ## Checks
 
-signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. At commit 862207e plus this work, logic and liberty pass for all three cells at both corners, and arcs passes every item but three, which stand on the pending list with their figures. The rise transition at the smallest load is 5.8 % (LRFF, ss) and 5.3 % (dual-threshold cell, tt) above the re-simulation's, and the dual-threshold cell's hold for D falling at ss sits within 10 ps of a capture that fails. Our own reruns of the transition with D moved 2.7 ns and 3.7 ns before the edge agree within 0.1 ps, so the difference lies in how the two runs reach the state before the edge, and that is not found yet.
+signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml --only logic,liberty,arcs,rebuilt` on this build (commit 5d96d1f with the default vectors), logic and liberty pass for all three cells at both corners, and arcs passes 110 of its 113 items. The three that fail are the pending list's. The rise transition at the smallest load is 5.8 % (LRFF, ss) and 5.3 % (dual-threshold cell, tt) above the re-simulation's, against 5 % allowed. Our own reruns of that edge with D moved 2.7 ns and 3.7 ns before it agree within 0.1 ps, and holding CLK low for up to 100 us before it leaves the edge within 0.1 ps or makes it slower, so what the re-simulation does differently is not found yet.
+
+The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them. One of them keeps no margin. The dual-threshold cell's hold for D falling at ss is -128.1 ps, its capture fails in our trial at -137.5 ps, and a trial run of the sign-off with 3 ns vectors (step_ns = 3, where CLK is low for 3 ns before D rises and 6.2 ns before the edge) found it failing at -118.1 ps. That figure stays on the pending list.
 
 The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the four clocked gates (5.60 fF against 5.09 fF in the Liberty).
