@@ -318,7 +318,8 @@ proc cinder::liberty::cell {results area} {
     }
     lappend lines "        \}"
 
-    # Q
+    # Q. A transition past the library's max_transition means the cell's
+    # load grid, and so its max_capacitance, reaches too far.
     set largest 0.0
     foreach key {rise_slew fall_slew} {
         foreach row [dict get $results $key] {
@@ -326,6 +327,10 @@ proc cinder::liberty::cell {results area} {
                 set largest [expr {max($largest, $value)}]
             }
         }
+    }
+    variable max_transition
+    if {$largest > $max_transition} {
+        fail "$name: Q's transition reaches [number $largest] ns, past the library's $max_transition ns; end its load grid earlier"
     }
     lappend lines "        pin (\"Q\") \{" \
         "            direction : output;" \
