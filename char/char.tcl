@@ -199,43 +199,30 @@ proc cinder::char::pins_stimulus {slews data_slews reference_slew} {
 }
 
 # The leakage run: a capture of 0, the four CLK and D states with Q low,
-# a capture of 1 and the four states with Q high. Returns clock edges, data
-# edges, each state as {name end} and the stop time.
+# a capture of 1 and the four states with Q high. Each step moves one pin
+# and holds the state it reaches; D's move before the capture of 1 is held
+# for 3 ns and not measured. Returns clock edges, data edges, each state as
+# {name end} and the stop time.
 proc cinder::char::leakage_stimulus {slew} {
     variable leakage_hold
-    set hold $leakage_hold
-    set time 0.5e-9
-    set clock [list [list $time 1 $slew]]
-    set data {}
+    set steps {
+        {clock 1 c1d0q0} {data 1 c1d1q0} {clock 0 c0d1q0} {data 0 c0d0q0}
+        {data 1 {}} {clock 1 c1d1q1} {data 0 c1d0q1} {clock 0 c0d0q1} {data 1 c0d1q1}
+    }
+    set edges [dict create clock {} data {}]
     set states {}
-    set time [expr {$time + $hold}]
-    lappend states [list c1d0q0 $time]
-    lappend data [list $time 1 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c1d1q0 $time]
-    lappend clock [list $time 0 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c0d1q0 $time]
-    lappend data [list $time 0 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c0d0q0 $time]
-
-    # D = 1 is captured, then the states with Q high
-    lappend data [list $time 1 $slew]
-    set time [expr {$time + 3e-9}]
-    lappend clock [list $time 1 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c1d1q1 $time]
-    lappend data [list $time 0 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c1d0q1 $time]
-    lappend clock [list $time 0 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c0d0q1 $time]
-    lappend data [list $time 1 $slew]
-    set time [expr {$time + $hold}]
-    lappend states [list c0d1q1 $time]
-    return [list $clock $data $states $time]
+    set time 0.5e-9
+    foreach step $steps {
+        lassign $step pin level state
+        dict lappend edges $pin [list $time $level $slew]
+        if {$state eq ""} {
+            set time [expr {$time + 3e-9}]
+            continue
+        }
+        set time [expr {$time + $leakage_hold}]
+        lappend states [list $state $time]
+    }
+    return [list [dict get $edges clock] [dict get $edges data] $states $time]
 }
 
 # Search trials
@@ -328,7 +315,11 @@ proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref} {
     # Each PWL time is a + b x; a and b come from two trials at x = 0 and 1 ns
     lassign [trial $kind $value 0 $clock_slew $data_slew] clock0 data0 edge0 stop
     lassign [trial $kind $value 1e-9 $clock_slew $data_slew] clock1 data1 edge1
-    set lines {}
+    set edge_slope [number [expr {($edge1 - $edge0) / 1e-9}]]
+
+    # Q is read just before the measured edge
+    set lines [list "let qbt = [number [expr {$edge0 - [ramp $clock_slew] / 2.0 - 20e-12}]] + $edge_slope * \$xv" \
+        "set qbv = \"\$&qbt\""]
     foreach {source level edges0 edges1} [list VCLK 0 $clock0 $clock1 VD [expr {!$value}] $data0 $data1] {
         set points0 [edges_pwl $level $edges0 $vdd]
         set points1 [edges_pwl $level $edges1 $vdd]
@@ -347,7 +338,7 @@ proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref} {
         }
         lappend lines "alter @$source\[pwl\] = \[ [join $words] \]"
     }
-    set edge_expression [expr {$edge1 == $edge0 ? [number $edge0] : "[number $edge0] + [number [expr {($edge1 - $edge0) / 1e-9}]] * \$xv"}]
+    set edge_expression [expr {$edge1 == $edge0 ? [number $edge0] : "[number $edge0] + $edge_slope * \$xv"}]
     set before [expr {$value ? "lt $low" : "gt $high"}]
     set after [expr {$value ? "gt $high" : "lt $low"}]
     lappend lines "tran 1p [number $stop] 0 [number $step_limit]" \
@@ -379,20 +370,11 @@ proc cinder::char::search_lines {name kind value clock_slew data_slew vdd ref} {
     }
     set trial [trial_lines $kind $value $clock_slew $data_slew $vdd $ref]
     set lines [list "* search $name" "set upper = [number $upper]" "set lower = [number $lower]"]
-
-    # qb is read just before the measured edge, whose time depends on x
-    lassign [trial $kind $value 0 $clock_slew $data_slew] - - edge0
-    lassign [trial $kind $value 1e-9 $clock_slew $data_slew] - - edge1
-    set slope [expr {($edge1 - $edge0) / 1e-9}]
-    set qb_time "let qbt = [number [expr {$edge0 - [ramp $clock_slew] / 2.0 - 20e-12}]] + [number $slope] * \$xv"
-
-    lappend lines "set xv = \$upper" $qb_time "set qbv = \"\$&qbt\"" {*}$trial \
+    lappend lines "set xv = \$upper" {*}$trial \
         "echo \"trial $name \$xv \$&qb \$&qe \$&delay $ref \$&pass\""
     lappend lines "repeat $iterations" \
         "  let x = (\$upper + \$lower) / 2" \
-        "  set xv = \"\$&x\"" \
-        "  $qb_time" \
-        "  set qbv = \"\$&qbt\""
+        "  set xv = \"\$&x\""
     foreach line $trial {
         lappend lines "  $line"
     }
