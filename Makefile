@@ -53,6 +53,14 @@ build/lib/cinder_%.lib: char/liberty.tcl $(CHAR_INPUTS) $(foreach cell,$(CHAR_CE
 
 verilog: $(CHAR_CELLS:%=build/verilog/%.v)
 
+# Captures of a D that leaves the stored value while CLK is low and returns
+# before the edge, with a plain capture at the same time beside each:
+# 18 mismatch seeds at ss_100C_1v60 with D back at the published setup, and
+# the nominal ss devices at -40 C and 1.6 V with D back 4 ns before the edge
+.PHONY: d-return
+d-return: build/lib/cinder_ss_100C_1v60.lib
+	$(TCLSH) char/d_return.tcl -jobs $(JOBS)
+
 build/verilog/%.v: cells/%.v char/verilog.tcl build/lib/cinder_tt_025C_1v80.lib
 	$(TCLSH) char/verilog.tcl -cells $* -lib build/lib/cinder_tt_025C_1v80.lib -out build/verilog
 
@@ -86,6 +94,7 @@ test: unit
 	$(MAKE) fresh
 	$(MAKE) views extract
 	$(MAKE) -j$(JOBS) lib verilog
+	$(MAKE) d-return
 	$(MAKE) block count
 	$(MAKE) signoff
 
