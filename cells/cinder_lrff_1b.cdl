@@ -20,11 +20,13 @@ MP3 X M VPWR VPWR pfet_01v8 W=1.26 L=0.15
 MP4 Y MB VPWR VPWR pfet_01v8 W=0.84 L=0.15
 MP5 X CLK Y VPWR pfet_01v8 W=0.63 L=0.15
 
-* hold and write
+* hold and write: MNY and MN9 each have a clocked footer of their own, so that
+* no path joins Y to S while CLK is low
 MNX X CLK MB VGND nfet_01v8 W=0.42 L=0.15
 MNY Y MB F VGND nfet_01v8 W=0.42 L=0.15
 MNF F CLK VGND VGND nfet_01v8 W=0.42 L=0.15
-MN9 S M F VGND nfet_01v8 W=0.42 L=0.15
+MN9 S M F9 VGND nfet_01v8 W=0.42 L=0.15
+MNF9 F9 CLK VGND VGND nfet_01v8 W=0.42 L=0.15
 MPS S Y X VPWR pfet_01v8 W=1.26 L=0.15
 MNW W Y VGND VGND nfet_01v8 W=0.42 L=0.15
 
