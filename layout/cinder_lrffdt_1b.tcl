@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] lrff_floorplan.t
 # one, so that its strap reaches the S wire
 set spec [cinder::lrff_floorplan {MP2 2 MP3 2 MPS {0.42 0.63}}]
 dict set spec implants {
-    nfetlvt {MNY MNF MN9 MN12}
+    nfetlvt {MNY MNF MN9 MNF9 MN12}
     pfethvt {MP1 MP2 MP6 MP4 MP5 MP7 MPK}
 }
 cinder::slice_cell cinder_lrffdt_1b $spec

@@ -86,7 +86,7 @@ tcltest::test capture-verdict-6 {a garbled share is an error} -body {
 
 tcltest::test capture-storage-1 {the LRFF's devices with a channel end on S} -body {
     lmap device [cinder::study::capture::on_storage $capture_lrff cinder_lrff_1b] {lrange $device 0 2}
-} -result {{MN9 n F} {MPS p X} {MP7 p X} {MN7 n W}}
+} -result {{MN9 n F9} {MPS p X} {MP7 p X} {MN7 n W}}
 
 tcltest::test capture-storage-2 {the TCFF's devices with a channel end on S} -body {
     lmap device [cinder::study::capture::on_storage [file join $capture_root cells cinder_tcff_1b.cdl] cinder_tcff_1b] {lrange $device 0 2}

@@ -161,7 +161,7 @@ tcltest::test function-deck-1 {the deck reads its widths from the CDL when it is
 } -body {
     set deck [cinder::study::function::deck cinder_lrff_1b $cdl [cinder::study::corner tt_025C_1v80] {{0 1 -100}}]
     list [string match "\\* cinder_lrff_1b function*" [lindex [split $deck \n] 0]] \
-        [regexp -line {^XMN9 S M F VGND sky130_fd_pr__nfet_01v8 W=0.77 L=0.15$} $deck] \
+        [regexp -line {^XMN9 S M F9 VGND sky130_fd_pr__nfet_01v8 W=0.77 L=0.15$} $deck] \
         [regexp -line {^set num_threads=1$} $deck] [regexp -line {^set rndseed=1$} $deck] \
         [regexp -all -line {^\.meas tran } $deck]
 } -cleanup {
