@@ -246,9 +246,9 @@ proc cinder::study::setup::write {corners results options} {
         lrff_sized "cinder_lrff_1b at its CDL sizes"
         lrffdt_sized "cinder_lrffdt_1b at its CDL sizes"
         candidate_equal "19-device candidate at equal sizes"
-        m_to_y_equal "22-device variant, M held to Y, at equal sizes"
-        db_hold_equal "24-device variant, DB held by MND, at equal sizes"
-        db_hold_sized "24-device variant, DB held by MND, at the LRFF's sizes"
+        m_to_y_equal "23-device variant, M held to Y, at equal sizes"
+        db_hold_equal "25-device variant, DB held by MND, at equal sizes"
+        db_hold_sized "25-device variant, DB held by MND, at the LRFF's sizes"
     }
 
     set lines {}

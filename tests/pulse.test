@@ -184,12 +184,12 @@ tcltest::test pulse-options-2 {-cdl without CELL=PATH is an error} -body {
     cinder::study::pulse::options {-cdl study/variants/lrff_q_keeper.cdl}
 } -returnCodes error -result {study: -cdl wants CELL=PATH, not 'study/variants/lrff_q_keeper.cdl'}
 
-tcltest::test pulse-variant-1 {the Q-keeper variant has 21 devices and feeds MP7 and MN7 from Q} -body {
+tcltest::test pulse-variant-1 {the Q-keeper variant has 22 devices and feeds MP7 and MN7 from Q} -body {
     set devices [cinder::study::devices [file join $pulse_root study variants lrff_q_keeper.cdl] lrff_q_keeper]
     list [llength $devices] [lmap device $devices {
         expr {[dict get $device name] in {MP7 MN7} ? [dict get $device gate] : [continue]}
     }]
-} -result {21 {Q Q}}
+} -result {22 {Q Q}}
 
 tcltest::test pulse-deck-1 {every copy has a clock of its own} -body {
     set deck [cinder::study::pulse::deck cinder_lrff_1b [file join $pulse_root cells cinder_lrff_1b.cdl] \

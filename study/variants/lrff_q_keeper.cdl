@@ -1,4 +1,4 @@
-* the LRFF with its slave keeper fed from Q, as the first derivation run had it, 21 devices
+* the LRFF with its slave keeper fed from Q, as the first derivation run had it, 22 devices, with MN9's own footer as in the cell
 .SUBCKT lrff_q_keeper D CLK Q VPWR VGND
 
 * input stage
@@ -24,7 +24,8 @@ MP5 X CLK Y VPWR pfet_01v8 W=0.63 L=0.15
 MNX X CLK MB VGND nfet_01v8 W=0.42 L=0.15
 MNY Y MB F VGND nfet_01v8 W=0.42 L=0.15
 MNF F CLK VGND VGND nfet_01v8 W=0.42 L=0.15
-MN9 S M F VGND nfet_01v8 W=0.42 L=0.15
+MN9 S M F9 VGND nfet_01v8 W=0.42 L=0.15
+MNF9 F9 CLK VGND VGND nfet_01v8 W=0.42 L=0.15
 MPS S Y X VPWR pfet_01v8 W=1.26 L=0.15
 MNW W Y VGND VGND nfet_01v8 W=0.42 L=0.15
 
