@@ -7,7 +7,7 @@ that held. This table keeps each case with its fix and the test or run that
 covers it, so we can see what is still open.
 
 Findings R1 to R11 come from the first design review, S1 to S3 from the
-second, D1 to D4 from the review of the dense template and T1 to T5 from the
+second, D1 to D4 from the review of the dense template and T1 to T6 from the
 review of the LRFF repairs and the characterisation rules. Decks of the second review are in ``doc/review/`` and every command
 below is run from the project root.
 
@@ -57,11 +57,11 @@ below is run from the project root.
        cell, commit 1353786). The sweep on its extracted netlist (the LRFF
        sizing report names its command) picked widths at 6.33 % worst, and
        the dual-threshold cell's sweep picked widths at 2.81 % worst. Both
-       cells are drawn at those widths, with MP3 and MPS in fingers, and
-       ``make recheck`` on them reads 9.12 % worst for the LRFF
-       (tt_125C_1v80) and 9.25 % for the dual-threshold cell
-       (ss_100C_1v60), with both skewed rows within 20 % (LRFF and
-       dual-threshold LRFF balance on the drawn cell, commit e384caf). The
+       cells are drawn at those widths, with MP3 and MPS in fingers and
+       MN9's own footer (T6), and ``make recheck`` on them reads 13.75 %
+       worst for the LRFF and 14.98 % for the dual-threshold cell (both
+       ss_100C_1v60), with both skewed rows within 20 % (LRFF and
+       dual-threshold LRFF balance on the drawn cell, commit 88eecfd). The
        rows stay on the pending list; a second sweep on the redrawn
        netlists is not run. The edges bench under the sign-off is not
        built yet. The TCFF is not yet covered, part not built.
@@ -332,6 +332,12 @@ below is run from the project root.
        moved off the links or staggered halves; a miss stays on the
        pending list with its width.
      - Not yet covered, part not built.
+   * - T6
+     - D leaves a stored 1 and returns while CLK is low: MNY and MN9 share
+       F, Y drains to S and 0 is captured.
+     - high
+     - MN9 gets its own clocked footer, MNF9.
+     - ``make d-return``
 
 S1. Short through the M repair
 ------------------------------

@@ -40,25 +40,25 @@ Setup and hold run at the smallest load, where a push-out is the largest share o
 
 ## Results
 
-The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -B -j2 lib verilog` at commit 5d96d1f, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
+The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` at commit 0821dae, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
 
 | Cell | Corner | Clock-to-Q rise / fall | Setup D rise / fall | Hold D rise / fall | CLK high / low | CLK / D pin | Leakage | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
-| cinder_tgff_1b | tt_025C_1v80 | 306.9 / 310.1 | 88 / 78 | -44 / -6 | 145 / 227 | 3.25 / 2.61 | 1.27 | 140 |
-| cinder_lrff_1b | tt_025C_1v80 | 254.9 / 270.9 | 416 / 247 | -288 / -53 | 198 / 593 | 5.09 / 2.89 | 0.92 | 45 |
-| cinder_lrffdt_1b | tt_025C_1v80 | 232.6 / 244.7 | 444 / 322 | -316 / -62 | 171 / 661 | 5.07 / 2.81 | 0.17 | 45 |
+| cinder_tgff_1b | tt_025C_1v80 | 306.9 / 310.1 | 88 / 78 | -44 / -6 | 145 / 227 | 3.25 / 2.62 | 1.27 | 140 |
+| cinder_lrff_1b | tt_025C_1v80 | 243.3 / 273.9 | 416 / 266 | -250 / -53 | 198 / 601 | 7.70 / 2.87 | 0.92 | 45 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 221.0 / 246.8 | 434 / 341 | -269 / -62 | 171 / 661 | 7.63 / 2.81 | 0.17 | 45 |
 | cinder_tgff_1b | ss_100C_1v60 | 451.1 / 446.5 | 144 / 134 | -72 / 3 | 215 / 346 | 3.21 / 2.58 | 7.39 | 140 |
-| cinder_lrff_1b | ss_100C_1v60 | 393.5 / 426.7 | 650 / 378 | -438 / -72 | 320 / 885 | 5.02 / 2.83 | 5.87 | 45 |
-| cinder_lrffdt_1b | ss_100C_1v60 | 353.0 / 386.3 | 744 / 519 | -494 / -128 | 285 / 1050 | 5.00 / 2.75 | 1.21 | 45 |
+| cinder_lrff_1b | ss_100C_1v60 | 378.9 / 435.2 | 650 / 397 | -391 / -81 | 328 / 907 | 7.55 / 2.84 | 5.87 | 45 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 337.8 / 392.3 | 734 / 538 | -438 / -128 | 276 / 1065 | 7.51 / 2.76 | 1.21 | 45 |
 
-The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 885 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 288 ps before the edge and the LRFF still captures the 0 it held.
+The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 907 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 250 ps before the edge and the LRFF still captures the 0 it held.
 
-Each session's analysis took 42 to 55 s on one core (tt 45 to 55 s, ss 42 to 44 s), plus about 7 s to read the model library, against the plan's 60 s per cell and corner, and the six sessions took 2 min 43 s of wall time under `make -j2`. That run was made on the same sources before the commit, with nothing else on the machine. The rerun at commit 5d96d1f shared the cores with another ngspice run for its first half and read 42 to 64 s and 3 min 7 s.
+In the run at commit 0821dae each session's analysis took 81 to 101 s on one core, plus the time to read the model library, and the six sessions took 5 min 19 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The TGFF's sessions, whose netlist did not change, read 94 s at tt and 89 s at ss in that run, against 45 to 55 s and 42 to 44 s in the run at commit 5d96d1f. The LRFF study shared the two cores during the first sessions, and the ss sessions, which ran after it had stopped, were not faster, so this machine is slower than the earlier run's. The session time on an idle machine was not measured again.
 
 ## Checks
 
-signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml --only logic,liberty,arcs,rebuilt` on this build (commit 5d96d1f with the default vectors), logic and liberty pass for all three cells at both corners, and arcs passes 110 of its 113 items. The three that fail are the pending list's. The rise transition at the smallest load is 5.8 % (LRFF, ss) and 5.3 % (dual-threshold cell, tt) above the re-simulation's, against 5 % allowed. Our own reruns of that edge with D moved 2.7 ns and 3.7 ns before it agree within 0.1 ps, and holding CLK low for up to 100 us before it leaves the edge within 0.1 ps or makes it slower, so what the re-simulation does differently is not found yet.
+signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on this build (commit 4809b1a, with the Liberty of commit 22b9b0e and the default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all but two of its items, both on the pending list. The LRFF's rise transition at 50 ps and 0.5 fF at ss is 109.3 ps in the table and 100.7 ps in the re-simulation (8.6 %, against 5 % allowed), and why the two differ is not found yet. The other is the dual-threshold cell's hold for D falling at ss, below.
 
-The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them. One of them keeps no margin. The dual-threshold cell's hold for D falling at ss is -128.1 ps, its capture fails in our trial at -137.5 ps, and a trial run of the sign-off with 3 ns vectors (step_ns = 3, where CLK is low for 3 ns before D rises and 6.2 ns before the edge) found it failing at -118.1 ps. That figure stays on the pending list.
+The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them, but for one. The dual-threshold cell's hold for D falling at ss is published at -128.1 ps, and the re-simulation, which starts from the operating point with CLK low, D high and Q low, finds the cell still failing at -117.9 ps. The hold's cliff moves with the CLK and D history and the search keeps no margin against it, so the figure stays on the pending list.
 
-The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the four clocked gates (5.60 fF against 5.09 fF in the Liberty).
+The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the five clocked gates (7.98 fF against 7.70 fF in the Liberty, figures of commit 4809b1a).

@@ -5,15 +5,15 @@ The cell as drawn now (MPS 1.26, MP3 1.26, MN12 0.84, MP5 0.63 and MP2 0.84 um) 
 
 | Row | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Limit (%) | Within limit |
 |---|---|---|---|---|---|---|
-| cinder_lrff_1b_imbalance | tt_025C_1v80 | 254.6 | 271.0 | 6.25 | 5 | no |
-| cinder_lrff_1b_imbalance | ss_100C_1v60 | 393.5 | 428.3 | 8.46 | 5 | no |
-| cinder_lrff_1b_imbalance | ff_n40C_1v95 | 184.1 | 190.4 | 3.39 | 5 | yes |
-| cinder_lrff_1b_imbalance | tt_n40C_1v80 | 258.3 | 268.6 | 3.88 | 5 | yes |
-| cinder_lrff_1b_imbalance | tt_125C_1v80 | 250.0 | 273.9 | 9.12 | 5 | no |
-| cinder_lrff_1b_imbalance_skewed | sf_025C_1v80 | 274.8 | 265.1 | 3.60 | 20 | yes |
-| cinder_lrff_1b_imbalance_skewed | fs_025C_1v80 | 251.0 | 287.1 | 13.41 | 20 | yes |
+| cinder_lrff_1b_imbalance | tt_025C_1v80 | 243.2 | 273.3 | 11.67 | 5 | no |
+| cinder_lrff_1b_imbalance | ss_100C_1v60 | 379.3 | 435.3 | 13.75 | 5 | no |
+| cinder_lrff_1b_imbalance | ff_n40C_1v95 | 174.9 | 191.4 | 9.01 | 5 | no |
+| cinder_lrff_1b_imbalance | tt_n40C_1v80 | 245.3 | 271.2 | 10.00 | 5 | no |
+| cinder_lrff_1b_imbalance | tt_125C_1v80 | 240.6 | 275.7 | 13.61 | 5 | no |
+| cinder_lrff_1b_imbalance_skewed | sf_025C_1v80 | 261.9 | 266.6 | 1.78 | 20 | yes |
+| cinder_lrff_1b_imbalance_skewed | fs_025C_1v80 | 240.9 | 290.4 | 18.65 | 20 | yes |
 
-For cinder_lrff_1b_imbalance the worst corner is tt_125C_1v80 at 9.12 %, against the limit of 5 %. For cinder_lrff_1b_imbalance_skewed the worst corner is fs_025C_1v80 at 13.41 %, against the limit of 20 %. The drawn cell misses a row, so that row stays on the pending list.
+For cinder_lrff_1b_imbalance the worst corner is ss_100C_1v60 at 13.75 %, against the limit of 5 %. For cinder_lrff_1b_imbalance_skewed the worst corner is fs_025C_1v80 at 18.65 %, against the limit of 20 %. The drawn cell misses a row, so that row stays on the pending list.
 
 ## Doubled phases
 
@@ -21,14 +21,14 @@ To show that the phases above are long enough, every corner is run again with ea
 
 | Corner | Rise (ps) | Rise, doubled (ps) | Shift (%) | Fall (ps) | Fall, doubled (ps) | Shift (%) | Under 0.5 % |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 254.6 | 254.8 | 0.090 | 271.0 | 271.4 | 0.156 | yes |
-| ss_100C_1v60 | 393.5 | 394.0 | 0.127 | 428.3 | 429.2 | 0.218 | yes |
-| ff_n40C_1v95 | 184.1 | 184.2 | 0.069 | 190.4 | 190.7 | 0.110 | yes |
-| tt_n40C_1v80 | 258.3 | 258.5 | 0.070 | 268.6 | 268.9 | 0.128 | yes |
-| tt_125C_1v80 | 250.0 | 250.3 | 0.128 | 273.9 | 274.5 | 0.208 | yes |
-| sf_025C_1v80 | 274.8 | 275.0 | 0.077 | 265.1 | 265.4 | 0.133 | yes |
-| fs_025C_1v80 | 251.0 | 251.3 | 0.107 | 287.1 | 287.6 | 0.180 | yes |
+| tt_025C_1v80 | 243.2 | 243.3 | 0.048 | 273.3 | 273.4 | 0.052 | yes |
+| ss_100C_1v60 | 379.3 | 379.7 | 0.105 | 435.3 | 435.6 | 0.081 | yes |
+| ff_n40C_1v95 | 174.9 | 174.9 | 0.026 | 191.4 | 191.5 | 0.032 | yes |
+| tt_n40C_1v80 | 245.3 | 245.4 | 0.041 | 271.2 | 271.3 | 0.040 | yes |
+| tt_125C_1v80 | 240.6 | 240.7 | 0.061 | 275.7 | 275.9 | 0.071 | yes |
+| sf_025C_1v80 | 261.9 | 262.0 | 0.037 | 266.6 | 266.7 | 0.041 | yes |
+| fs_025C_1v80 | 240.9 | 241.0 | 0.061 | 290.4 | 290.6 | 0.065 | yes |
 
-The largest shift is 0.218 %, of the fall at ss_100C_1v60, so the settled phases hold at every corner.
+The largest shift is 0.105 %, of the rise at ss_100C_1v60, so the settled phases hold at every corner.
 
-Made on 2026-12-20, on the cell drawn at commit e384caf, with `make recheck CELL=cinder_lrff_1b` (`tclsh sizing/recheck.tcl -cell cinder_lrff_1b`, options `gmin=1e-15 abstol=1e-14`), from the project root.
+Made on 2026-12-21, on the cell drawn at commit 88eecfd, with `make recheck CELL=cinder_lrff_1b` (`tclsh sizing/recheck.tcl -cell cinder_lrff_1b`, options `gmin=1e-15 abstol=1e-14`), from the project root.

@@ -5,15 +5,15 @@ The cell as drawn now (MPS 1.05, MP3 1.26, MN12 0.84, MP5 0.70 and MP2 1.26 um) 
 
 | Row | Corner | Rise (ps) | Fall (ps) | Imbalance (%) | Limit (%) | Within limit |
 |---|---|---|---|---|---|---|
-| cinder_lrffdt_1b_imbalance | tt_025C_1v80 | 232.4 | 244.5 | 5.09 | 5 | no |
-| cinder_lrffdt_1b_imbalance | ss_100C_1v60 | 352.7 | 386.9 | 9.25 | 5 | no |
-| cinder_lrffdt_1b_imbalance | ff_n40C_1v95 | 169.3 | 171.7 | 1.44 | 5 | yes |
-| cinder_lrffdt_1b_imbalance | tt_n40C_1v80 | 234.5 | 242.3 | 3.31 | 5 | yes |
-| cinder_lrffdt_1b_imbalance | tt_125C_1v80 | 231.2 | 249.6 | 7.64 | 5 | no |
-| cinder_lrffdt_1b_imbalance_skewed | sf_025C_1v80 | 256.0 | 247.0 | 3.58 | 20 | yes |
-| cinder_lrffdt_1b_imbalance_skewed | fs_025C_1v80 | 224.1 | 250.8 | 11.26 | 20 | yes |
+| cinder_lrffdt_1b_imbalance | tt_025C_1v80 | 220.8 | 246.0 | 10.81 | 5 | no |
+| cinder_lrffdt_1b_imbalance | ss_100C_1v60 | 337.4 | 392.0 | 14.98 | 5 | no |
+| cinder_lrffdt_1b_imbalance | ff_n40C_1v95 | 160.1 | 172.2 | 7.28 | 5 | no |
+| cinder_lrffdt_1b_imbalance | tt_n40C_1v80 | 222.0 | 244.2 | 9.54 | 5 | no |
+| cinder_lrffdt_1b_imbalance | tt_125C_1v80 | 221.0 | 250.7 | 12.60 | 5 | no |
+| cinder_lrffdt_1b_imbalance_skewed | sf_025C_1v80 | 243.1 | 248.1 | 2.02 | 20 | yes |
+| cinder_lrffdt_1b_imbalance_skewed | fs_025C_1v80 | 213.8 | 253.0 | 16.80 | 20 | yes |
 
-For cinder_lrffdt_1b_imbalance the worst corner is ss_100C_1v60 at 9.25 %, against the limit of 5 %. For cinder_lrffdt_1b_imbalance_skewed the worst corner is fs_025C_1v80 at 11.26 %, against the limit of 20 %. The drawn cell misses a row, so that row stays on the pending list.
+For cinder_lrffdt_1b_imbalance the worst corner is ss_100C_1v60 at 14.98 %, against the limit of 5 %. For cinder_lrffdt_1b_imbalance_skewed the worst corner is fs_025C_1v80 at 16.80 %, against the limit of 20 %. The drawn cell misses a row, so that row stays on the pending list.
 
 ## Doubled phases
 
@@ -21,14 +21,14 @@ To show that the phases above are long enough, every corner is run again with ea
 
 | Corner | Rise (ps) | Rise, doubled (ps) | Shift (%) | Fall (ps) | Fall, doubled (ps) | Shift (%) | Under 0.5 % |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 232.4 | 232.6 | 0.079 | 244.5 | 244.9 | 0.166 | yes |
-| ss_100C_1v60 | 352.7 | 353.2 | 0.144 | 386.9 | 387.8 | 0.245 | yes |
-| ff_n40C_1v95 | 169.3 | 169.3 | 0.045 | 171.7 | 171.9 | 0.125 | yes |
-| tt_n40C_1v80 | 234.5 | 234.6 | 0.045 | 242.3 | 242.6 | 0.123 | yes |
-| tt_125C_1v80 | 231.2 | 231.6 | 0.143 | 249.6 | 250.2 | 0.234 | yes |
-| sf_025C_1v80 | 256.0 | 256.2 | 0.069 | 247.0 | 247.4 | 0.144 | yes |
-| fs_025C_1v80 | 224.1 | 224.3 | 0.092 | 250.8 | 251.3 | 0.187 | yes |
+| tt_025C_1v80 | 220.8 | 220.9 | 0.050 | 246.0 | 246.2 | 0.055 | yes |
+| ss_100C_1v60 | 337.4 | 337.9 | 0.147 | 392.0 | 392.4 | 0.092 | yes |
+| ff_n40C_1v95 | 160.1 | 160.1 | 0.030 | 172.2 | 172.2 | 0.039 | yes |
+| tt_n40C_1v80 | 222.0 | 222.1 | 0.040 | 244.2 | 244.3 | 0.041 | yes |
+| tt_125C_1v80 | 221.0 | 221.1 | 0.065 | 250.7 | 250.9 | 0.076 | yes |
+| sf_025C_1v80 | 243.1 | 243.2 | 0.043 | 248.1 | 248.2 | 0.046 | yes |
+| fs_025C_1v80 | 213.8 | 213.9 | 0.060 | 253.0 | 253.2 | 0.065 | yes |
 
-The largest shift is 0.245 %, of the fall at ss_100C_1v60, so the settled phases hold at every corner.
+The largest shift is 0.147 %, of the rise at ss_100C_1v60, so the settled phases hold at every corner.
 
-Made on 2026-12-20, on the cell drawn at commit e384caf, with `make recheck CELL=cinder_lrffdt_1b` (`tclsh sizing/recheck.tcl -cell cinder_lrffdt_1b`, options `gmin=1e-15 abstol=1e-14`), from the project root.
+Made on 2026-12-21, on the cell drawn at commit 88eecfd, with `make recheck CELL=cinder_lrffdt_1b` (`tclsh sizing/recheck.tcl -cell cinder_lrffdt_1b`, options `gmin=1e-15 abstol=1e-14`), from the project root.

@@ -53,25 +53,25 @@ cinder_lrff_1b and cinder_lrffdt_1b share one floorplan (layout/lrff_floorplan.t
 
 The LRFF's nfet and pfet networks do not pair up the way an inverter-based design's do. The nfet network has 13 devices and six odd nodes, so it needs at least three runs. The pfet network has 10 devices and eight odd nodes, so it needs at least four. The drawing uses three runs:
 - The input inverter, the master with its footer (G) and the clocked pull-up network down to Y.
-- The write and keeper stack from X to F.
+- The write and keeper stack from X down to F9 and MN9's own footer MNF9, which ends the run's nfets on VGND. MNY's footer MNF stays in the first run, so F and F9 are apart.
 - The keeper inverter and the output inverter, so that Q ends at the right side.
 
 The template gained what that needs:
 - **One-row gates.** A gate may hold a device in one row only. Where the other row has diffusion on both sides, the columns keep 0.52 um (column_break: licon.5a and difftap.3). A column net of `-` leaves a row without diffusion. A link with no device in a row runs on as a strap, which is how the X column that starts the second run reaches the pfet row.
-- **Split gates.** An nfet and a pfet on one gate line that take different gate nets are drawn as two poly halves with two contacts. The gates beside a split gate keep the pad pitch (0.48 um), because no height clears both of its contacts. The LRFF has three split gates: MNM/MP2, MNW/MP3 and MN9/MPS.
-- **Fingers.** A device may be drawn as parallel devices of its own (the spec's fingers key: a count, or the widths in order), named NAME.1, NAME.2 and so on. LVS merges them again as parallel devices, and the sweep and recheck decks take them as one device whose fingers must add up to the schematic's width. A split gate needs its two contacts 0.54 um apart between the diffusions, at least 0.275 um above a 0.42 um nfet and 0.32 um below the pfet, so on the implant band a pfet in a split gate can be at most about 1.10 um wide. MP3 and MPS at the swept 1.26 um are therefore drawn in two fingers of 0.63 um: one stays in its split gate, and the other stands alone in the pfet row, MPS.2 at the start of the second run and MP3.2 at its end. In the dual-threshold cell MPS is 0.42 um in its split gate and 0.63 um alone, because a lone finger of 0.525 um has a strap that stops 0.02 um short of S's wire, and MP2 at 1.26 um is two fingers of 0.63 um, the second on MN2's gate line (both take DB). The LRFF keeps MP2 whole at 0.84 um in its split gate: two fingers of 0.42 um leave the Y strap beside MN2 short of Y's wire, which LVS found on a first drawing. The redraw moved the LRFF's last diffusion edge from 9.40 to 10.605 um, four sites, most of it for the two lone fingers.
+- **Split gates.** An nfet and a pfet on one gate line that take different gate nets are drawn as two poly halves with two contacts. The gates beside a split gate keep the pad pitch (0.48 um), because no height clears both of its contacts. The LRFF has four split gates: MNM/MP2, MNW/MP3, MN9/MPS and MNF9/MP3.
+- **Fingers.** A device may be drawn as parallel devices of its own (the spec's fingers key: a count, or the widths in order), named NAME.1, NAME.2 and so on. LVS merges them again as parallel devices, and the sweep and recheck decks take them as one device whose fingers must add up to the schematic's width. A split gate needs its two contacts 0.54 um apart between the diffusions, at least 0.275 um above a 0.42 um nfet and 0.32 um below the pfet, so on the implant band a pfet in a split gate can be at most about 1.10 um wide. MP3 and MPS at the swept 1.26 um are therefore drawn in two fingers of 0.63 um: one stays in its split gate, and the other goes to an end of the second run: MPS.2 alone in the pfet row at its start, and MP3.2 at its end in a split gate over MNF9. In the dual-threshold cell MPS is 0.42 um in its split gate and 0.63 um alone, because a lone finger of 0.525 um has a strap that stops 0.02 um short of S's wire, and MP2 at 1.26 um is two fingers of 0.63 um, the second on MN2's gate line (both take DB). The LRFF keeps MP2 whole at 0.84 um in its split gate: two fingers of 0.42 um leave the Y strap beside MN2 short of Y's wire, which LVS found on a first drawing. The redraw moved the LRFF's last diffusion edge from 9.40 to 10.605 um, four sites, most of it for the two lone fingers.
 - **Threshold pitch.** The floorplan names the dual-threshold cell's implant groups. Wherever the group changes along a row, both cells keep the threshold pitch: 0.565 um for nfets (lvtn.4b and lvtn.3b) and 0.51 um for pfets (hvtp.3 and hvtp.4). Before the redraw this cost 0.23 um of diffusion (9.47 um with the groups and 9.24 um without, drawing of commit 0a2820e), and the cell rounded up to 29 sites either way. On the redraw the LRFF's plan without the groups ends at 10.375 um, 32 sites, and with them at 10.605 um, 33 sites. The LRFF keeps them so that both cells keep one width.
 - **Implant band.** A floorplan with implant groups steps its diffusion bands in from the rails, to 0.37 um and 3.03 um. The LVTN and HVTP that Magic grows 0.18 um past the devices then stay 0.38 um from those of a mirrored neighbour across the rail (lvtn.2 and hvtp.2). At the template's 0.32 um and 3.08 um, the abutment check found 28 hvtp.2 and 5 lvtn.2 violations in the stacked array.
-- **Met2 crossings.** The band holds three met1 tracks. The LRFF's gate nets cross each other more than that allows: at MNW/MP3 and MN9/MPS, M and Y swap between the low and high contacts. So CLK, M, Y, MB and S cross the cell on met2, and each drops to its contacts at their own heights. The lone fingers join these wires: MPS.2 takes Y from the low met1 wire to MNW, and MP3.2 takes M from its met2 wire. The architecture keeps met2 for the spines, the pins and the few long crossings. These crossings stay right of the CLK spine and left of the Q pin.
+- **Met2 crossings.** The band holds three met1 tracks. The LRFF's gate nets cross each other more than that allows: at MNW/MP3 and MN9/MPS, M and Y swap between the low and high contacts. So CLK, M, Y, MB and S cross the cell on met2, and each drops to its contacts at their own heights. MPS.2 takes Y from the low met1 wire to MNW. CLK's met2 on the high track can't pass the M and Y drops at MP3.1 and MPS.1, so MNF9 takes CLK on its low contact from a second met2 wire at 2.95 um, above the band, and MP3.2 takes M on its high contact through met1 from a via just right of that drop. The architecture keeps met2 for the spines, the pins and the few long crossings. These crossings stay right of the CLK spine and left of the Q pin.
 - **Poly joins.** MN6 takes its gate through a poly strip to MP3's contact, and MNK to MN12's. Their own pads would sit closer than poly.2 to a contact of the same net.
 
-The dual-threshold cell paints nfetlvt over MNY, MNF, MN9 and MN12 and pfethvt over MP1, MP2, MP6, MP4, MP5, MP7 and MPK. These are the device types the LRFF study fixed. The placement spaces by the groups in both cells, and only this cell paints them. The planted fault dt_device_fast drops MP6 from the painted list, which is a slip in the layout source alone, and lvs catches it.
+The dual-threshold cell paints nfetlvt over MNY, MNF, MN9, MNF9 and MN12 and pfethvt over MP1, MP2, MP6, MP4, MP5, MP7 and MPK. These are the device types the LRFF study fixed. The placement spaces by the groups in both cells, and only this cell paints them. The planted fault dt_device_fast drops MP6 from the painted list, which is a slip in the layout source alone, and lvs catches it.
 
 Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no diffusion areas, and the drawing adds junction and wire capacitance. In the balance deck at a 1 ns period, the drawn cell read 290.9 ps rise and 273.9 ps fall at tt_025C_1v80 (extracted at commit 6516036), against 154.5 and 152.9 ps for the schematic in the same deck. At ss_100C_1v60 the master does not write a 1 in 0.5 ns of CLK low, where the schematic does. The balance deck now runs every cell after 3 ns of CLK high and 3 ns of CLK low, where the recheck reads 244.3 ps rise and 281.9 ps fall at tt_025C_1v80. The worst imbalance is 16.78 % at tt_125C_1v80 and 21.51 % at fs_025C_1v80 (LRFF balance on the drawn cell, commit 1353786), and these rows stay on the pending list.
 
 The sweep on the extracted netlist picked MPS and MP3 at 1.26 um (LRFF sizing report), and the dual-threshold cell's sweep picked MP3 and MP2 at 1.26 um and MPS at 1.05 um. The floorplan of commit 1353786 couldn't draw them: each split gate's contact sat at a height set for those widths, and MPS stopped at 0.88 um, MP3 at 0.89 um and MP2 and MP5 at 0.84 um before a contact left its window. The redraw with fingers draws every picked width. A floorplan with no split gate at all was also tried in the placement code's plan: pairing MNW with MPS, MN9 with MP3 and MN2 with MP2, each on one gate net, places in 29 sites. But every gate of its second run then stands beside a 1.26 um pfet, which leaves each contact between 1.065 and 1.45 um, and S and F each end on two straps in different rows. No set of wires for it was found, and it was not drawn.
 
-On the redrawn cells the recheck reads 9.12 % worst for the LRFF (tt_125C_1v80) and 9.25 % for the dual-threshold cell (ss_100C_1v60), against the 6.33 % and 2.81 % that the sweeps read at their picks (LRFF and dual-threshold LRFF balance on the drawn cell, commit e384caf). The sweeps scaled each device in place on the netlist of the old drawing, so they could not see the wiring of the redraw, whose lone fingers sit apart from their partners. The skewed rows now pass, at 13.41 % and 11.26 %. The fall is still the slow edge at every corner but sf_025C_1v80. The LRFF sweep's pick sat at the widths that one device could take in the cell's height (MPS and MP3 at 1.26 um, MN12 at 0.84 um); with fingers MPS and MP3 can be wider than that. A second sweep on the redrawn netlists, with those bounds lifted, is not run.
+On the cells as drawn now, with MN9's own footer, the recheck reads 13.75 % worst for the LRFF and 14.98 % for the dual-threshold cell, both at ss_100C_1v60, and neither meets the 5 % row at any of its corners (LRFF and dual-threshold LRFF balance on the drawn cell, commit 88eecfd), against the 6.33 % and 2.81 % that the sweeps read at their picks. The sweeps scaled each device in place on the netlist of an older drawing, so they could not see the wiring of the redraw, whose lone fingers sit apart from their partners, nor MNF9, whose small F9 node makes the rise faster than it was through the shared F. The skewed rows pass, at 18.65 % and 16.80 % (fs_025C_1v80). The fall is the slow edge at every corner. The LRFF sweep's pick sat at the widths that one device could take in the cell's height (MPS and MP3 at 1.26 um, MN12 at 0.84 um); with fingers MPS and MP3 can be wider than that. A second sweep on the drawn netlists, with those bounds lifted, is not run.
 
 Not done:
 - The placement code does not stagger the nfet and pfet halves.
