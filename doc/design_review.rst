@@ -280,15 +280,16 @@ below is run from the project root.
      - The least CLK-low width is the shortest phase after which clock-to-Q
        stays within 10 % of its settled value, capturing either level.
      - sizing/clock_low.tcl and tests/clock_low.test, with the hand check
-       of M's pull-up chain (1000 ps against the bench's 900 ps on the
-       redrawn LRFF, 837 against 850 ps before). ``make clock-low`` on the
-       cells of commit 1353786 reads 850 ps for the LRFF, 1000 ps for the
-       dual-threshold LRFF, 350 ps for the TGFF and 450 ps for dfxtp_1 at
-       ss_100C_1v60; the same bench on the LRFF cells redrawn at the swept
-       widths (commit 042ed72) reads 900 and 1050 ps (CLK-low width in the
-       LRFF design note). The characteriser publishes it as the Liberty's
-       min_pulse_width by the same rule (characterisation note): 885 ps for
-       the LRFF and 1050 ps for the dual-threshold LRFF at ss_100C_1v60,
+       of M's pull-up chain (1040 ps against the bench's 900 ps on the LRFF
+       as drawn now, 837 against 850 ps on the drawing of commit 1353786).
+       ``make clock-low`` on the cells of commit 1353786 reads 850 ps for
+       the LRFF, 1000 ps for the dual-threshold LRFF, 350 ps for the TGFF
+       and 450 ps for dfxtp_1 at ss_100C_1v60; the same bench on the LRFF
+       cells redrawn at the swept widths with MN9's own footer (commit
+       0821dae) reads 900 and 1050 ps (CLK-low width in the LRFF design
+       note). The characteriser publishes it as the Liberty's
+       min_pulse_width by the same rule (characterisation note): 907 ps for
+       the LRFF and 1065 ps for the dual-threshold LRFF at ss_100C_1v60,
        346 ps for the TGFF.
    * - T2
      - The LRFF's rise at ss_100C_1v60 reads 356.7 ps after 1 ns of CLK low
