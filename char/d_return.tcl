@@ -76,15 +76,18 @@ proc cinder::d_return::stimulus {low rise fall} {
     }
     set clock {}
     set reads {}
+    set rises {}
+    set falls {}
     set edge $first
     for {set index 0} {$index < 5} {incr index} {
-        lappend clock [list $edge 1 $slew] [list [expr {$edge + $high}] 0 $slew]
-        lappend reads [expr {$edge + $high - $ramp}]
-        set edge [expr {$edge + $high + $low}]
+        set down [expr {$edge + $high}]
+        lappend clock [list $edge 1 $slew] [list $down 0 $slew]
+        lappend rises $edge
+        lappend falls $down
+        lappend reads [expr {$down - $ramp}]
+        set edge [expr {$down + $low}]
     }
     set stop [expr {[lindex $reads end] + $ramp}]
-    set falls [lmap item [lrange $clock 0 end] {expr {[lindex $item 1] == 0 ? [lindex $item 0] : [continue]}}]
-    set rises [lmap item $clock {expr {[lindex $item 1] == 1 ? [lindex $item 0] : [continue]}}]
     set data [list \
         [list [expr {[lindex $falls 0] + $leave}] 0 $slew] \
         [list [expr {[lindex $rises 1] - $rise}] 1 $slew] \

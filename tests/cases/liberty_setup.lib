@@ -1,4 +1,4 @@
-/* Test fixture, written by hand: one flip-flop with the groups that the
+/* Test fixture with no generator: one flip-flop with the groups that the
    Verilog writer reads, and a setup of 0.65 ns for D rising and 0.45 ns for
    D falling at 0.05 ns CLK and D transitions */
 library (liberty_setup) {
