@@ -53,6 +53,9 @@ build/lib/cinder_%.lib: char/liberty.tcl $(CHAR_INPUTS) $(foreach cell,$(CHAR_CE
 
 verilog: $(CHAR_CELLS:%=build/verilog/%.v)
 
+build/verilog/%.v: cells/%.v char/verilog.tcl build/lib/cinder_tt_025C_1v80.lib
+	$(TCLSH) char/verilog.tcl -cells $* -lib build/lib/cinder_tt_025C_1v80.lib -out build/verilog
+
 # Captures of a D that leaves the stored value while CLK is low and returns
 # before the edge, with a plain capture at the same time beside each:
 # 18 mismatch seeds at ss_100C_1v60 with D back at the published setup, and
@@ -60,9 +63,6 @@ verilog: $(CHAR_CELLS:%=build/verilog/%.v)
 .PHONY: d-return
 d-return: build/lib/cinder_ss_100C_1v60.lib
 	$(TCLSH) char/d_return.tcl -jobs $(JOBS)
-
-build/verilog/%.v: cells/%.v char/verilog.tcl build/lib/cinder_tt_025C_1v80.lib
-	$(TCLSH) char/verilog.tcl -cells $* -lib build/lib/cinder_tt_025C_1v80.lib -out build/verilog
 
 # The demonstration block: OpenROAD places and routes it, Magic streams its GDS
 BLOCK := build/block/cinder_demo
