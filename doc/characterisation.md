@@ -53,7 +53,7 @@ The figures below are at the reference point (50 ps CLK and D transitions, 5 fF)
 
 The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 907 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 250 ps before the edge and the LRFF still captures the 0 it held.
 
-In the run at commit 0821dae each session's analysis took 81 to 101 s on one core, plus the time to read the model library, and the six sessions took 5 min 19 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The TGFF's sessions, whose netlist did not change, read 94 s at tt and 89 s at ss in that run, against 45 to 55 s and 42 to 44 s in the run at commit 5d96d1f. The LRFF study shared the two cores during the first sessions, and the ss sessions, which ran after it had stopped, were not faster, so this machine is slower than the earlier run's. The session time on an idle machine was not measured again.
+In the run at commit 0821dae each session's analysis took 81 to 101 s on one core, plus the time to read the model library, and the six sessions took 5 min 19 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The TGFF's sessions, whose netlist did not change, read 94 s at tt and 89 s at ss in that run, against 45 to 55 s and 42 to 44 s in the run at commit 5d96d1f. The LRFF study shared the two cores during the first sessions, and the ss sessions, which ran after it had stopped, were not faster. In `.ci/run` on a clean clone of commit cf2d079, with nothing else on the machine, the six sessions under `make -j2` read 76 to 96 s (the TGFF 96 s at tt and 85 s at ss), so on this machine a session takes longer than the plan's 60 s, the TGFF's as well as the LRFF cells'.
 
 ## Checks
 
