@@ -138,12 +138,15 @@ below is run from the project root.
        transient and rebalances the stage table.
      - The one-bit cells are timed (characterisation note): 42 to 55 s of
        analysis per cell and corner on one core plus about 7 s to read the
-       models, against 60 s, and 2 min 43 s of wall time for the three cells
-       at two corners under ``make -j2 lib``. Parallel copies in one
-       transient cost more than one copy run again (40 copies took 83 times
-       one), because the kit's models are instantiated per device, so a
-       register will run its bits one after another. cinder_lrff_4b is not
-       built yet, so its time and the rebalanced table are open.
+       models at commit 5d96d1f, against 60 s, and 2 min 43 s of wall time
+       for the three cells at two corners under ``make -j2 lib``. On the
+       machine of commit cf2d079 the same sessions take 76 to 96 s, the
+       TGFF's as well, and study:char:session_time lists the miss. Parallel
+       copies in one transient cost more than one copy run again (40 copies
+       took 83 times one), because the kit's models are instantiated per
+       device, so a register will run its bits one after another.
+       cinder_lrff_4b is not built yet, so its time and the rebalanced
+       table are open.
    * - R9
      - Without a reset, dfxtp_1 powered up holding 1 at tt, ff and sf and 0
        at ss and fs, so a bench that assumes a stored value measures the wrong
