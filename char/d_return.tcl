@@ -129,7 +129,7 @@ proc cinder::d_return::deck {cell subckt corner options seed low rise fall} {
         lappend lines "meas tran q$index FIND v(q) AT=[cinder::char::number $time]"
         incr index
     }
-    lappend lines .endc .end
+    lappend lines "rusage time" quit .endc .end
     return [join $lines \n]
 }
 
@@ -236,17 +236,6 @@ proc cinder::d_return::listed {path} {
     return $result
 }
 
-proc cinder::d_return::read_log {path} {
-    if {![file readable $path]} {
-        fail "no log at $path"
-    }
-    set text [cinder::read_text $path]
-    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
-        fail "$path: $line"
-    }
-    return $text
-}
-
 # Running
 
 proc cinder::d_return::options {arguments} {
@@ -311,7 +300,7 @@ proc cinder::d_return::run {settings} {
     set captures [dict create]
     foreach job $jobs {
         lassign $job cell name seed vdd path
-        dict set captures $cell $name $seed [captures [readings [read_log [file rootname $path].log]] $vdd]
+        dict set captures $cell $name $seed [captures [readings [cinder::char::read_log [file rootname $path].log]] $vdd]
     }
     set listed [listed [dict get $settings pending]]
     set rows {}

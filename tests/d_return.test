@@ -109,16 +109,25 @@ tcltest::test d_return-listed-2 {a missing pending list fails} -body {
 } -returnCodes error -result {d_return: cannot read /nonexistent/pending}
 
 tcltest::test d_return-log-1 {a log with a simulator error fails} -setup {
-    set path [tcltest::makeFile "q0 = 1.6\nError: no such vector v(q)\n" d_return_error.log]
+    set path [tcltest::makeFile "q0 = 1.6\nError: no such vector v(q)\nTotal analysis time (seconds) = 1.2\n" d_return_error.log]
 } -body {
-    cinder::d_return::read_log $path
+    cinder::char::read_log $path
 } -cleanup {
     tcltest::removeFile d_return_error.log
-} -returnCodes error -match glob -result {d_return: *d_return_error.log: Error: no such vector v(q)}
+} -returnCodes error -match glob -result {char: *d_return_error.log: ngspice reported 'Error: no such vector v(q)'}
 
-tcltest::test d_return-log-2 {a missing log fails} -body {
-    cinder::d_return::read_log /nonexistent/seed1.log
-} -returnCodes error -result {d_return: no log at /nonexistent/seed1.log}
+tcltest::test d_return-log-2 {a log that ends before the run does fails} -setup {
+    set path [tcltest::makeFile "q0 = 1.6\nq1 = 1.6\n" d_return_short.log]
+} -body {
+    cinder::char::read_log $path
+} -cleanup {
+    tcltest::removeFile d_return_short.log
+} -returnCodes error -match glob -result {char: *d_return_short.log ends before the run does}
+
+tcltest::test d_return-deck-2 {a deck prints its run time, which the log reader looks for} -body {
+    set deck [cinder::d_return::deck cinder_lrff_1b "* subckt" {ss_100C_1v60 ss 1.6 100} "gmin=1e-15" 1 8e-9 0.7e-9 0.5e-9]
+    list [regexp -line {^rusage time$} $deck] [regexp -line {^quit$} $deck]
+} -result {1 1}
 
 tcltest::test d_return-setup-1 {a missing Liberty fails} -body {
     cinder::d_return::published_setup /nonexistent/cinder_ss_100C_1v60.lib cinder_lrff_1b
