@@ -64,6 +64,12 @@ build/verilog/%.v: cells/%.v char/verilog.tcl build/lib/cinder_tt_025C_1v80.lib
 d-return: build/lib/cinder_ss_100C_1v60.lib
 	$(TCLSH) char/d_return.tcl -jobs $(JOBS)
 
+# Liberty entries at the smallest load, and the LRFF's hold for D falling at
+# ss_100C_1v60, re-simulated at 2 and 1 ps steps against the Liberty
+.PHONY: resimulate
+resimulate: $(LIBS)
+	$(TCLSH) char/resimulate.tcl -jobs $(JOBS)
+
 # The demonstration block: OpenROAD places and routes it, Magic streams its GDS
 BLOCK := build/block/cinder_demo
 block: $(BLOCK).gds
@@ -95,6 +101,7 @@ test: unit
 	$(MAKE) views extract
 	$(MAKE) -j$(JOBS) lib verilog
 	$(MAKE) d-return
+	$(MAKE) resimulate
 	$(MAKE) block count
 	$(MAKE) signoff
 

@@ -305,9 +305,12 @@ proc cinder::char::index_of {list value what} {
 # made, and pass set to 1 where Q went from the other value to value with
 # clock-to-Q within push of the reference, held in the variable ref_NAME.
 # Times that depend on x are written as x plus a constant, through $xv.
-proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref} {
+proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref {step ""}} {
     variable push
     variable step_limit
+    if {$step eq ""} {
+        set step $step_limit
+    }
     set half [expr {$vdd / 2.0}]
     set low [number [expr {0.1 * $vdd}]]
     set high [number [expr {0.9 * $vdd}]]
@@ -341,7 +344,7 @@ proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref} {
     set edge_expression [expr {$edge1 == $edge0 ? [number $edge0] : "[number $edge0] + $edge_slope * \$xv"}]
     set before [expr {$value ? "lt $low" : "gt $high"}]
     set after [expr {$value ? "gt $high" : "lt $low"}]
-    lappend lines "tran 1p [number $stop] 0 [number $step_limit]" \
+    lappend lines "tran 1p [number $stop] 0 [number $step]" \
         "let edge = $edge_expression" \
         "meas tran qb FIND v(q) AT=\$qbv" \
         "meas tran qe FIND v(q) AT=[number [expr {$stop - 10e-12}]]" \
@@ -360,15 +363,19 @@ proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref} {
 # Control code of one bisection: the trial is run at upper first, which
 # must pass, then iterations times between the bounds. Every trial prints
 # a line "trial NAME x qb qe delay reference pass" and the search ends with
-# "search NAME upper lower".
-proc cinder::char::search_lines {name kind value clock_slew data_slew vdd ref} {
+# "search NAME upper lower". A step or a count of iterations given
+# replaces the characteriser's own.
+proc cinder::char::search_lines {name kind value clock_slew data_slew vdd ref {step ""} {count ""}} {
     variable searches
     lassign [dict get $searches $kind] lower upper iterations
+    if {$count ne ""} {
+        set iterations $count
+    }
     if {$kind in {high low}} {
         # the pulse must hold both of its ramps
         set lower [expr {[ramp $clock_slew] + 1e-12}]
     }
-    set trial [trial_lines $kind $value $clock_slew $data_slew $vdd $ref]
+    set trial [trial_lines $kind $value $clock_slew $data_slew $vdd $ref $step]
     set lines [list "* search $name" "set upper = [number $upper]" "set lower = [number $lower]"]
     lappend lines "set xv = \$upper" {*}$trial \
         "echo \"trial $name \$xv \$&qb \$&qe \$&delay $ref \$&pass\""

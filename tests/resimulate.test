@@ -1,0 +1,157 @@
+# Liberty entries re-simulated at fine steps: stimulus, decks, readings and rows
+
+set resimulate_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $resimulate_root char resimulate.tcl]
+
+set resimulate_lib [file join $resimulate_root tests cases liberty_resimulate.lib]
+set resimulate_hold {cinder_lrff_1b ss_100C_1v60 hold fall 0.5e-9 0.5e-9}
+
+# A log of one deck: every table edge at the given figures, Q at its rails
+proc resimulate_log {delay slew {skip ""} {extra ""}} {
+    set lines {}
+    foreach index {0 1 2 3} {
+        foreach kind {r f} before {0.0 1.8} after {1.8 0.0} {
+            foreach {name value} [list delay $delay slew $slew before $before after $after] {
+                if {"${name}_${kind}_$index" ne $skip} {
+                    lappend lines "${name}_${kind}_$index = $value"
+                }
+            }
+        }
+    }
+    return [join [list {*}$lines {*}$extra] \n]
+}
+
+# Stimulus and decks
+
+tcltest::test resimulate-stimulus-1 {each capture follows 5 ns of CLK low with D moved 4 ns before the edge} -body {
+    lassign [cinder::resimulate::stimulus {1e-11 5e-11}] clock data measured stop
+    set edge [lindex $measured 1 2]
+    set fall [lindex $clock 3 0]
+    list [llength $measured] [lmap item $measured {lindex $item 0}] \
+        [format %.3g [expr {($edge - $fall) * 1e9}]] [format %.3g [expr {($edge - [lindex $data 1 0]) * 1e9}]] \
+        [lindex $data 1 1] [expr {$stop > [lindex $measured end 2] + 5e-9}]
+} -result {4 {rise fall rise fall} 5 4 0 1}
+
+tcltest::test resimulate-captured-1 {a setup of D rising and a hold of D falling capture 1, the others 0} -body {
+    list [cinder::resimulate::captured setup rise] [cinder::resimulate::captured setup fall] \
+        [cinder::resimulate::captured hold rise] [cinder::resimulate::captured hold fall]
+} -result {1 0 0 1}
+
+tcltest::test resimulate-captured-2 {a constraint that is not setup or hold fails} -body {
+    cinder::resimulate::captured removal fall
+} -returnCodes error -result {resimulate: no constraint 'removal fall'}
+
+tcltest::test resimulate-deck-1 {a deck integrates by the trapezoidal rule at its step and bisects the hold 14 times at the same step} -body {
+    set deck [cinder::resimulate::deck cinder_lrff_1b "* subckt" {ss_100C_1v60 ss 1.6 100} "gmin=1e-15" 1e-12 [list $resimulate_hold]]
+    list [regexp -line {^option noinit method=trap$} $deck] [regexp -all -line {^tran 1p \S+ 0 1e-12$} $deck] \
+        [regexp -all -line {^\s+tran 1p \S+ 0 1e-12$} $deck] [regexp -line {^repeat 14$} $deck] \
+        [regexp -line {^set ref_hold_f_500_500 = "\$&delay_r_3"$} $deck] [regexp -line {^CL q 0 5e-16$} $deck] \
+        [regexp -line {^rusage time$} $deck]
+} -result {1 2 1 1 1 1 1}
+
+tcltest::test resimulate-deck-2 {the characteriser's own searches keep its step and iterations} -body {
+    set lines [cinder::char::search_lines hold_f_3_1 hold 1 0.5e-9 0.5e-9 1.6 {$ref_r_3_0}]
+    list [lsearch -inline -regexp $lines {^repeat}] [llength [lsearch -all -regexp $lines {^\s*tran 1p \S+ 0 1e-10$}]]
+} -result {{repeat 8} 2}
+
+# Readings
+
+tcltest::test resimulate-figures-1 {a deck's figures by entry, with the hold from its search} -body {
+    set trials [list "trial hold_f_500_500 1.4e-09 0.0 1.6 3e-10 3e-10 1" \
+        "trial hold_f_500_500 -1e-09 0.0 0.0 -1 3e-10 0" \
+        "search hold_f_500_500 1.4e-09 -1e-09"]
+    set figures [cinder::resimulate::figures [resimulate_log 3e-10 4e-11 "" $trials] cinder_lrff_1b 1.6 [list $resimulate_hold]]
+    list [dict size $figures] [dict get $figures rise_transition/10ps] [dict get $figures fall_delay/500ps] \
+        [dict get $figures hold_f_500_500]
+} -result {17 4e-11 3e-10 1.4e-09}
+
+tcltest::test resimulate-figures-2 {a missing transition fails} -body {
+    cinder::resimulate::figures [resimulate_log 3e-10 4e-11 slew_f_2] cinder_lrff_1b 1.6 {}
+} -returnCodes error -result {char: measure slew_f_2 is missing from the ngspice output}
+
+tcltest::test resimulate-figures-3 {a garbled delay fails} -body {
+    cinder::resimulate::figures [resimulate_log 3e-10 4e-11 delay_r_1 [list "delay_r_1 = failed"]] cinder_lrff_1b 1.6 {}
+} -returnCodes error -result {char: measure delay_r_1 is 'failed', not a number}
+
+tcltest::test resimulate-figures-4 {Q short of its rail after the edge fails} -body {
+    cinder::resimulate::figures [resimulate_log 3e-10 4e-11 after_r_0 [list "after_r_0 = 1.4"]] cinder_lrff_1b 1.6 {}
+} -returnCodes error -result {resimulate: cinder_lrff_1b rise at 10ps: Q went from 0 to 1.4 V}
+
+tcltest::test resimulate-figures-5 {a search missing from the log fails} -body {
+    cinder::resimulate::figures [resimulate_log 3e-10 4e-11] cinder_lrff_1b 1.6 [list $resimulate_hold]
+} -returnCodes error -result {char: search hold_f_500_500 is missing from the ngspice output}
+
+tcltest::test resimulate-published-1 {the Liberty's entries at the smallest load, rise and fall apart, and the hold at 500 ps CLK and D} -body {
+    set library [cinder::verilog::parse [cinder::read_text $resimulate_lib]]
+    set entries [cinder::resimulate::published $library cinder_lrff_1b [list $resimulate_hold]]
+    lmap key {rise_delay/10ps fall_delay/10ps rise_transition/50ps fall_transition/10ps fall_transition/500ps hold_f_500_500} {
+        format %.4g [expr {[dict get $entries $key] * 1e12}]
+    }
+} -result {310 210 110.2 46.3 44 -175}
+
+tcltest::test resimulate-published-2 {a Liberty without the cell fails} -body {
+    set library [cinder::verilog::parse [cinder::read_text $resimulate_lib]]
+    cinder::resimulate::published $library cinder_tgff_1b {}
+} -returnCodes error -result {verilog: 0 of cell cinder_tgff_1b, not one}
+
+# Rows
+
+tcltest::test resimulate-row-1 {5 % of the Liberty's figure, just inside and just outside, either side} -body {
+    list [lindex [cinder::resimulate::row 100e-12 95.1e-12 95.1e-12 0] 0] \
+        [lindex [cinder::resimulate::row 100e-12 94.9e-12 94.9e-12 0] 0] \
+        [lindex [cinder::resimulate::row 100e-12 104.9e-12 104.9e-12 0] 0] \
+        [lindex [cinder::resimulate::row 100e-12 105.1e-12 105.1e-12 0] 0]
+} -result {pass fail pass fail}
+
+tcltest::test resimulate-row-2 {below 40 ps the 2 ps floor holds, just inside and just outside} -body {
+    list [lindex [cinder::resimulate::row 20e-12 18.1e-12 18.1e-12 0] 0] \
+        [lindex [cinder::resimulate::row 20e-12 17.9e-12 17.9e-12 0] 0] \
+        [lindex [cinder::resimulate::row 20e-12 22.1e-12 22.1e-12 0] 0]
+} -result {pass fail fail}
+
+tcltest::test resimulate-row-3 {a hold published 10.3 ps early of 175 ps fails} -body {
+    cinder::resimulate::row -175e-12 -164.6e-12 -164.7e-12 0
+} -result {fail {Liberty -175.0 ps, re-simulated -164.7 ps, off by -10.3 ps where 8.8 ps is allowed}}
+
+tcltest::test resimulate-row-4 {a halving that moves the figure past 0.5 ps leaves it undecided, listed or not, in both orders} -body {
+    list [lindex [cinder::resimulate::row 100e-12 100.49e-12 100e-12 0] 0] \
+        [cinder::resimulate::row 100e-12 100.51e-12 100e-12 1] \
+        [lindex [cinder::resimulate::row 100e-12 99.49e-12 100e-12 0] 0]
+} -result {pass {fail {halving the step moved it by 0.51 ps, more than 0.5 ps, so it is not decided}} fail}
+
+tcltest::test resimulate-row-5 {a listed miss is known, a listed pass says so} -body {
+    list [lindex [cinder::resimulate::row 110.2e-12 103.8e-12 103.8e-12 1] 0] \
+        [lindex [cinder::resimulate::row 110.2e-12 108e-12 108e-12 1] 1]
+} -result {known {Liberty 110.2 ps, re-simulated 108.0 ps, off by 2.2 ps where 5.5 ps is allowed; listed in signoff/pending but passes}}
+
+tcltest::test resimulate-row-6 {a garbled figure fails} -body {
+    cinder::resimulate::row 100e-12 nan 100e-12 0
+} -returnCodes error -result {resimulate: figure 'nan' is not a number}
+
+# Files and options
+
+tcltest::test resimulate-listed-1 {the rows of this bench in a pending list} -setup {
+    set path [tcltest::makeFile "# rows\nstudy:resimulate:cinder_lrff_1b/ss_100C_1v60/rise_transition/50ps   reason\nstudy:d_return:x  reason\n" resimulate_pending]
+} -body {
+    cinder::resimulate::listed $path
+} -cleanup {
+    tcltest::removeFile resimulate_pending
+} -result {cinder_lrff_1b/ss_100C_1v60/rise_transition/50ps}
+
+tcltest::test resimulate-listed-2 {a missing pending list fails} -body {
+    cinder::resimulate::listed /nonexistent/pending
+} -returnCodes error -result {resimulate: cannot read /nonexistent/pending}
+
+tcltest::test resimulate-constraints-1 {only the LRFF at ss_100C_1v60 re-simulates a constraint} -body {
+    list [llength [cinder::resimulate::constraints_of cinder_lrff_1b ss_100C_1v60]] \
+        [llength [cinder::resimulate::constraints_of cinder_lrff_1b tt_025C_1v80]] \
+        [llength [cinder::resimulate::constraints_of cinder_tgff_1b ss_100C_1v60]]
+} -result {1 0 0}
+
+tcltest::test resimulate-option-1 {an unknown option fails} -body {
+    cinder::resimulate::options {-seeds 4}
+} -returnCodes error -result {resimulate: unknown option -seeds}
+
+tcltest::test resimulate-run-1 {a missing netlist fails before any run} -body {
+    cinder::resimulate::run [cinder::resimulate::options {-cells cinder_lrff_1b -netlists /nonexistent}]
+} -returnCodes error -result {char: no extracted netlist at /nonexistent/cinder_lrff_1b.spice; run make extract}
