@@ -41,20 +41,24 @@ namespace eval cinder::char {
     variable push 0.1
 
     # Searches as kind -> {lower upper iterations}, in s. Every trial at
-    # upper must pass and the bisection keeps the passing side.
+    # upper must pass and the bisection keeps the passing side, so setup
+    # and hold are bisected to 1.2 ps, within the 2 ps that the Liberty may
+    # be off.
     variable searches {
-        setup {-0.4e-9 2.0e-9 8}
-        hold {-1.0e-9 1.4e-9 8}
+        setup {-0.4e-9 2.0e-9 11}
+        hold {-1.0e-9 1.4e-9 11}
         high {0 1.2e-9 7}
         low {0 2.0e-9 8}
     }
 
-    # Integration and the largest transient step (s). Trapezoidal steps of
-    # 20 ps read the TGFF's fall transition at 10 ps and 5 fF as 44.1 ps at
-    # tt, and Gear's with trtol=0.15 as 40.8 ps (the sign-off's re-simulation
-    # 40.3 ps) in half the time. At long steps in a quiet state the
-    # trapezoidal rule also rings and reads sub-nA leakage off by about 1 nA.
-    variable integration "method=gear trtol=0.15"
+    # Integration and the largest transient step (s). ngspice's default
+    # chgtol of 1e-14 C is more charge than a node of the cell moves, so
+    # the truncation error never shortens a step and Q's edge at 0.5 fF
+    # gets a few points: transitions read 5 to 9 % slow. At 3e-16 C the
+    # steps follow the edges. Gear's rule, because the trapezoidal rule
+    # rings at long steps in a quiet state and reads sub-nA leakage off by
+    # about 1 nA.
+    variable integration "method=gear trtol=0.15 chgtol=3e-16"
     variable step_limit 100e-12
 
     # Leakage: each state is held this long and its current averaged over

@@ -52,7 +52,7 @@ tcltest::test resimulate-deck-1 {a deck integrates by the trapezoidal rule at it
 tcltest::test resimulate-deck-2 {the characteriser's own searches keep its step and iterations} -body {
     set lines [cinder::char::search_lines hold_f_3_1 hold 1 0.5e-9 0.5e-9 1.6 {$ref_r_3_0}]
     list [lsearch -inline -regexp $lines {^repeat}] [llength [lsearch -all -regexp $lines {^\s*tran 1p \S+ 0 1e-10$}]]
-} -result {{repeat 8} 2}
+} -result {{repeat 11} 2}
 
 # Readings
 

@@ -34,11 +34,11 @@ module cinder_lrff_1b (
 
     // cinder_tt_025C_1v80.lib at CLK and D transitions of 0.05 ns and 0.005 pF on Q
     specify
-        (posedge CLK => (Q +: D)) = (0.243, 0.274);
-        $setuphold (posedge CLK, posedge D, 0.416, -0.250, notifier);
-        $setuphold (posedge CLK, negedge D, 0.266, -0.053, notifier);
+        (posedge CLK => (Q +: D)) = (0.243, 0.273);
+        $setuphold (posedge CLK, posedge D, 0.407, -0.256, notifier);
+        $setuphold (posedge CLK, negedge D, 0.257, -0.058, notifier);
         $width (posedge CLK, 0.198, 0, notifier);
-        $width (negedge CLK, 0.601, 0, notifier);
+        $width (negedge CLK, 0.608, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -34,9 +34,9 @@ module cinder_lrffdt_1b (
 
     // cinder_tt_025C_1v80.lib at CLK and D transitions of 0.05 ns and 0.005 pF on Q
     specify
-        (posedge CLK => (Q +: D)) = (0.221, 0.247);
-        $setuphold (posedge CLK, posedge D, 0.434, -0.269, notifier);
-        $setuphold (posedge CLK, negedge D, 0.341, -0.062, notifier);
+        (posedge CLK => (Q +: D)) = (0.221, 0.246);
+        $setuphold (posedge CLK, posedge D, 0.430, -0.270, notifier);
+        $setuphold (posedge CLK, negedge D, 0.337, -0.064, notifier);
         $width (posedge CLK, 0.171, 0, notifier);
         $width (negedge CLK, 0.661, 0, notifier);
     endspecify

@@ -34,9 +34,9 @@ module cinder_tgff_1b (
 
     // cinder_tt_025C_1v80.lib at CLK and D transitions of 0.05 ns and 0.005 pF on Q
     specify
-        (posedge CLK => (Q +: D)) = (0.307, 0.310);
-        $setuphold (posedge CLK, posedge D, 0.087, -0.044, notifier);
-        $setuphold (posedge CLK, negedge D, 0.078, -0.006, notifier);
+        (posedge CLK => (Q +: D)) = (0.307, 0.311);
+        $setuphold (posedge CLK, posedge D, 0.083, -0.045, notifier);
+        $setuphold (posedge CLK, negedge D, 0.077, -0.007, notifier);
         $width (posedge CLK, 0.145, 0, notifier);
         $width (negedge CLK, 0.227, 0, notifier);
     endspecify
