@@ -7,7 +7,7 @@ that held. This table keeps each case with its fix and the test or run that
 covers it, so we can see what is still open.
 
 Findings R1 to R11 come from the first design review, S1 to S3 from the
-second, D1 to D4 from the review of the dense template and T1 to T6 from the
+second, D1 to D4 from the review of the dense template and T1 to T7 from the
 review of the LRFF repairs and the characterisation rules. Decks of the second review are in ``doc/review/`` and every command
 below is run from the project root.
 
@@ -139,9 +139,9 @@ below is run from the project root.
      - The one-bit cells are timed (characterisation note): 42 to 55 s of
        analysis per cell and corner on one core plus about 7 s to read the
        models at commit 5d96d1f, against 60 s, and 2 min 43 s of wall time
-       for the three cells at two corners under ``make -j2 lib``. On the
-       machine of commit cf2d079 the same sessions take 76 to 96 s, the
-       TGFF's as well, and study:char:session_time lists the miss. Parallel
+       for the three cells at two corners under ``make -j2 lib``. With the
+       finer integration and searches of commit cb54e12 they take 203 to
+       234 s, and study:char:session_time lists the miss. Parallel
        copies in one transient cost more than one copy run again (40 copies
        took 83 times one), because the kit's models are instantiated per
        device, so a register will run its bits one after another.
@@ -291,9 +291,9 @@ below is run from the project root.
        cells redrawn at the swept widths with MN9's own footer (commit
        0821dae) reads 900 and 1050 ps (CLK-low width in the LRFF design
        note). The characteriser publishes it as the Liberty's
-       min_pulse_width by the same rule (characterisation note): 907 ps for
+       min_pulse_width by the same rule (characterisation note): 915 ps for
        the LRFF and 1065 ps for the dual-threshold LRFF at ss_100C_1v60,
-       346 ps for the TGFF.
+       339 ps for the TGFF.
    * - T2
      - The LRFF's rise at ss_100C_1v60 reads 356.7 ps after 1 ns of CLK low
        and 375.1 ps after 3 ns, which moves its imbalance by 4 points, so
@@ -342,6 +342,12 @@ below is run from the project root.
      - high
      - MN9 gets its own clocked footer, MNF9.
      - ``make d-return``
+   * - T7
+     - Q transitions at 0.5 fF read 5 to 9 % slow: ngspice's default
+       chgtol outweighs the cell's node charge, so Gear's steps skip the edge.
+     - medium
+     - chgtol = 3e-16 C, and setup and hold bisected to 1.2 ps.
+     - ``make resimulate``
 
 S1. Short through the M repair
 ------------------------------

@@ -13,7 +13,7 @@ A session holds one copy of the cell. Every measurement is a run of its own, who
 | leakage | the current of VPWR, CLK and D in each of the eight CLK, D and Q states |
 | searches | setup and hold for D rising and falling, and the least CLK high and low, each a bisection of trials |
 
-Every run first loads a known value with a capture, and every measured edge follows CLK phases of at least 3 ns with D moved 2.7 ns before the edge (4 ns in the table runs, so that Q settles at the largest load before CLK falls). The inputs are straight ramps whose 20 % to 80 % time is the Liberty transition. Integration is Gear's with trtol=0.15 and steps of at most 100 ps. Trapezoidal steps of 20 ps read the TGFF's fall transition at 10 ps and 5 fF as 44.1 ps at tt, where this setting reads 40.8 ps and the sign-off's re-simulation 40.3 ps, in half the time.
+Every run first loads a known value with a capture, and every measured edge follows CLK phases of at least 3 ns with D moved 2.7 ns before the edge (4 ns in the table runs, so that Q settles at the largest load before CLK falls). The inputs are straight ramps whose 20 % to 80 % time is the Liberty transition. Integration is Gear's with trtol=0.15, chgtol=3e-16 and steps of at most 100 ps. Note that ngspice's default chgtol of 1e-14 C is more charge than any node of these cells moves. At that setting the truncation error never shortens a step, so Q's edge at 0.5 fF gets only a few time points, and its 20 % to 80 % time, interpolated between them, reads 5 to 9 % slow. At 3e-16 C the steps follow every edge. We keep Gear's rule because the trapezoidal rule rings at long steps in a quiet state and reads sub-nA leakage off by about 1 nA.
 
 ### Tables
 
@@ -27,12 +27,12 @@ Each state is held for 100 us and its current averaged over the last 10 us. Node
 
 ### Searches
 
-A trial passes when Q went from the other value to the captured one and clock-to-Q is at most 10 % past the settled figure of the table run at the same CLK transition and load. The bisection starts at its upper bound, which must pass, keeps the passing side and must see at least one failing trial. The Tcl judges every trial again from the figures that ngspice prints and refuses the session if the two verdicts differ.
+A trial passes when Q went from the other value to the captured one and clock-to-Q is at most 10 % past the settled figure of the table run at the same CLK transition and load. The bisection starts at its upper bound, which must pass, keeps the passing side and must see at least one failing trial. A published setup or hold therefore lies up to one resolution on the safe side of the search's limit, and 1.2 ps keeps it within the 2 ps that the Liberty may be off. The Tcl judges every trial again from the figures that ngspice prints and refuses the session if the two verdicts differ.
 
 | Search | Trial | Range (ns) | Steps | Resolution (ps) |
 |---|---|---|---|---|
-| setup | D moves to the value x before the edge | -0.4 to 2.0 | 8 | 9.4 |
-| hold | D moves to the value 2.7 ns before the edge and back x after it | -1.0 to 1.4 | 8 | 9.4 |
+| setup | D moves to the value x before the edge | -0.4 to 2.0 | 11 | 1.2 |
+| hold | D moves to the value 2.7 ns before the edge and back x after it | -1.0 to 1.4 | 11 | 1.2 |
 | CLK high | CLK falls x after the capturing edge | ramp to 1.2 | 7 | 9 |
 | CLK low | CLK rises x after it fell | ramp to 2.0 | 8 | 7.5 |
 
@@ -40,25 +40,27 @@ Setup and hold run at the smallest load, where a push-out is the largest share o
 
 ## Results
 
-The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` at commit 0821dae, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
+The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` at commit cb54e12, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
 
 | Cell | Corner | Clock-to-Q rise / fall | Setup D rise / fall | Hold D rise / fall | CLK high / low | CLK / D pin | Leakage | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
-| cinder_tgff_1b | tt_025C_1v80 | 306.9 / 310.1 | 88 / 78 | -44 / -6 | 145 / 227 | 3.25 / 2.62 | 1.27 | 140 |
-| cinder_lrff_1b | tt_025C_1v80 | 243.3 / 273.9 | 416 / 266 | -250 / -53 | 198 / 601 | 7.70 / 2.87 | 0.92 | 45 |
-| cinder_lrffdt_1b | tt_025C_1v80 | 221.0 / 246.8 | 434 / 341 | -269 / -62 | 171 / 661 | 7.63 / 2.81 | 0.17 | 45 |
-| cinder_tgff_1b | ss_100C_1v60 | 451.1 / 446.5 | 144 / 134 | -72 / 3 | 215 / 346 | 3.21 / 2.58 | 7.39 | 140 |
-| cinder_lrff_1b | ss_100C_1v60 | 378.9 / 435.2 | 650 / 397 | -391 / -81 | 328 / 907 | 7.55 / 2.84 | 5.87 | 45 |
-| cinder_lrffdt_1b | ss_100C_1v60 | 337.8 / 392.3 | 734 / 538 | -438 / -128 | 276 / 1065 | 7.51 / 2.76 | 1.21 | 45 |
+| cinder_tgff_1b | tt_025C_1v80 | 307.2 / 310.5 | 83 / 77 | -45 / -7 | 145 / 227 | 3.20 / 2.56 | 1.27 | 140 |
+| cinder_lrff_1b | tt_025C_1v80 | 243.3 / 273.4 | 407 / 257 | -256 / -58 | 198 / 608 | 7.63 / 2.83 | 0.92 | 45 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 220.9 / 246.1 | 430 / 337 | -270 / -64 | 171 / 661 | 7.56 / 2.77 | 0.17 | 45 |
+| cinder_tgff_1b | ss_100C_1v60 | 451.4 / 447.4 | 145 / 130 | -80 / -2 | 215 / 339 | 3.13 / 2.54 | 7.39 | 140 |
+| cinder_lrff_1b | ss_100C_1v60 | 379.4 / 435.4 | 646 / 389 | -393 / -81 | 328 / 915 | 7.48 / 2.77 | 5.87 | 45 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 337.6 / 392.1 | 733 / 539 | -441 / -132 | 276 / 1065 | 7.43 / 2.69 | 1.21 | 45 |
 
-The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 907 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 250 ps before the edge and the LRFF still captures the 0 it held.
+The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 915 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 256 ps before the edge and the LRFF still captures the 0 it held.
 
-In the run at commit 0821dae each session's analysis took 81 to 101 s on one core, plus the time to read the model library, and the six sessions took 5 min 19 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The TGFF's sessions, whose netlist did not change, read 94 s at tt and 89 s at ss in that run, against 45 to 55 s and 42 to 44 s in the run at commit 5d96d1f. The LRFF study shared the two cores during the first sessions, and the ss sessions, which ran after it had stopped, were not faster. In `.ci/run` on a clean clone of commit cf2d079, with nothing else on the machine, the six sessions under `make -j2` read 76 to 96 s (the TGFF 96 s at tt and 85 s at ss), so on this machine a session takes longer than the plan's 60 s, the TGFF's as well as the LRFF cells'.
+In the run at commit cb54e12 each session's analysis took 203 to 234 s on one core, plus the time to read the model library, and the six sessions took 11 min 39 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), and each setup and hold search now runs three trials more.
 
 ## Checks
 
-signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on this build (commit 4809b1a, with the Liberty of commit 22b9b0e and the default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all but two of its items, both on the pending list. The LRFF's rise transition at 50 ps and 0.5 fF at ss is 109.3 ps in the table and 100.7 ps in the re-simulation (8.6 %, against 5 % allowed), and why the two differ is not found yet. The other is the dual-threshold cell's hold for D falling at ss, below.
+signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on the build of commit cb54e12 (default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all but one of its 113 items, the dual-threshold cell's hold for D falling at ss below, which is on the pending list.
 
-The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them, but for one. The dual-threshold cell's hold for D falling at ss is published at -128.1 ps, and the re-simulation, which starts from the operating point with CLK low, D high and Q low, finds the cell still failing at -117.9 ps. The hold's cliff moves with the CLK and D history and the search keeps no margin against it, so the figure stays on the pending list.
+The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them, but for one. The dual-threshold cell's hold for D falling at ss is published at -131.6 ps, and the re-simulation, which starts from the operating point with CLK low, D high and Q low, finds the cell still failing at -121.4 ps. The hold's cliff moves with the CLK and D history and the search keeps no margin against it, so the figure stays on the pending list.
 
-The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the five clocked gates (7.98 fF against 7.70 fF in the Liberty, figures of commit 4809b1a).
+The arcs check samples one grid point of each table. `make resimulate` (char/resimulate.tcl, part of `make test`) re-simulates every delay and transition at the smallest load, where Q's edges are fastest, at each CLK transition of the tables and both corners, and the LRFF's hold for D falling at ss with 500 ps CLK and D transitions. It integrates by the trapezoidal rule at 2 ps steps and again at 1 ps, decides an entry only where halving the step moves it by at most 0.5 ps, and compares the 1 ps figure with the Liberty within 5 % or 2 ps. On the Liberty of commit cb54e12 all 97 entries agree, the largest difference being 0.8 ps (the LRFF's rise transition at 150 ps CLK at ss, 101.1 ps in the table and 100.3 ps in the re-simulation), and halving the step moves no entry by more than 0.1 ps.
+
+The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the five clocked gates (7.98 fF, figures of commit 4809b1a, against 7.63 fF in the Liberty of commit cb54e12).

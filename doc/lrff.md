@@ -61,7 +61,7 @@ Each figure is the worse of the two directions. The kit's dfxtp_1 publishes 169 
 
 We also measured one alternative to the footered M hold. A single nfet from M to Y gated by CLK holds M at Y while CLK is high. Y is low when M = 0 and high when M = 1, so the nfet pulls M towards its own value and helps whichever way M resolves at the edge. It is off while CLK is low, so the S1 path can't form. That variant has 23 devices with MN9's own footer and setup close to the candidate's. It is kept in study/variants with its figures in the study results. It changes the reviewed plan, so it is not adopted until it has had the same review.
 
-**Y joined to S while CLK is low (T6).** While CLK is low with Q = 1, MN7 and MNW hold S low. When D falls after CLK falls and rises again before the edge, M charges from 0 through MP3, MP5 and MP2. As M passes mid-rail, MN9 (gate M) conducts while MNY (gate MB) still does, so a footer node that the two share joins Y to S. Y is pulled towards S, MP3 weakens as M rises, M stalls near mid-rail and the edge writes 0. MN9 therefore has a clocked footer of its own, MNF9, as the TCFF's N11 is. F meets only MNY and F9 only MN9, so no path joins Y to S while CLK is low. The fifth clocked device and the met2 wire that brings CLK to it raise CLK's pin capacitance to 7.70 fF at tt (characterisation note). `make d-return` (char/d_return.tcl, part of `make test`) runs the case on the extracted cells beside a plain capture at the same time, and the same with the values swapped: at ss_100C_1v60 over 18 mismatch seeds with D back at the published setup, and with the nominal ss devices at -40 C and 1.6 V with D back 4 ns before the edge after 30 ns of CLK low. Both cells capture right in every case (make d-return on the cells of commit 0821dae and the Liberty of commit 22b9b0e).
+**Y joined to S while CLK is low (T6).** While CLK is low with Q = 1, MN7 and MNW hold S low. When D falls after CLK falls and rises again before the edge, M charges from 0 through MP3, MP5 and MP2. As M passes mid-rail, MN9 (gate M) conducts while MNY (gate MB) still does, so a footer node that the two share joins Y to S. Y is pulled towards S, MP3 weakens as M rises, M stalls near mid-rail and the edge writes 0. MN9 therefore has a clocked footer of its own, MNF9, as the TCFF's N11 is. F meets only MNY and F9 only MN9, so no path joins Y to S while CLK is low. The fifth clocked device and the met2 wire that brings CLK to it raise CLK's pin capacitance to 7.63 fF at tt (characterisation note). `make d-return` (char/d_return.tcl, part of `make test`) runs the case on the extracted cells beside a plain capture at the same time, and the same with the values swapped: at ss_100C_1v60 over 18 mismatch seeds with D back at the published setup, and with the nominal ss devices at -40 C and 1.6 V with D back 4 ns before the edge after 30 ns of CLK low. Both cells capture right in every case (make d-return on the cells of commit 0821dae and the Liberty of commit 22b9b0e).
 
 **DB in one hold state.** With CLK high, D = 0 and a stored 1 (c1d0q1), MNX pulls X down to MB, which is low. MP1 then has no gate drive towards a node at 0 V, and MN1 is off, so DB is held only by leakage. DB drives MP2 and MN2, so the floating-node row misses. Both leakage paths of DB lead to nodes at 0 V, and the operating point leaves DB at 43 mV at tt and 3 mV at ss, far below MN2's threshold. The TCFF holds DB in the same state with N4 into its master footer. The LRFF already has that footer (G), so one nfet MND from DB to G, gated by M, would close the row. That 25-device cell is kept in study/variants and runs in the setup bench. At equal sizes its capture-0 setup is 140 ps at tt and 202 ps at ss, against the TCFF's 136 ps and 196 ps, so it trades the floating-node miss for a setup miss. At the LRFF's widths it costs 56 ps of setup for a captured 1 at tt and at ss (study of commit 22b9b0e). The hold bench was not run on it, so that MND holds DB is known by reading the circuit only. We keep 24 devices and list the miss.
 
