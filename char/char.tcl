@@ -139,28 +139,35 @@ proc cinder::char::edges_pwl {start edges vdd} {
 # Stimulus of the table runs
 
 # One table run: a loading capture of 0, then for each CLK transition a
-# capture of 1 (rise) and of 0 (fall), each after 3 ns of CLK high and low
-# with D moved 2.7 ns before the edge. Returns clock edges, data edges and
-# the measured edges as {kind index time} with the stop time.
-proc cinder::char::table_stimulus {slews reference_slew data_slew} {
+# capture of 1 (rise) and of 0 (fall), each after 4 ns of CLK high and low
+# with D moved 2.7 ns before the edge, or after phase with D moved lead
+# before it where those are given. Returns clock edges, data edges and the
+# measured edges as {kind index time} with the stop time.
+proc cinder::char::table_stimulus {slews reference_slew data_slew {phase ""} {lead ""}} {
     variable table_phase
     variable settle
+    if {$phase eq ""} {
+        set phase $table_phase
+    }
+    if {$lead eq ""} {
+        set lead $settle
+    }
     set first 0.5e-9
-    set clock [list [list $first 1 $reference_slew] [list [expr {$first + $table_phase}] 0 $reference_slew]]
+    set clock [list [list $first 1 $reference_slew] [list [expr {$first + $phase}] 0 $reference_slew]]
     set data {}
     set measured {}
-    set time [expr {$first + 2 * $table_phase}]
+    set time [expr {$first + 2 * $phase}]
     set index 0
     foreach slew $slews {
         foreach {kind value} {rise 1 fall 0} {
-            lappend data [list [expr {$time - $settle}] $value $data_slew]
-            lappend clock [list $time 1 $slew] [list [expr {$time + $table_phase}] 0 $slew]
+            lappend data [list [expr {$time - $lead}] $value $data_slew]
+            lappend clock [list $time 1 $slew] [list [expr {$time + $phase}] 0 $slew]
             lappend measured [list $kind $index $time $slew]
-            set time [expr {$time + 2 * $table_phase}]
+            set time [expr {$time + 2 * $phase}]
         }
         incr index
     }
-    return [list $clock $data $measured [expr {$time - $table_phase + 0.1e-9}]]
+    return [list $clock $data $measured [expr {$time - $phase + 0.1e-9}]]
 }
 
 # The pins run: CLK edges with D and Q held at 0, one pair per CLK

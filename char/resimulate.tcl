@@ -48,32 +48,7 @@ proc cinder::resimulate::picoseconds {seconds} {
     return [format %.1f [expr {$seconds * 1e12}]]
 }
 
-# Stimulus
-
-# A loading capture of 0, then for each CLK transition a capture of 1
-# (rise) and of 0 (fall). Returns clock edges, data edges, the measured
-# edges as {kind index time slew} and the stop time.
-proc cinder::resimulate::stimulus {slews} {
-    variable phase
-    variable settle
-    variable data_slew
-    set first 0.5e-9
-    set clock [list [list $first 1 $data_slew] [list [expr {$first + $phase}] 0 $data_slew]]
-    set data {}
-    set measured {}
-    set time [expr {$first + 2 * $phase}]
-    set index 0
-    foreach slew $slews {
-        foreach {kind value} {rise 1 fall 0} {
-            lappend data [list [expr {$time - $settle}] $value $data_slew]
-            lappend clock [list $time 1 $slew] [list [expr {$time + $phase}] 0 $slew]
-            lappend measured [list $kind $index $time $slew]
-            set time [expr {$time + 2 * $phase}]
-        }
-        incr index
-    }
-    return [list $clock $data $measured [expr {$time - $phase + 0.1e-9}]]
-}
+# Decks
 
 # Name of a constraint's search
 proc cinder::resimulate::search_name {constraint} {
@@ -94,13 +69,15 @@ proc cinder::resimulate::deck {cell subckt corner options step constraints} {
     variable integration
     variable iterations
     variable phase
+    variable settle
+    variable data_slew
     set slews [lmap slew $cinder::char::clock_slews {expr {$slew * 1e-9}}]
     set load [expr {[lindex [cinder::char::cell_loads $cell] 0] * 1e-12}]
     lassign $corner name process vdd temp
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    lassign [stimulus $slews] clock data measured stop
+    lassign [cinder::char::table_stimulus $slews $data_slew $data_slew $phase $settle] clock data measured stop
 
     set number cinder::char::number
     set lines [list [cinder::study::header "$cell at [$number $step] s steps" $corner $options]]
@@ -129,12 +106,12 @@ proc cinder::resimulate::deck {cell subckt corner options step constraints} {
 
     # constraints, each with its settled clock-to-Q from the run above
     foreach constraint $constraints {
-        lassign $constraint - - kind edge clock_slew data_slew
+        lassign $constraint - - kind edge constraint_clock constraint_data
         set value [captured $kind $edge]
-        set index [cinder::char::index_of $slews $clock_slew "the constraint CLK transition"]
+        set index [cinder::char::index_of $slews $constraint_clock "the constraint CLK transition"]
         set name [search_name $constraint]
         lappend lines "set ref_$name = \"\$&delay_[expr {$value ? "r" : "f"}]_$index\""
-        lappend lines {*}[cinder::char::search_lines $name $kind $value $clock_slew $data_slew $vdd "\$ref_$name" $step $iterations]
+        lappend lines {*}[cinder::char::search_lines $name $kind $value $constraint_clock $constraint_data $vdd "\$ref_$name" $step $iterations]
     }
     lappend lines "rusage time" quit .endc .end
     return [join $lines \n]

@@ -21,10 +21,10 @@ proc resimulate_log {delay slew {skip ""} {extra ""}} {
     return [join [list {*}$lines {*}$extra] \n]
 }
 
-# Stimulus and decks
+# Decks
 
 tcltest::test resimulate-stimulus-1 {each capture follows 5 ns of CLK low with D moved 4 ns before the edge} -body {
-    lassign [cinder::resimulate::stimulus {1e-11 5e-11}] clock data measured stop
+    lassign [cinder::char::table_stimulus {1e-11 5e-11} 5e-11 5e-11 $cinder::resimulate::phase $cinder::resimulate::settle] clock data measured stop
     set edge [lindex $measured 1 2]
     set fall [lindex $clock 3 0]
     list [llength $measured] [lmap item $measured {lindex $item 0}] \
@@ -48,6 +48,14 @@ tcltest::test resimulate-deck-1 {a deck integrates by the trapezoidal rule at it
         [regexp -line {^set ref_hold_f_500_500 = "\$&delay_r_3"$} $deck] [regexp -line {^CL q 0 5e-16$} $deck] \
         [regexp -line {^rusage time$} $deck]
 } -result {1 2 1 1 1 1 1}
+
+tcltest::test resimulate-deck-3 {a deck with a constraint leaves the next deck's stimulus as it was} -body {
+    set corner {ss_100C_1v60 ss 1.6 100}
+    set before [cinder::resimulate::deck cinder_tgff_1b "* subckt" $corner "gmin=1e-15" 2e-12 {}]
+    cinder::resimulate::deck cinder_lrff_1b "* subckt" $corner "gmin=1e-15" 2e-12 [list $resimulate_hold]
+    set after [cinder::resimulate::deck cinder_tgff_1b "* subckt" $corner "gmin=1e-15" 2e-12 {}]
+    list [expr {$before eq $after}] [expr {$cinder::resimulate::data_slew == 50e-12}]
+} -result {1 1}
 
 tcltest::test resimulate-deck-2 {the characteriser's own searches keep its step and iterations} -body {
     set lines [cinder::char::search_lines hold_f_3_1 hold 1 0.5e-9 0.5e-9 1.6 {$ref_r_3_0}]
