@@ -53,8 +53,8 @@ namespace eval cinder::char {
 
     # Integration and the largest transient step (s). ngspice's default
     # chgtol of 1e-14 C is more charge than a node of the cell moves, so
-    # the truncation error never shortens a step and Q's edge at 0.5 fF
-    # gets a few points: transitions read 5 to 9 % slow. At 3e-16 C the
+    # the truncation error seldom limits a step and Q's edge at 0.5 fF
+    # gets few points: transitions read 5 to 9 % slow. At 3e-16 C the
     # steps follow the edges. Gear's rule, because the trapezoidal rule
     # rings at long steps in a quiet state and reads sub-nA leakage off by
     # about 1 nA.

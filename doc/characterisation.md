@@ -13,7 +13,7 @@ A session holds one copy of the cell. Every measurement is a run of its own, who
 | leakage | the current of VPWR, CLK and D in each of the eight CLK, D and Q states |
 | searches | setup and hold for D rising and falling, and the least CLK high and low, each a bisection of trials |
 
-Every run first loads a known value with a capture, and every measured edge follows CLK phases of at least 3 ns with D moved 2.7 ns before the edge (4 ns in the table runs, so that Q settles at the largest load before CLK falls). The inputs are straight ramps whose 20 % to 80 % time is the Liberty transition. Integration is Gear's with trtol=0.15, chgtol=3e-16 and steps of at most 100 ps. Note that ngspice's default chgtol of 1e-14 C is more charge than any node of these cells moves. At that setting the truncation error never shortens a step, so Q's edge at 0.5 fF gets only a few time points, and its 20 % to 80 % time, interpolated between them, reads 5 to 9 % slow. At 3e-16 C the steps follow every edge. We keep Gear's rule because the trapezoidal rule rings at long steps in a quiet state and reads sub-nA leakage off by about 1 nA.
+Every run first loads a known value with a capture, and every measured edge follows CLK phases of at least 3 ns with D moved 2.7 ns before the edge (4 ns in the table runs, so that Q settles at the largest load before CLK falls). The inputs are straight ramps whose 20 % to 80 % time is the Liberty transition. Integration is Gear's with trtol=0.15, chgtol=3e-16 and steps of at most 100 ps. Note that ngspice's default chgtol of 1e-14 C is more charge than any node of these cells moves. At that setting the truncation error seldom limits a step, so Q's edge at 0.5 fF gets few time points, and its 20 % to 80 % time, interpolated between them, reads 5 to 9 % slow. At 3e-16 C the steps follow every edge, and the TGFF's table run at 0.5 fF and tt takes 3410 time points where the default took 1546. We keep Gear's rule because the trapezoidal rule rings at long steps in a quiet state and reads sub-nA leakage off by about 1 nA.
 
 ### Tables
 
