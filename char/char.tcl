@@ -560,6 +560,21 @@ proc cinder::char::deck {cell subckt corner options} {
     return [join $lines \n]
 }
 
+# Keys of the signoff/pending rows of one bench, study:BENCH:KEY, which
+# make its failing rows known misses
+proc cinder::char::listed {path bench} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set result {}
+    foreach line [split [cinder::read_text $path] \n] {
+        if {[regexp "^study:$bench:(\\S+)" $line -> key]} {
+            lappend result $key
+        }
+    }
+    return $result
+}
+
 # Reading a session
 
 # Every line that ngspice prints about a problem fails the session, and so

@@ -222,20 +222,6 @@ proc cinder::d_return::row {counts listed} {
     return [list [expr {$listed ? "known" : "fail"}] $figure]
 }
 
-# Keys of signoff/pending rows of this bench, study:d_return:CELL/CASE/DIRECTION
-proc cinder::d_return::listed {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set result {}
-    foreach line [split [cinder::read_text $path] \n] {
-        if {[regexp {^study:d_return:(\S+)} $line -> key]} {
-            lappend result $key
-        }
-    }
-    return $result
-}
-
 # Running
 
 proc cinder::d_return::options {arguments} {
@@ -302,7 +288,7 @@ proc cinder::d_return::run {settings} {
         lassign $job cell name seed vdd path
         dict set captures $cell $name $seed [captures [readings [cinder::char::read_log [file rootname $path].log]] $vdd]
     }
-    set listed [listed [dict get $settings pending]]
+    set listed [cinder::char::listed [dict get $settings pending] d_return]
     set rows {}
     foreach cell [dict get $settings cells] {
         foreach name [dict get $settings cases] {

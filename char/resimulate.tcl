@@ -210,20 +210,6 @@ proc cinder::resimulate::row {published coarse fine listed} {
     return [list [expr {$listed ? "known" : "fail"}] $figure]
 }
 
-# Keys of signoff/pending rows of this bench, study:resimulate:CELL/CORNER/ENTRY
-proc cinder::resimulate::listed {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set result {}
-    foreach line [split [cinder::read_text $path] \n] {
-        if {[regexp {^study:resimulate:(\S+)} $line -> key]} {
-            lappend result $key
-        }
-    }
-    return $result
-}
-
 # Running
 
 proc cinder::resimulate::options {arguments} {
@@ -277,7 +263,7 @@ proc cinder::resimulate::run {settings} {
     cinder::study::write_decks $decks
     cinder::spice_run [dict keys $decks] [dict get $settings jobs]
 
-    set listed [listed [dict get $settings pending]]
+    set listed [cinder::char::listed [dict get $settings pending] resimulate]
     set rows {}
     foreach job $jobs {
         lassign $job cell name vdd constraints

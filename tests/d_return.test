@@ -99,14 +99,14 @@ tcltest::test d_return-row-5 {a row with no seed judged fails} -body {
 tcltest::test d_return-listed-1 {the rows of this bench in a pending list} -setup {
     set path [tcltest::makeFile "# rows\nstudy:d_return:cinder_lrff_1b/cold/rise   reason\nstudy:other:x  reason\n" d_return_pending]
 } -body {
-    cinder::d_return::listed $path
+    cinder::char::listed $path d_return
 } -cleanup {
     tcltest::removeFile d_return_pending
 } -result {cinder_lrff_1b/cold/rise}
 
 tcltest::test d_return-listed-2 {a missing pending list fails} -body {
-    cinder::d_return::listed /nonexistent/pending
-} -returnCodes error -result {d_return: cannot read /nonexistent/pending}
+    cinder::char::listed /nonexistent/pending d_return
+} -returnCodes error -result {char: cannot read /nonexistent/pending}
 
 tcltest::test d_return-log-1 {a log with a simulator error fails} -setup {
     set path [tcltest::makeFile "q0 = 1.6\nError: no such vector v(q)\nTotal analysis time (seconds) = 1.2\n" d_return_error.log]

@@ -141,14 +141,14 @@ tcltest::test resimulate-row-6 {a garbled figure fails} -body {
 tcltest::test resimulate-listed-1 {the rows of this bench in a pending list} -setup {
     set path [tcltest::makeFile "# rows\nstudy:resimulate:cinder_lrff_1b/ss_100C_1v60/rise_transition/50ps   reason\nstudy:d_return:x  reason\n" resimulate_pending]
 } -body {
-    cinder::resimulate::listed $path
+    cinder::char::listed $path resimulate
 } -cleanup {
     tcltest::removeFile resimulate_pending
 } -result {cinder_lrff_1b/ss_100C_1v60/rise_transition/50ps}
 
 tcltest::test resimulate-listed-2 {a missing pending list fails} -body {
-    cinder::resimulate::listed /nonexistent/pending
-} -returnCodes error -result {resimulate: cannot read /nonexistent/pending}
+    cinder::char::listed /nonexistent/pending resimulate
+} -returnCodes error -result {char: cannot read /nonexistent/pending}
 
 tcltest::test resimulate-constraints-1 {only the LRFF at ss_100C_1v60 re-simulates a constraint} -body {
     list [llength [cinder::resimulate::constraints_of cinder_lrff_1b ss_100C_1v60]] \
