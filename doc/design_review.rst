@@ -7,9 +7,11 @@ that held. This table keeps each case with its fix and the test or run that
 covers it, so we can see what is still open.
 
 Findings R1 to R11 come from the first design review, S1 to S3 from the
-second, D1 to D4 from the review of the dense template and T1 to T7 from the
-review of the LRFF repairs and the characterisation rules. Decks of the second review are in ``doc/review/`` and every command
-below is run from the project root.
+second, D1 to D4 from the review of the dense template and T1 to T5 from the
+review of the LRFF repairs and the characterisation rules. T6 and T7 are faults
+that our own benches showed later (``make d-return`` and ``make resimulate``).
+Decks of the second review are in ``doc/review/`` and every command below is
+run from the project root.
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +346,8 @@ below is run from the project root.
      - ``make d-return``
    * - T7
      - Q transitions at 0.5 fF read 5 to 9 % slow: ngspice's default
-       chgtol outweighs the cell's node charge, so Gear's steps skip the edge.
+       chgtol outweighs the cell's node charge, so Gear's steps stay long
+       across Q's edge.
      - medium
      - chgtol = 3e-16 C, and setup and hold bisected to 1.2 ps.
      - ``make resimulate``

@@ -57,7 +57,7 @@ In the run at commit cb54e12 each session's analysis took 203 to 234 s on one co
 
 ## Checks
 
-signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on the build of commit cb54e12 (default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all but one of its 113 items, the dual-threshold cell's hold for D falling at ss below, which is on the pending list.
+signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on the build of commit cb54e12 (default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all but one of its 112 items, the dual-threshold cell's hold for D falling at ss below, which is on the pending list.
 
 The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them, but for one. The dual-threshold cell's hold for D falling at ss is published at -131.6 ps, and the re-simulation, which starts from the operating point with CLK low, D high and Q low, finds the cell still failing at -121.4 ps. The hold's cliff moves with the CLK and D history and the search keeps no margin against it, so the figure stays on the pending list.
 
