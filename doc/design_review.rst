@@ -9,7 +9,8 @@ covers it, so we can see what is still open.
 Findings R1 to R11 come from the first design review, S1 to S3 from the
 second, D1 to D4 from the review of the dense template and T1 to T5 from the
 review of the LRFF repairs and the characterisation rules. T6 and T7 are faults
-that our own benches showed later (``make d-return`` and ``make resimulate``).
+that our own benches showed later (``make d-return`` and ``make resimulate``),
+and T8 is a limit of the slow library that trial runs outside ``make`` showed.
 Decks of the second review are in ``doc/review/`` and every command below is
 run from the project root.
 
@@ -351,6 +352,12 @@ run from the project root.
      - medium
      - chgtol = 3e-16 C, and setup and hold bisected to 1.2 ps.
      - ``make resimulate``
+   * - T8
+     - At ss and 1.6 V the flip-flops need more setup and CLK-low time at
+       25 C and -40 C than the ss_100C_1v60 library gives.
+     - medium
+     - The characterisation note and the README say so.
+     - None, trial runs outside ``make``.
 
 S1. Short through the M repair
 ------------------------------

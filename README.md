@@ -52,7 +52,7 @@ The LRFF has five devices more than the published 19. The LRFF design note expla
 | `make views` | runs each layout script in Magic and writes build/mag, build/gds, build/lef and build/ext |
 | `make extract` | `signoff extract`, the netlists with parasitics that characterisation uses |
 | `make char` | characterises the three flip-flops at tt_025C_1v80 and ss_100C_1v60 on their extracted netlists, one ngspice session per cell and corner under build/char (char/char.tcl) |
-| `make lib` | the characterisation, then one Liberty library per corner in build/lib (char/liberty.tcl); lib/ holds committed copies |
+| `make lib` | the characterisation, then one Liberty library per corner in build/lib (char/liberty.tcl); lib/ holds committed copies. The ss_100C_1v60 library does not bound the flip-flops below 100 C, where at ss and 1.6 V they need more setup and CLK-low time, so a design that runs colder needs its own margin (characterisation note) |
 | `make verilog` | each flip-flop's model from cells/CELL.v with a specify block from the tt Liberty, in build/verilog (char/verilog.tcl); verilog/ holds committed copies |
 | `make d-return` | each flip-flop's capture of a D that leaves the stored value while CLK is low and returns before the edge, beside a plain capture at the same time: 18 mismatch seeds at ss_100C_1v60 with D back at the published setup, and the nominal ss devices at -40 C and 1.6 V with D back 4 ns before the edge after 30 ns of CLK low (char/d_return.tcl, report in build/d_return) |
 | `make resimulate` | each flip-flop's Liberty delays and transitions at the smallest load, at every CLK transition of the tables and both corners, and the LRFF's hold for D falling at ss_100C_1v60 with 500 ps CLK and D transitions, re-simulated by the trapezoidal rule at 2 and 1 ps steps and compared with the Liberty within 5 % or 2 ps (char/resimulate.tcl, report in build/resimulate) |
