@@ -36,4 +36,4 @@ From `make test` at commit 6e7787d on an 8-core machine with OpenROAD 26Q2:
 | router violations | 17 after the first pass, 0 after the fourth |
 | run time | about 20 s for place, route and stream-out, about 11 s for the routed check and 33 s for the two planted faults, one of which routes the block again |
 
-The routed check reports 420 devices matched by LVS and no violation in Magic's or KLayout's DRC. It does not judge the block's timing, antennas or density. The block has no Liberty yet, so OpenROAD places and routes it without timing. The clock-spine driver will join the block when it is drawn.
+The routed check reports 420 devices matched by LVS and no violation in Magic's or KLayout's DRC. It does not judge the block's timing, antennas or density. The flow reads no Liberty, so OpenROAD places and routes it without timing, and no timing analysis of the block is part of `make`. The clock-spine driver will join the block when it is drawn.
