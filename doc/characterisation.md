@@ -1,6 +1,6 @@
 # Characterisation
 
-The flip-flops get their Liberty from our own characteriser, char/char.tcl. It runs ngspice on the netlists that `signoff extract` writes (parasitics = "rc"), with the kit's combined models and the options of signoff's [spice] table, at the two corners that carry Liberty (tt_025C_1v80 and ss_100C_1v60). The ss_100C_1v60 library does not bound the flip-flops below 100 C. At ss and 1.6 V every one of them needs more setup and CLK-low time at 25 C and at -40 C than at 100 C, the LRFF cells by far the most, and the demonstration block, clocked in a trial at the least period that OpenSTA finds met with that library, shifts wrong bits there. A design that runs colder therefore needs its own margin. This was seen in trial runs outside `make`, which no bench of the project repeats, and no Liberty is written for those temperatures. Each cell at each corner is one ngspice session in a run folder of its own under build/char, on one thread. The session holds every run and every measure, and char/char.tcl reads its log into build/char/CELL/CORNER.results. char/liberty.tcl writes one library per corner from those results, and char/verilog.tcl puts the Liberty's figures at the reference point into the specify block of each hand-written model (cells/CELL.v). `make -j2 lib verilog` does all of it, and lib/ and verilog/ hold committed copies that the sign-off's rebuilt check compares with build/.
+The flip-flops get their Liberty from our own characteriser, char/char.tcl. It runs ngspice on the netlists that `signoff extract` writes (parasitics = "rc"), with the kit's combined models and the options of signoff's [spice] table, at the two corners that carry Liberty (tt_025C_1v80 and ss_100C_1v60). The ss_100C_1v60 library does not bound the flip-flops below 100 C. At ss and 1.6 V every one of them needs more setup and CLK-low time at 25 C and at -40 C than at 100 C, the LRFF cells by far the most, and the demonstration block, clocked in a trial at the least period that OpenSTA found met with that library, shifted wrong bits there. A design that runs colder therefore needs its own margin. This was seen in trial runs outside `make`, which no bench of the project repeats, and no Liberty is written for those temperatures. Each cell at each corner is one ngspice session in a run folder of its own under build/char, on one thread. The session holds every run and every measure, and char/char.tcl reads its log into build/char/CELL/CORNER.results. char/liberty.tcl writes one library per corner from those results, and char/verilog.tcl puts the Liberty's figures at the reference point into the specify block of each hand-written model (cells/CELL.v). `make -j2 lib verilog` does all of it, and lib/ and verilog/ hold committed copies that the sign-off's rebuilt check compares with build/.
 
 ## How a session runs
 
