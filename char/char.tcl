@@ -575,6 +575,28 @@ proc cinder::char::listed {path bench} {
     return $result
 }
 
+# A bench's report, written to FOLDER/report.md
+proc cinder::char::write_report {folder lines} {
+    file mkdir $folder
+    set channel [open [file join $folder report.md] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Prints a bench's rows {A B C verdict figure ...}, one a line, and returns
+# 1 where any of them fails
+proc cinder::char::print_rows {rows} {
+    set failed 0
+    foreach row $rows {
+        lassign $row first second third verdict figure
+        puts "$first $second $third: $verdict, $figure"
+        if {$verdict eq "fail"} {
+            set failed 1
+        }
+    }
+    return $failed
+}
+
 # Reading a session
 
 # Every line that ngspice prints about a problem fails the session, and so

@@ -316,23 +316,11 @@ proc cinder::d_return::report {settings rows times} {
         lassign [dict get $cases $name] corner
         lappend lines "| $cell | $name | $corner | [format %g [expr {$low * 1e9}]] | [picoseconds $rise] | [picoseconds $fall] | $direction | $verdict | $figure |"
     }
-    file mkdir [dict get $settings out]
-    set channel [open [file join [dict get $settings out] report.md] w]
-    puts $channel [join $lines \n]
-    close $channel
+    cinder::char::write_report [dict get $settings out] $lines
 }
 
 proc cinder::d_return::main {arguments} {
-    set rows [run [options $arguments]]
-    set failed 0
-    foreach row $rows {
-        lassign $row cell name direction verdict figure
-        puts "$cell $name $direction: $verdict, $figure"
-        if {$verdict eq "fail"} {
-            set failed 1
-        }
-    }
-    if {$failed} {
+    if {[cinder::char::print_rows [run [options $arguments]]]} {
         fail "a row fails that signoff/pending does not list"
     }
 }

@@ -298,23 +298,11 @@ proc cinder::resimulate::report {settings rows} {
         lassign $row cell corner entry verdict figure published coarse fine
         lappend lines "| $cell | $corner | $entry | [picoseconds $published] | [picoseconds $coarse] | [picoseconds $fine] | $verdict |"
     }
-    file mkdir [dict get $settings out]
-    set channel [open [file join [dict get $settings out] report.md] w]
-    puts $channel [join $lines \n]
-    close $channel
+    cinder::char::write_report [dict get $settings out] $lines
 }
 
 proc cinder::resimulate::main {arguments} {
-    set rows [run [options $arguments]]
-    set failed 0
-    foreach row $rows {
-        lassign $row cell corner entry verdict figure
-        puts "$cell $corner $entry: $verdict, $figure"
-        if {$verdict eq "fail"} {
-            set failed 1
-        }
-    }
-    if {$failed} {
+    if {[cinder::char::print_rows [run [options $arguments]]]} {
         fail "a row fails that signoff/pending does not list"
     }
 }

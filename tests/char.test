@@ -283,3 +283,37 @@ tcltest::test char-figures-5 {a leakage state whose Q left its rail fails} -body
 tcltest::test char-figures-6 {a table edge that Q did not follow fails} -body {
     cinder::char::figures [regsub -line {^after_f_0_2 .*$} $char_session "after_f_0_2 = 0.9"] cinder_lrff_1b $char_corner
 } -returnCodes error -match glob -result {char: fall at 0.01 ns and 0.015 pF: Q went from * to 0.9 V}
+
+# Benches' rows and reports
+
+tcltest::test char-rows-1 {a failing row is found first or last, and known or pass rows do not fail} -body {
+    set pass {cinder_tgff_1b a rise pass fine}
+    set known {cinder_lrff_1b a fall known listed}
+    set miss {cinder_lrff_1b b rise fail off}
+    list [cinder::char::print_rows [list $miss $pass]] [cinder::char::print_rows [list $pass $miss]] \
+        [cinder::char::print_rows [list $pass $known]] [cinder::char::print_rows {}]
+} -output "cinder_lrff_1b b rise: fail, off
+cinder_tgff_1b a rise: pass, fine
+cinder_tgff_1b a rise: pass, fine
+cinder_lrff_1b b rise: fail, off
+cinder_tgff_1b a rise: pass, fine
+cinder_lrff_1b a fall: known, listed
+" -result {1 1 0 0}
+
+tcltest::test char-report-1 {a report is written into a folder that did not exist} -setup {
+    set folder [file join [tcltest::temporaryDirectory] char_report]
+    file delete -force $folder
+} -body {
+    cinder::char::write_report $folder {"# Title" "" "| a |"}
+    cinder::read_text [file join $folder report.md]
+} -cleanup {
+    file delete -force $folder
+} -result "# Title\n\n| a |\n"
+
+tcltest::test char-report-2 {a report that cannot be written fails} -setup {
+    set blocker [tcltest::makeFile "" char_blocker]
+} -body {
+    cinder::char::write_report [file join $blocker inside] {"# Title"}
+} -cleanup {
+    tcltest::removeFile char_blocker
+} -returnCodes error -match glob -result {*}
