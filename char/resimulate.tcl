@@ -125,7 +125,8 @@ proc cinder::resimulate::deck {cell subckt corner options step constraints} {
 proc cinder::resimulate::figures {text cell vdd constraints} {
     set measures [cinder::sizing::parse_measures $text]
     set result [dict create]
-    foreach slew $cinder::char::clock_slews index [lsort -integer [lsearch -all $cinder::char::clock_slews *]] {
+    set index 0
+    foreach slew $cinder::char::clock_slews {
         set tag [format %.0fps [expr {$slew * 1e3}]]
         foreach kind {rise fall} {
             set label "[string index $kind 0]_$index"
@@ -143,6 +144,7 @@ proc cinder::resimulate::figures {text cell vdd constraints} {
                 dict set result ${kind}_$entry/$tag $figure
             }
         }
+        incr index
     }
     set searches [cinder::char::search_results $text]
     foreach constraint $constraints {
