@@ -64,8 +64,8 @@ build/verilog/%.v: cells/%.v char/verilog.tcl build/lib/cinder_tt_025C_1v80.lib
 d-return: build/lib/cinder_ss_100C_1v60.lib
 	$(TCLSH) char/d_return.tcl -jobs $(JOBS)
 
-# Liberty entries at the smallest load, and the LRFF's hold for D falling at
-# ss_100C_1v60, re-simulated at 2 and 1 ps steps against the Liberty
+# Liberty entries at the smallest load, and the LRFF cells' holds for D
+# falling, re-simulated at 2 and 1 ps steps against the Liberty
 .PHONY: resimulate
 resimulate: $(LIBS)
 	$(TCLSH) char/resimulate.tcl -jobs $(JOBS)

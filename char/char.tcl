@@ -239,13 +239,14 @@ proc cinder::char::leakage_stimulus {slew} {
 # Search trials
 
 # One trial of a search at x (s), as clock and data edges, the measured
-# edge, the value captured and the stop time. Q is loaded with the other
-# value by a capture at 0.5 ns first.
+# edge, the value captured and the stop time, which lies keep (s) after
+# the latest edge of the search where keep is given. Q is loaded with the
+# other value by a capture at 0.5 ns first.
 #   setup: D moves to value x before the edge
 #   hold:  D moves to value 2.7 ns before the edge and back x after it
 #   high:  CLK stays high for x after the edge
 #   low:   CLK stays low for x before the edge
-proc cinder::char::trial {kind value x clock_slew data_slew} {
+proc cinder::char::trial {kind value x clock_slew data_slew {keep ""}} {
     variable phase
     variable settle
     variable searches
@@ -257,7 +258,7 @@ proc cinder::char::trial {kind value x clock_slew data_slew} {
     set upper [lindex [dict get $searches $kind] 1]
     set clock [list [list $first 1 $clock_slew] [list [expr {$first + $phase}] 0 $clock_slew]]
     set edge [expr {$first + 2 * $phase}]
-    set stop [expr {$edge + 1.5e-9}]
+    set stop [expr {$edge + ($keep eq "" ? 1.5e-9 : $keep)}]
     switch -- $kind {
         setup {
             set data [list [list [expr {$edge - $x}] $value $data_slew]]
@@ -267,12 +268,16 @@ proc cinder::char::trial {kind value x clock_slew data_slew} {
                 [list [expr {$edge + $x}] $other $data_slew]]
         }
         high {
+            if {$keep eq ""} {
+                set stop [expr {$edge + $upper + 2.5e-9}]
+            } elseif {$keep < $upper + 1.5e-9} {
+                fail "a CLK-high trial judged [number $keep] s after its edge ends within 1.5 ns of its longest pulse"
+            }
             set data [list [list [expr {$edge - $settle}] $value $data_slew]]
-            set stop [expr {$edge + $upper + 2.5e-9}]
         }
         low {
             set edge [expr {$first + $phase + $x}]
-            set stop [expr {$first + $phase + $upper + 1.5e-9}]
+            set stop [expr {$first + $phase + $upper + ($keep eq "" ? 1.5e-9 : $keep)}]
             set data [list [list [expr {$first + $phase / 2.0}] $value $data_slew]]
         }
         default {fail "no search kind $kind"}
@@ -316,7 +321,7 @@ proc cinder::char::index_of {list value what} {
 # made, and pass set to 1 where Q went from the other value to value with
 # clock-to-Q within push of the reference, held in the variable ref_NAME.
 # Times that depend on x are written as x plus a constant, through $xv.
-proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref {step ""}} {
+proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref {step ""} {keep ""}} {
     variable push
     variable step_limit
     if {$step eq ""} {
@@ -327,8 +332,8 @@ proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref {step ""
     set high [number [expr {0.9 * $vdd}]]
 
     # Each PWL time is a + b x; a and b come from two trials at x = 0 and 1 ns
-    lassign [trial $kind $value 0 $clock_slew $data_slew] clock0 data0 edge0 stop
-    lassign [trial $kind $value 1e-9 $clock_slew $data_slew] clock1 data1 edge1
+    lassign [trial $kind $value 0 $clock_slew $data_slew $keep] clock0 data0 edge0 stop
+    lassign [trial $kind $value 1e-9 $clock_slew $data_slew $keep] clock1 data1 edge1
     set edge_slope [number [expr {($edge1 - $edge0) / 1e-9}]]
 
     # Q is read just before the measured edge
@@ -374,9 +379,10 @@ proc cinder::char::trial_lines {kind value clock_slew data_slew vdd ref {step ""
 # Control code of one bisection: the trial is run at upper first, which
 # must pass, then iterations times between the bounds. Every trial prints
 # a line "trial NAME x qb qe delay reference pass" and the search ends with
-# "search NAME upper lower". A step or a count of iterations given
-# replaces the characteriser's own.
-proc cinder::char::search_lines {name kind value clock_slew data_slew vdd ref {step ""} {count ""}} {
+# "search NAME upper lower". A step, a count of iterations or a time
+# after the edge at which Q is judged, given, replaces the characteriser's
+# own.
+proc cinder::char::search_lines {name kind value clock_slew data_slew vdd ref {step ""} {count ""} {keep ""}} {
     variable searches
     lassign [dict get $searches $kind] lower upper iterations
     if {$count ne ""} {
@@ -386,7 +392,7 @@ proc cinder::char::search_lines {name kind value clock_slew data_slew vdd ref {s
         # the pulse must hold both of its ramps
         set lower [expr {[ramp $clock_slew] + 1e-12}]
     }
-    set trial [trial_lines $kind $value $clock_slew $data_slew $vdd $ref $step]
+    set trial [trial_lines $kind $value $clock_slew $data_slew $vdd $ref $step $keep]
     set lines [list "* search $name" "set upper = [number $upper]" "set lower = [number $lower]"]
     lappend lines "set xv = \$upper" {*}$trial \
         "echo \"trial $name \$xv \$&qb \$&qe \$&delay $ref \$&pass\""

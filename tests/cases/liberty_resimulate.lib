@@ -3,6 +3,19 @@
 library (liberty_resimulate) {
     time_unit : "1ns";
     cell ("cinder_lrff_1b") {
+        pin ("CLK") {
+            direction : input;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint ("scalar") {
+                    values ("0.151");
+                }
+                fall_constraint ("scalar") {
+                    values ("0.952");
+                }
+            }
+        }
         pin ("D") {
             direction : input;
             timing () {

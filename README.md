@@ -55,7 +55,7 @@ The LRFF has five devices more than the published 19. The LRFF design note expla
 | `make lib` | the characterisation, then one Liberty library per corner in build/lib (char/liberty.tcl); lib/ holds committed copies. The ss_100C_1v60 library does not bound the flip-flops below 100 C, where at ss and 1.6 V they need more setup and CLK-low time, so a design that runs colder needs its own margin (characterisation note) |
 | `make verilog` | each flip-flop's model from cells/CELL.v with a specify block from the tt Liberty, in build/verilog (char/verilog.tcl); verilog/ holds committed copies |
 | `make d-return` | each flip-flop's capture of a D that leaves the stored value while CLK is low and returns before the edge, beside a plain capture at the same time: 18 mismatch seeds at ss_100C_1v60 with D back at the published setup, and the nominal ss devices at -40 C and 1.6 V with D back 4 ns before the edge after 30 ns of CLK low (char/d_return.tcl, report in build/d_return) |
-| `make resimulate` | each flip-flop's Liberty delays and transitions at the smallest load, at every CLK transition of the tables and both corners, and the LRFF's hold for D falling at ss_100C_1v60 with 500 ps CLK and D transitions, re-simulated by the trapezoidal rule at 2 and 1 ps steps and compared with the Liberty within 5 % or 2 ps (char/resimulate.tcl, report in build/resimulate) |
+| `make resimulate` | each flip-flop's Liberty delays and transitions at the smallest load, at every CLK transition of the tables and both corners, re-simulated by the trapezoidal rule at 2 and 1 ps steps and compared with the Liberty within 5 % or 2 ps; and the holds for D falling of the LRFF at ss_100C_1v60 with 500 ps CLK and D transitions and of the dual-threshold LRFF at all four transitions and both corners, each run with Q judged 12 ns after the edge at the published hold plus and less the error allowed (char/resimulate.tcl, report in build/resimulate; `-constraints every` runs every setup, hold and CLK width) |
 | `make char-hand` | the plain ngspice run and CLK figures behind the characteriser's hand checks, written to tests/cases/char_hand.txt |
 | `make block` | the demonstration block: OpenROAD places and routes it (block/flow.tcl) into build/block, and Magic streams its GDS (scripts/block_gds.tcl) |
 | `make count` | transistors and clocked transistors of each CDL |
