@@ -40,6 +40,13 @@ namespace eval cinder::char {
     # most this share past its settled value
     variable push 0.1
 
+    # Q is judged this long after the edge of a search trial (s), so that a
+    # capture that is undone while CLK stays high fails. With D falling just
+    # inside its hold, the dual-threshold LRFF at ss_100C_1v60 leaves DB
+    # part-way up at the edge, MN2 drains M, and Q falls back to 0 up to
+    # 3.9 ns after the edge; the later D falls, the later Q is lost.
+    variable keep 12e-9
+
     # Searches as kind -> {lower upper iterations}, in s. Every trial at
     # upper must pass and the bisection keeps the passing side, so setup
     # and hold are bisected to 1.2 ps, within the 2 ps that the Liberty may
@@ -240,8 +247,8 @@ proc cinder::char::leakage_stimulus {slew} {
 
 # One trial of a search at x (s), as clock and data edges, the measured
 # edge, the value captured and the stop time, which lies keep (s) after
-# the latest edge of the search where keep is given. Q is loaded with the
-# other value by a capture at 0.5 ns first.
+# the latest edge of the search. Q is loaded with the other value by a
+# capture at 0.5 ns first.
 #   setup: D moves to value x before the edge
 #   hold:  D moves to value 2.7 ns before the edge and back x after it
 #   high:  CLK stays high for x after the edge
@@ -253,12 +260,15 @@ proc cinder::char::trial {kind value x clock_slew data_slew {keep ""}} {
     if {![dict exists $searches $kind]} {
         fail "no search kind $kind"
     }
+    if {$keep eq ""} {
+        set keep $cinder::char::keep
+    }
     set first 0.5e-9
     set other [expr {!$value}]
     set upper [lindex [dict get $searches $kind] 1]
     set clock [list [list $first 1 $clock_slew] [list [expr {$first + $phase}] 0 $clock_slew]]
     set edge [expr {$first + 2 * $phase}]
-    set stop [expr {$edge + ($keep eq "" ? 1.5e-9 : $keep)}]
+    set stop [expr {$edge + $keep}]
     switch -- $kind {
         setup {
             set data [list [list [expr {$edge - $x}] $value $data_slew]]
@@ -268,16 +278,14 @@ proc cinder::char::trial {kind value x clock_slew data_slew {keep ""}} {
                 [list [expr {$edge + $x}] $other $data_slew]]
         }
         high {
-            if {$keep eq ""} {
-                set stop [expr {$edge + $upper + 2.5e-9}]
-            } elseif {$keep < $upper + 1.5e-9} {
+            if {$keep < $upper + 1.5e-9} {
                 fail "a CLK-high trial judged [number $keep] s after its edge ends within 1.5 ns of its longest pulse"
             }
             set data [list [list [expr {$edge - $settle}] $value $data_slew]]
         }
         low {
             set edge [expr {$first + $phase + $x}]
-            set stop [expr {$first + $phase + $upper + ($keep eq "" ? 1.5e-9 : $keep)}]
+            set stop [expr {$first + $phase + $upper + $keep}]
             set data [list [list [expr {$first + $phase / 2.0}] $value $data_slew]]
         }
         default {fail "no search kind $kind"}

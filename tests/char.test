@@ -67,6 +67,30 @@ tcltest::test char-trial-3 {a CLK-low trial moves the edge, not D} -body {
     format %.3g [expr {($edge - [lindex $clock 1 0]) * 1e9}]
 } -result 0.7
 
+tcltest::test char-trial-5 {a setup or hold trial stops 12 ns after its edge, or keep after it where keep is given} -body {
+    set result {}
+    foreach kind {setup hold} {
+        lassign [cinder::char::trial $kind 1 0.1e-9 50e-12 50e-12] clock data edge stop
+        lappend result [format %.3g [expr {($stop - $edge) * 1e9}]]
+    }
+    lassign [cinder::char::trial hold 1 0.1e-9 50e-12 50e-12 3e-9] clock data edge stop
+    lappend result [format %.3g [expr {($stop - $edge) * 1e9}]]
+} -result {12 12 3}
+
+tcltest::test char-trial-6 {a CLK-low trial stops 12 ns after the edge of its longest phase, a CLK-high one 12 ns after its edge} -body {
+    set upper [lindex [dict get $cinder::char::searches low] 1]
+    lassign [cinder::char::trial low 1 $upper 50e-12 50e-12] clock data edge stop
+    lassign [cinder::char::trial low 1 0.2e-9 50e-12 50e-12] - - - early
+    lassign [cinder::char::trial high 1 0.2e-9 50e-12 50e-12] - - high_edge high_stop
+    list [format %.3g [expr {($stop - $edge) * 1e9}]] [expr {$early == $stop}] [format %.3g [expr {($high_stop - $high_edge) * 1e9}]]
+} -result {12 1 12}
+
+tcltest::test char-trial-7 {a CLK-high trial judged just within 1.5 ns of its longest pulse fails, and at 1.5 ns runs} -body {
+    set upper [lindex [dict get $cinder::char::searches high] 1]
+    list [catch {cinder::char::trial high 1 0.2e-9 50e-12 50e-12 [expr {$upper + 1.49e-9}]} message] $message \
+        [llength [cinder::char::trial high 1 0.2e-9 50e-12 50e-12 [expr {$upper + 1.5e-9}]]]
+} -result {1 {char: a CLK-high trial judged 2.69e-09 s after its edge ends within 1.5 ns of its longest pulse} 4}
+
 tcltest::test char-trial-4 {an unknown search kind fails} -body {
     cinder::char::trial recovery 1 0 50e-12 50e-12
 } -returnCodes error -result {char: no search kind recovery}

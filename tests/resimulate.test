@@ -89,10 +89,12 @@ tcltest::test resimulate-deck-4 {a constraint without a published value fails} -
     cinder::resimulate::deck cinder_lrff_1b "* subckt" {ss_100C_1v60 ss 1.6 100} "gmin=1e-15" 2e-12 [list $resimulate_hold] {}
 } -returnCodes error -result {resimulate: no published value of hold_f_500_500}
 
-tcltest::test resimulate-deck-5 {the characteriser's own searches keep its step and iterations} -body {
+tcltest::test resimulate-deck-5 {the characteriser's own searches keep its step, iterations and 12 ns judgement} -body {
     set lines [cinder::char::search_lines hold_f_3_1 hold 1 0.5e-9 0.5e-9 1.6 {$ref_r_3_0}]
-    list [lsearch -inline -regexp $lines {^repeat}] [llength [lsearch -all -regexp $lines {^\s*tran 1p \S+ 0 1e-10$}]]
-} -result {{repeat 11} 2}
+    set edge [expr {0.5e-9 + 2 * $cinder::char::phase}]
+    list [lsearch -inline -regexp $lines {^repeat}] [llength [lsearch -all -regexp $lines {^\s*tran 1p \S+ 0 1e-10$}]] \
+        [llength [lsearch -all -regexp $lines [format {^\s*tran 1p %s 0 1e-10$} [cinder::char::number [expr {$edge + 12e-9}]]]]]
+} -result {{repeat 11} 2 2}
 
 # Readings
 

@@ -36,7 +36,7 @@ module cinder_lrffdt_1b (
     specify
         (posedge CLK => (Q +: D)) = (0.221, 0.246);
         $setuphold (posedge CLK, posedge D, 0.430, -0.270, notifier);
-        $setuphold (posedge CLK, negedge D, 0.337, -0.064, notifier);
+        $setuphold (posedge CLK, negedge D, 0.337, -0.060, notifier);
         $width (posedge CLK, 0.171, 0, notifier);
         $width (negedge CLK, 0.661, 0, notifier);
     endspecify
