@@ -43,8 +43,9 @@ namespace eval cinder::char {
     # Q is judged this long after the edge of a search trial (s), so that a
     # capture that is undone while CLK stays high fails. With D falling just
     # inside its hold, the dual-threshold LRFF at ss_100C_1v60 leaves DB
-    # part-way up at the edge, MN2 drains M, and Q falls back to 0 up to
-    # 3.9 ns after the edge; the later D falls, the later Q is lost.
+    # part-way up at the edge, MN2 drains M, and Q falls back to 0; the
+    # later D falls, the later Q is lost (3.7 ns after the edge with D
+    # falling 104 ps before it, in the characterisation note).
     variable keep 12e-9
 
     # Searches as kind -> {lower upper iterations}, in s. Every trial at

@@ -8,9 +8,10 @@ covers it, so we can see what is still open.
 
 Findings R1 to R11 come from the first design review, S1 to S3 from the
 second, D1 to D4 from the review of the dense template and T1 to T5 from the
-review of the LRFF repairs and the characterisation rules. T6 and T7 are faults
-that our own benches showed later (``make d-return`` and ``make resimulate``),
-and T8 is a limit of the slow library that trial runs outside ``make`` showed.
+review of the LRFF repairs and the characterisation rules. T6, T7 and T9 are
+faults that our own benches showed later (``make d-return`` and ``make
+resimulate``), and T8 is a limit of the slow library that trial runs outside
+``make`` showed.
 Decks of the second review are in ``doc/review/`` and every command below is
 run from the project root.
 
@@ -358,6 +359,13 @@ run from the project root.
      - medium
      - The characterisation note and the README say so.
      - None, trial runs outside ``make``.
+   * - T9
+     - D falls inside the dual-threshold LRFF's published hold: DB floats
+       part-way up, MN2 drains M, and Q is lost while CLK stays high after
+       the trial passed.
+     - high
+     - Every search trial judges Q 12 ns after its edge.
+     - ``make resimulate``
 
 S1. Short through the M repair
 ------------------------------

@@ -27,7 +27,7 @@ Each state is held for 100 us and its current averaged over the last 10 us. Node
 
 ### Searches
 
-A trial passes when Q went from the other value to the captured one and clock-to-Q is at most 10 % past the settled figure of the table run at the same CLK transition and load. The bisection starts at its upper bound, which must pass, keeps the passing side and must see at least one failing trial. A published setup or hold therefore lies up to one resolution on the safe side of the search's limit, and 1.2 ps keeps it within the 2 ps that the Liberty may be off. The Tcl judges every trial again from the figures that ngspice prints and refuses the session if the two verdicts differ.
+A trial passes when Q went from the other value to the captured one, still holds it 12 ns after the capturing edge, and clock-to-Q is at most 10 % past the settled figure of the table run at the same CLK transition and load. Q is judged that late because a capture can be undone while CLK stays high. When D falls just inside the dual-threshold LRFF's hold, DB is part-way up at the edge. With CLK high and M = 1, MNX holds X at MB, so MP1 can't finish raising DB, and MN1 is off. DB floats, MN2 drains M against MP2, MB rises and the slave is written back to 0. The later D falls, the later Q is lost. In the characteriser's trial at ss_100C_1v60 with 50 ps transitions, Q rises about 220 ps after the edge and falls back 1.53 ns after it with D falling 131.6 ps before the edge, 2.72 ns after it at 108 ps and 3.71 ns after it at 104 ps, and at 100 ps it holds through the 12 ns (trials run outside `make` on the cells of commit 54eba13). The bisection starts at its upper bound, which must pass, keeps the passing side and must see at least one failing trial. A published setup or hold therefore lies up to one resolution on the safe side of the search's limit, and 1.2 ps keeps it within the 2 ps that the Liberty may be off. The Tcl judges every trial again from the figures that ngspice prints and refuses the session if the two verdicts differ.
 
 | Search | Trial | Range (ns) | Steps | Resolution (ps) |
 |---|---|---|---|---|
@@ -40,27 +40,27 @@ Setup and hold run at the smallest load, where a push-out is the largest share o
 
 ## Results
 
-The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` at commit cb54e12, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
+The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` at commit 54eba13, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
 
 | Cell | Corner | Clock-to-Q rise / fall | Setup D rise / fall | Hold D rise / fall | CLK high / low | CLK / D pin | Leakage | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
 | cinder_tgff_1b | tt_025C_1v80 | 307.2 / 310.5 | 83 / 77 | -45 / -7 | 145 / 227 | 3.20 / 2.56 | 1.27 | 140 |
 | cinder_lrff_1b | tt_025C_1v80 | 243.3 / 273.4 | 407 / 257 | -256 / -58 | 198 / 608 | 7.63 / 2.83 | 0.92 | 45 |
-| cinder_lrffdt_1b | tt_025C_1v80 | 220.9 / 246.1 | 430 / 337 | -270 / -64 | 171 / 661 | 7.56 / 2.77 | 0.17 | 45 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 220.9 / 246.1 | 430 / 337 | -270 / -60 | 171 / 661 | 7.56 / 2.77 | 0.17 | 45 |
 | cinder_tgff_1b | ss_100C_1v60 | 451.4 / 447.4 | 145 / 130 | -80 / -2 | 215 / 339 | 3.13 / 2.54 | 7.39 | 140 |
 | cinder_lrff_1b | ss_100C_1v60 | 379.4 / 435.4 | 646 / 389 | -393 / -81 | 328 / 915 | 7.48 / 2.77 | 5.87 | 45 |
-| cinder_lrffdt_1b | ss_100C_1v60 | 337.6 / 392.1 | 733 / 539 | -441 / -132 | 276 / 1065 | 7.43 / 2.69 | 1.21 | 45 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 337.6 / 392.1 | 733 / 539 | -441 / -102 | 276 / 1065 | 7.43 / 2.69 | 1.21 | 45 |
 
 The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 915 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 256 ps before the edge and the LRFF still captures the 0 it held.
 
-In the run at commit cb54e12 each session's analysis took 203 to 234 s on one core, plus the time to read the model library, and the six sessions took 11 min 39 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), and each setup and hold search now runs three trials more.
+In the run at commit 54eba13 each session's analysis took 238 to 329 s on one core, plus the time to read the model library, and the six sessions took 15 min 44 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), each setup and hold search now runs three trials more, and each trial runs 12 ns past its edge.
 
 ## Checks
 
-signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on the build of commit cb54e12 (default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all but one of its 112 items, the dual-threshold cell's hold for D falling at ss below, which is on the pending list.
+signoff's logic, liberty and arcs checks simulate the cells again from the Liberty and the models. In `signoff run signoff/cinder.toml` on the build of commit 54eba13 (default vectors), logic and liberty pass for all three cells at both corners, and arcs passes all 112 of its items.
 
-The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them, but for one. The dual-threshold cell's hold for D falling at ss is published at -131.6 ps, and the re-simulation, which starts from the operating point with CLK low, D high and Q low, finds the cell still failing at -121.4 ps. The hold's cliff moves with the CLK and D history and the search keeps no margin against it, so the figure stays on the pending list.
+The published setup, hold and pulse widths are the passing side of each search, and the arcs check finds the cells working at each of them and disturbed 30 % short of them.
 
-The arcs check samples one grid point of each table. `make resimulate` (char/resimulate.tcl, part of `make test`) re-simulates every delay and transition at the smallest load, where Q's edges are fastest, at each CLK transition of the tables and both corners, and the LRFF's hold for D falling at ss with 500 ps CLK and D transitions. It integrates by the trapezoidal rule at 2 ps steps and again at 1 ps, decides an entry only where halving the step moves it by at most 0.5 ps, and compares the 1 ps figure with the Liberty within 5 % or 2 ps. On the Liberty of commit cb54e12 all 97 entries agree, the largest difference being 0.8 ps (the LRFF's rise transition at 150 ps CLK at ss, 101.1 ps in the table and 100.3 ps in the re-simulation), and halving the step moves no entry by more than 0.1 ps.
+The arcs check samples one grid point of each table. `make resimulate` (char/resimulate.tcl, part of `make test`) re-simulates every delay and transition at the smallest load, where Q's edges are fastest, at each CLK transition of the tables and both corners. It integrates by the trapezoidal rule at 2 ps steps and again at 1 ps, decides an entry only where halving the step moves it by at most 0.5 ps, and compares the 1 ps figure with the Liberty within 5 % or 2 ps. It also runs the LRFF's hold for D falling at ss with 500 ps CLK and D transitions, and the dual-threshold cell's hold for D falling at all four CLK and D transitions at both corners. Each is the characteriser's trial with Q judged 12 ns after the edge, at the published hold plus the error allowed, where the capture must pass, and less it, where it must fail, and a hold is decided only where both steps give the same verdicts. On the Liberty of commit 54eba13 all 105 rows pass. The largest difference of a table entry is 0.8 ps (the LRFF's rise transition at 150 ps CLK at ss, 101.1 ps in the table and 100.3 ps in the re-simulation), halving the step moves no entry by more than 0.1 ps, and every hold passes and fails where it must at both steps. The run took 12 min 27 s under `-jobs 2`. With `-constraints every` the bench runs every setup, hold and CLK width of the three cells in the same way. That run is not part of `make test` and has not been made.
 
 The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the five clocked gates (7.98 fF, figures of commit 4809b1a, against 7.63 fF in the Liberty of commit cb54e12).
