@@ -70,6 +70,14 @@ d-return: build/lib/cinder_ss_100C_1v60.lib
 resimulate: $(LIBS)
 	$(TCLSH) char/resimulate.tcl -jobs $(JOBS)
 
+# Clock-to-Q balance of the LRFF cells at the corners of their two balance
+# rows, on the netlists that make extract wrote: a corner that misses its
+# row fails unless signoff/pending lists it (study:recheck:CELL/CORNER)
+.PHONY: balance
+balance:
+	$(TCLSH) sizing/recheck.tcl -cell cinder_lrff_1b -report build/recheck/cinder_lrff_1b.md
+	$(TCLSH) sizing/recheck.tcl -cell cinder_lrffdt_1b -report build/recheck/cinder_lrffdt_1b.md
+
 # The demonstration block: OpenROAD places and routes it, Magic streams its GDS
 BLOCK := build/block/cinder_demo
 block: $(BLOCK).gds
@@ -102,6 +110,7 @@ test: unit
 	$(MAKE) -j$(JOBS) lib verilog
 	$(MAKE) d-return
 	$(MAKE) resimulate
+	$(MAKE) balance
 	$(MAKE) block count
 	$(MAKE) signoff
 

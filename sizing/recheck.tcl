@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here sweep.tcl]
+source [file join $root char char.tcl]
 
 namespace eval cinder::recheck {
     # doubled phases must move every edge by less than this, in %
@@ -163,19 +164,24 @@ proc cinder::recheck::report {path cell rows options} {
 
 proc cinder::recheck::main {arguments} {
     global root env
-    set usage "usage: recheck.tcl ?-cell NAME?"
+    set usage "usage: recheck.tcl ?-cell NAME? ?-report FILE?"
     set cell cinder_tgff_1b
+    set path ""
     if {[llength $arguments] % 2} {
         error $usage
     }
     foreach {key value} $arguments {
         switch -- $key {
             -cell {set cell $value}
+            -report {set path $value}
             default {error $usage}
         }
     }
     cinder::sweep::select $cell
-    set path [report_path $cell]
+    if {$path eq ""} {
+        set path [report_path $cell]
+    }
+    file mkdir [file dirname $path]
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -220,6 +226,41 @@ proc cinder::recheck::main {arguments} {
     }]
     lassign [report $path $cell $rows $options] met moved
     require_settled $moved
+    set listed [cinder::char::listed [file join $root signoff pending] recheck]
+    if {[cinder::char::print_rows [verdicts $cell $rows $listed]]} {
+        error "a corner misses its balance row that signoff/pending does not list"
+    }
+}
+
+# One row per corner of each balance row, as {cell corner row verdict
+# figure}: pass within the row's limit, known where the corner misses and
+# signoff/pending lists it as study:recheck:CELL/CORNER, fail otherwise.
+# rows is report's list of dicts with name, max and edges.
+proc cinder::recheck::verdicts {cell rows listed} {
+    set result {}
+    foreach row $rows {
+        set limit [dict get $row max]
+        dict for {corner edges} [dict get $row edges] {
+            set imbalance [dict get $edges imbalance]
+            foreach number [list $imbalance [dict get $edges rise] [dict get $edges fall]] {
+                if {![string is double -strict $number] || [string match -nocase *n* $number]} {
+                    error "$cell at $corner: '$number' is not a number"
+                }
+            }
+            set figure [format "rise %.1f ps, fall %.1f ps, imbalance %.2f %% against %s %%" \
+                [expr {[dict get $edges rise] * 1e12}] [expr {[dict get $edges fall] * 1e12}] $imbalance $limit]
+            set known [expr {"$cell/$corner" in $listed}]
+            if {[cinder::sizing::meets [format %.2f $imbalance] $limit]} {
+                if {$known} {
+                    append figure "; listed in signoff/pending but within"
+                }
+                lappend result [list $cell $corner [dict get $row name] pass $figure]
+            } else {
+                lappend result [list $cell $corner [dict get $row name] [expr {$known ? "known" : "fail"}] $figure]
+            }
+        }
+    }
+    return $result
 }
 
 # Stops the run when doubling the phases moved any edge, each given as {corner edge shift}

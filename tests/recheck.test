@@ -27,7 +27,7 @@ tcltest::test recheck-netlist-5 {a netlist of another cell is refused} -body {
 
 tcltest::test recheck-main-1 {a lone option is refused} -body {
     cinder::recheck::main {-cell}
-} -returnCodes error -result {usage: recheck.tcl ?-cell NAME?}
+} -returnCodes error -result {usage: recheck.tcl ?-cell NAME? ?-report FILE?}
 
 tcltest::test recheck-main-2 {a cell with no sweep settings is refused} -body {
     cinder::recheck::main {-cell nokit_cell}
@@ -145,3 +145,35 @@ tcltest::test recheck-report-3 {the recheck stops with an error when an edge mov
 tcltest::test recheck-report-4 {no moved edge lets the recheck finish} -body {
     cinder::recheck::require_settled {}
 } -result {}
+
+# Verdicts
+
+proc recheck_rows {first second} {
+    return [list [dict create name cinder_lrff_1b_imbalance max 5 edges [dict create \
+        ff_n40C_1v95 [dict create rise 100e-12 fall 105e-12 imbalance $first] \
+        tt_n40C_1v80 [dict create rise 100e-12 fall 110e-12 imbalance $second]]] \
+        [dict create name cinder_lrff_1b_imbalance_skewed max 20 edges [dict create \
+        fs_025C_1v80 [dict create rise 100e-12 fall 120e-12 imbalance 18.65]]]]
+}
+
+tcltest::test recheck-verdict-1 {a corner just within its limit passes and just past it fails, in either order} -body {
+    set result {}
+    foreach {first second} {5.004 5.006 5.006 5.004} {
+        lappend result [lmap row [cinder::recheck::verdicts cinder_lrff_1b [recheck_rows $first $second] {}] {lindex $row 3}]
+    }
+    set result
+} -result {{pass fail pass} {fail pass pass}}
+
+tcltest::test recheck-verdict-2 {a listed miss is known, a listed pass says so, and each row keeps its own limit} -body {
+    set rows [cinder::recheck::verdicts cinder_lrff_1b [recheck_rows 4.0 9.54] \
+        {cinder_lrff_1b/tt_n40C_1v80 cinder_lrff_1b/ff_n40C_1v95}]
+    lmap row $rows {lrange $row 1 end}
+} -result {{ff_n40C_1v95 cinder_lrff_1b_imbalance pass {rise 100.0 ps, fall 105.0 ps, imbalance 4.00 % against 5 %; listed in signoff/pending but within}} {tt_n40C_1v80 cinder_lrff_1b_imbalance known {rise 100.0 ps, fall 110.0 ps, imbalance 9.54 % against 5 %}} {fs_025C_1v80 cinder_lrff_1b_imbalance_skewed pass {rise 100.0 ps, fall 120.0 ps, imbalance 18.65 % against 20 %}}}
+
+tcltest::test recheck-verdict-3 {another cell's listed corner does not make a miss known} -body {
+    lmap row [cinder::recheck::verdicts cinder_lrffdt_1b [recheck_rows 9.0 4.0] {cinder_lrff_1b/ff_n40C_1v95}] {lindex $row 3}
+} -result {fail pass pass}
+
+tcltest::test recheck-verdict-4 {a garbled imbalance fails} -body {
+    cinder::recheck::verdicts cinder_lrff_1b [recheck_rows abc 4.0] {}
+} -returnCodes error -result {cinder_lrff_1b at ff_n40C_1v95: 'abc' is not a number}

@@ -11,7 +11,7 @@ On a fresh Debian machine with the chip tools and the sky130A kit under `PDK_ROO
     scripts/setup.sh && make    # install what is missing, then build every view, the extracted netlists, Liberty, Verilog and the routed block
     .ci/run                     # install what is missing, then run the tests and the whole sign-off
 
-scripts/setup.sh installs the Debian packages that the build calls directly (tcl and make) where they are missing. It runs apt-get through sudo only when it is not run as root, so it also works on a machine that has no sudo. `make test` is the test command that CI runs. It runs the unit tests, rebuilds every cell from source, extracts them, characterises the flip-flops and writes their Liberty and Verilog, runs `make d-return` and `make resimulate`, places and routes the demonstration block and runs `signoff run signoff/cinder.toml` whole.
+scripts/setup.sh installs the Debian packages that the build calls directly (tcl and make) where they are missing. It runs apt-get through sudo only when it is not run as root, so it also works on a machine that has no sudo. `make test` is the test command that CI runs. It runs the unit tests, rebuilds every cell from source, extracts them, characterises the flip-flops and writes their Liberty and Verilog, runs `make d-return`, `make resimulate` and `make balance`, places and routes the demonstration block and runs `signoff run signoff/cinder.toml` whole.
 
 The project needs the sign-off command `signoff`, installed on the machine (read `signoff help`). It judges DRC, abutment, LVS, parasitics, LEF, originality, the routed block, the models and the specification rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in signoff/pending, which CI prints, and no release is cut while that list holds a row.
 
@@ -56,11 +56,12 @@ The LRFF has five devices more than the published 19. The LRFF design note expla
 | `make verilog` | each flip-flop's model from cells/CELL.v with a specify block from the tt Liberty, in build/verilog (char/verilog.tcl); verilog/ holds committed copies |
 | `make d-return` | each flip-flop's capture of a D that leaves the stored value while CLK is low and returns before the edge, beside a plain capture at the same time: 18 mismatch seeds at ss_100C_1v60 with D back at the published setup, and the nominal ss devices at -40 C and 1.6 V with D back 4 ns before the edge after 30 ns of CLK low (char/d_return.tcl, report in build/d_return) |
 | `make resimulate` | each flip-flop's Liberty delays and transitions at the smallest load, at every CLK transition of the tables and both corners, re-simulated by the trapezoidal rule at 2 and 1 ps steps and compared with the Liberty within 5 % or 2 ps; and the holds for D falling of the LRFF at ss_100C_1v60 with 500 ps CLK and D transitions and of the dual-threshold LRFF at all four transitions and both corners, each run with Q judged 12 ns after the edge at the published hold plus and less the error allowed (char/resimulate.tcl, report in build/resimulate; `-constraints every` runs every setup, hold and CLK width) |
+| `make balance` | the recheck of both LRFF cells, reports in build/recheck: a corner of either balance row that misses its limit fails unless signoff/pending lists it as study:recheck:CELL/CORNER (sizing/recheck.tcl) |
 | `make char-hand` | the plain ngspice run and CLK figures behind the characteriser's hand checks, written to tests/cases/char_hand.txt |
 | `make block` | the demonstration block: OpenROAD places and routes it (block/flow.tcl) into build/block, and Magic streams its GDS (scripts/block_gds.tcl) |
 | `make count` | transistors and clocked transistors of each CDL |
 | `make unit` | the tcltest unit tests (tests/all.tcl) |
-| `make test` | unit tests, a clean rebuild, extraction, characterisation, Liberty and Verilog, `make d-return`, `make resimulate`, the routed block and the whole sign-off run |
+| `make test` | unit tests, a clean rebuild, extraction, characterisation, Liberty and Verilog, `make d-return`, `make resimulate`, `make balance`, the routed block and the whole sign-off run |
 | `make sizing` | the sizing sweep of a drawn cell (CELL, the TGFF by default) on its extracted netlist at the five corners of the 5 % balance row, after settled CLK phases of 3 ns; for the LRFF cells also within today's CLK charge and least CLK-low width at ss, given as CLOCK_LOW in ps (slow, not part of test) |
 | `make recheck` | the drawn cell's clock-to-Q balance at the corners of both balance rows after settled CLK phases, with the shift when the phases are doubled, written to doc/tgff_recheck.md for the TGFF, doc/lrff_recheck.md for the LRFF (`CELL=cinder_lrff_1b`) and doc/lrffdt_recheck.md for the dual-threshold LRFF (`CELL=cinder_lrffdt_1b`) |
 | `make clock-charge` | the CLK charge per rising edge over VDD of the drawn cell, and of an older extracted netlist given as OLD, in one ngspice run |
