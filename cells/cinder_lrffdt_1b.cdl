@@ -8,7 +8,7 @@ MN1 DB D VGND VGND nfet_01v8 W=0.42 L=0.15
 * master
 MP2 M DB Y VPWR pfet_01v8_hvt W=1.26 L=0.15
 MN2 M DB VGND VGND nfet_01v8 W=0.42 L=0.15
-MP6 MB M VPWR VPWR pfet_01v8_hvt W=0.84 L=0.15
+MP6 MB M VPWR VPWR pfet_01v8_hvt W=0.49 L=0.15
 MN6 MB M VGND VGND nfet_01v8 W=0.42 L=0.15
 
 * M held low while CLK is high, through a footer of its own
@@ -23,7 +23,7 @@ MP5 X CLK Y VPWR pfet_01v8_hvt W=0.70 L=0.15
 * hold and write: MNY and MN9 each have a clocked footer of their own, so that
 * no path joins Y to S while CLK is low
 MNX X CLK MB VGND nfet_01v8 W=0.42 L=0.15
-MNY Y MB F VGND nfet_01v8_lvt W=0.42 L=0.15
+MNY Y MB F VGND nfet_01v8_lvt W=0.70 L=0.15
 MNF F CLK VGND VGND nfet_01v8_lvt W=0.42 L=0.15
 MN9 S M F9 VGND nfet_01v8_lvt W=0.42 L=0.15
 MNF9 F9 CLK VGND VGND nfet_01v8_lvt W=0.42 L=0.15

@@ -55,7 +55,7 @@ proc cinder::lrff_floorplan {fingers} {
     # MPS.1, so MNF9 takes CLK from a second met2 wire above the band. It
     # rises at MNF, left of Y's met2, and comes down past the end of Y's
     # met2 to MNF9's low contact. M then reaches MP3.2's high contact on met1
-    # from a via at x = 9.06, right of that drop, and S leaves met1 for met2
+    # from a via at x = 9.115, right of that drop, and S leaves met1 for met2
     # at the same x.
     set low 1.12
     set high [dict get [cinder::rules::load] clk_track]
@@ -70,16 +70,16 @@ proc cinder::lrff_floorplan {fingers} {
         [list MB 0.85 [list [list MNM $low] {MNY 1.515}] m2] \
         {MB 1.515 {MNY link}} \
         [list Y $low {link MPS.2 MNW}] \
-        [list Y 2.27 [list {link 2.55 4.3} [list MPS.1 $high]] m2] \
-        [list M 0.51 [list link {MP3.1 1.865} [list MN9 $low] [list via $high 9.06]] m2] \
-        [list M $high {MP3.2 point=9.06}] \
+        [list Y 2.27 [list {link 2.55 4.45} [list MPS.1 $high]] m2] \
+        [list M 0.51 [list link {MP3.1 1.865} [list MN9 $low] [list via $high 9.115]] m2] \
+        [list M $high {MP3.2 point=9.115}] \
         {QK 1.48 {MN7 link}} \
-        {S 2.55 {link point=9.06}} \
-        [list S 2.55 [list {via 2.55 9.06} [list MN12 $high]] m2]]
+        {S 2.55 {link point=9.115}} \
+        [list S 2.55 [list {via 2.55 9.115} [list MN12 $high]] m2]]
 
     # Contacts held off their wire's height: a split gate's two contacts keep
     # poly.2 between their pads and li.3 to the columns beside them
-    dict set spec contacts [subst {MNG 1.835 MNM 1.145 $mp2 1.685 MP3.1 1.785 MPS.1 1.795 MNF9 1.145 MNF 1.835 MNY 1.295 MNW 1.145 MN9 1.145}]
+    dict set spec contacts [subst {MNG 1.835 MNM 1.145 $mp2 1.685 MP3.1 1.785 MPS.1 1.795 MNF9 1.145 MNF 1.835 MNY 1.60 MNW 1.145 MN9 1.145}]
 
     dict set spec fingers $fingers
 

@@ -51,25 +51,27 @@ dict set cinder::sweep::cells cinder_tgff_1b {
 dict set cinder::sweep::cells cinder_lrff_1b {
     name LRFF
     skewed cinder_lrff_1b_imbalance_skewed
-    swept {MPS wps MP3 wp3 MN12 wn12 MP5 wp5 MP2 wp2}
+    swept {MPS wps MP3 wp3 MN12 wn12 MP5 wp5 MP2 wp2 MNY wny MP6 wp6}
     roles {
         MPS "slave pull-up, S high from X for a 0"
         MP3 "X pull-up, feeds MPS and M's pull-up chain"
         MN12 "output inverter, pull-down"
         MP5 "clocked pull-up from X to Y, M's pull-up chain"
         MP2 "master pull-up from Y to M"
+        MNY "Y pull-down for a 0, on its clocked footer MNF"
+        MP6 "MB pull-up, the master inverter's pfet"
     }
     coarse {nfet 0.21 pfet 0.42}
     refinements {0.10 0.21 5p 0.05 0.10 5p 0.02 0.05 5p 0.01 0.02 5p 0.01 0.01 5p}
     extracted {
-        axes {MPS {0.84 1.05 1.26} MP3 {0.84 1.05 1.26} MN12 {0.70 0.84} MP5 {0.63 0.84} MP2 {0.84 1.26}}
-        refined {MPS MP3 MN12}
-        refinements {0.05 0.10 5p 0.02 0.04 5p}
+        axes {MPS {1.26} MP3 {1.26} MN12 {0.84} MP5 {0.63} MP2 {0.84} MNY {0.42 0.63 0.84} MP6 {0.42 0.84}}
+        refined {MNY MP6}
+        refinements {}
         chunk 2
         limits {corner ss_100C_1v60 candidates 12}
     }
-    design {The LRFF's two clock-to-Q edges take different paths. A captured 1 pulls S low through MN9 and its clocked footer MNF9, and Q then rises through MP9. A captured 0 pulls Y low through MNY and its footer MNF, Y turns on MPS, MPS pulls S high from X (held at VPWR through MP3), and Q then falls through MN12. The fall has one more stage and two pfets in series (MP3 and MPS), and on the extracted cell it is the slower edge at every corner, so we sweep the fall path (MPS, MP3 and MN12). MN9 and MP9 on the rise path already sit at the least width. After CLK falls, M charges through MP3, MP5 and MP2 in series, which sets the LRFF's CLK-low width at the slow corner, so we also sweep MP5 and MP2. MP5 is clocked, and its width adds to the CLK charge. Every other device keeps its size in the CDL.}
-    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the five widths turned into parameters. A swept device keeps its wiring and its diffusion areas scale with its width, which is how the layout script grows a device. The first pass spans all five devices on a coarse grid, and the refinements move the fall path only, with MP5 and MP2 held at the first pass's pick. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck`.}
+    design {The LRFF's two clock-to-Q edges take different paths. A captured 1 pulls S low through MN9 and its clocked footer MNF9, and Q then rises through MP9. A captured 0 pulls Y low through MNY and its clocked footer MNF, Y turns on MPS, MPS pulls S high from X (held at VPWR through MP3), and Q then falls through MN12. The fall has one more stage and two pfets in series (MP3 and MPS), and on the extracted cell it is the slower edge at every corner. MN9, MNF9 and MP9 on the rise path sit at the least width, and MPS, MP3 and MN12 at the largest that the cell height allows, so we sweep MNY, which drains Y's load (MPS's gate among it) and is not clocked. MNF, in series with it, is clocked and would add to the CLK charge. After CLK falls, M charges through MP3, MP5 and MP2 in series, which sets the LRFF's CLK-low width at the slow corner. MNY's gate loads MB, so after a short CLK low, while M is still rising and MB still falling, a wider MNY turns on against the capture of a 1. We therefore also sweep MP6, the master inverter's pfet: a narrower one lowers the inverter's switching point, so that MB falls sooner as M rises, and loads M less. Every other device keeps its size in the CDL.}
+    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the seven widths turned into parameters. A swept device keeps its wiring and its diffusion areas scale with its width, which is how the layout script grows a device. MPS, MP3, MN12, MP5 and MP2 are held at the widths of the drawing, where the sweep of an earlier drawing put them, and the pass moves MNY and MP6. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck`.}
     schematic_note {This is a schematic result, and the recheck on the extracted netlist has not been run yet.}
 }
 
@@ -77,25 +79,27 @@ dict set cinder::sweep::cells cinder_lrff_1b {
 dict set cinder::sweep::cells cinder_lrffdt_1b {
     name {Dual-threshold LRFF}
     skewed cinder_lrffdt_1b_imbalance_skewed
-    swept {MPS wps MP3 wp3 MN12 wn12 MP5 wp5 MP2 wp2}
+    swept {MPS wps MP3 wp3 MN12 wn12 MP5 wp5 MP2 wp2 MNY wny MP6 wp6}
     roles {
         MPS "slave pull-up, S high from X for a 0"
         MP3 "X pull-up, feeds MPS and M's pull-up chain"
         MN12 "output inverter, pull-down (LVT)"
         MP5 "clocked pull-up from X to Y, M's pull-up chain (HVT)"
         MP2 "master pull-up from Y to M (HVT)"
+        MNY "Y pull-down for a 0, on its clocked footer MNF (LVT)"
+        MP6 "MB pull-up, the master inverter's pfet (HVT)"
     }
     coarse {nfet 0.21 pfet 0.42}
     refinements {0.10 0.21 5p 0.05 0.10 5p}
     extracted {
-        axes {MPS {0.84 1.05 1.26} MP3 {0.84 1.05 1.26} MN12 {0.84} MP5 {0.70 0.77 0.84} MP2 {0.84 1.26}}
-        refined {MPS MP3 MN12}
-        refinements {0.05 0.10 5p}
+        axes {MPS {1.05} MP3 {1.26} MN12 {0.84} MP5 {0.70} MP2 {1.26} MNY {0.70 0.77 0.84} MP6 {0.49 0.56 0.63}}
+        refined {MNY MP6}
+        refinements {}
         chunk 2
         limits {corner ss_100C_1v60 candidates 24}
     }
-    design {The dual-threshold LRFF has the LRFF's netlist with its fast nfets in LVT and its slow pfets in HVT, so its edges take the LRFF's paths at other strengths. We sweep the same five devices as for the LRFF (MPS, MP3 and MN12 on the fall path, MP5 and MP2 in M's pull-up chain) with widths of its own, on the LRFF's floorplan. MP5 and MP2 are HVT, so M charges more slowly than in the LRFF and its CLK-low width at the slow corner is longer. Every other device keeps its size in the CDL.}
-    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the five widths turned into parameters, as for the LRFF. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck CELL=cinder_lrffdt_1b`.}
+    design {The dual-threshold LRFF has the LRFF's netlist with its fast nfets in LVT and its slow pfets in HVT, so its edges take the LRFF's paths at other strengths. As for the LRFF, we sweep MNY, the Y pull-down of a captured 0 that is not clocked, and MP6, the master inverter's pfet, on the LRFF's floorplan. MPS, MP3, MN12, MP5 and MP2 keep the widths of their own that the sweep of an earlier drawing gave them. MP5 and MP2 are HVT, so M charges more slowly than in the LRFF and its CLK-low width at the slow corner is longer. Every other device keeps its size in the CDL.}
+    extracted_note {The sweep runs on the netlist that `signoff extract` writes from the layout (parasitics = "rc"), with the seven widths turned into parameters, as for the LRFF, and the pass moves MNY and MP6. The pick is then limited by the CLK charge and the CLK-low width of the drawing the sweep started from, as the last section says. The chosen sizes were then drawn, extracted again and checked with `make recheck CELL=cinder_lrffdt_1b`.}
     schematic_note {This is a schematic result, and the recheck on the extracted netlist has not been run yet.}
 }
 

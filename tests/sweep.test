@@ -25,19 +25,19 @@ tcltest::test sweep-select-1 {the TGFF is the cell when nothing else is chosen} 
 
 tcltest::test sweep-select-2 {the LRFF's swept devices and their ranges by kind} -setup sweep_lrff -body {
     list [dict keys $cinder::sweep::swept] $cinder::sweep::range
-} -cleanup sweep_tgff -result {{MPS MP3 MN12 MP5 MP2} {MPS {0.42 1.26} MP3 {0.42 1.26} MN12 {0.42 0.84} MP5 {0.42 1.26} MP2 {0.42 1.26}}}
+} -cleanup sweep_tgff -result {{MPS MP3 MN12 MP5 MP2 MNY MP6} {MPS {0.42 1.26} MP3 {0.42 1.26} MN12 {0.42 0.84} MP5 {0.42 1.26} MP2 {0.42 1.26} MNY {0.42 0.84} MP6 {0.42 1.26}}}
 
 tcltest::test sweep-select-3 {devices by kind keep the sweep order} -setup sweep_lrff -body {
     list [cinder::sweep::of_kind nfet] [cinder::sweep::of_kind pfet]
-} -cleanup sweep_tgff -result {MN12 {MPS MP3 MP5 MP2}}
+} -cleanup sweep_tgff -result {{MN12 MNY} {MPS MP3 MP5 MP2 MP6}}
 
 tcltest::test sweep-select-4 {a cell with no settings is an error} -body {
     cinder::sweep::select nokit_dff_1b
 } -returnCodes error -match glob -result {no sweep settings for cell nokit_dff_1b*}
 
-tcltest::test sweep-select-5 {the keeper inverter, the rise path and the master but its pull-up are never swept} -setup sweep_lrff -body {
-    lmap device {MNM MNG MPK MNK MP1 MN1 MN2 MP6 MN6 MN9 MP9 MNY MNF} {dict exists $cinder::sweep::swept $device}
-} -cleanup sweep_tgff -result {0 0 0 0 0 0 0 0 0 0 0 0 0}
+tcltest::test sweep-select-5 {the keeper inverter, the rise path, the clocked footers and the master but its pull-ups are never swept, and MNY and MP6 are} -setup sweep_lrff -body {
+    lmap device {MNM MNG MPK MNK MP1 MN1 MN2 MN6 MN9 MP9 MNF MNF9 MNY MP6} {dict exists $cinder::sweep::swept $device}
+} -cleanup sweep_tgff -result {0 0 0 0 0 0 0 0 0 0 0 0 1 1}
 
 # CDL
 
@@ -78,10 +78,10 @@ tcltest::test sweep-axis-3 {a refinement is clipped to the pfet range} -setup sw
     cinder::sweep::around MP3 1.22 0.05 0.05
 } -cleanup sweep_tgff -result {1.17 1.22}
 
-tcltest::test sweep-axis-4 {every combination of five axes} -setup sweep_lrff -body {
-    set points [cinder::sweep::points {MPS {0.84 1.26} MP3 {0.84 1.05 1.26} MN12 {0.84} MP5 {0.63 0.84} MP2 {0.84}}]
+tcltest::test sweep-axis-4 {every combination of seven axes} -setup sweep_lrff -body {
+    set points [cinder::sweep::points {MPS {0.84 1.26} MP3 {0.84 1.05 1.26} MN12 {0.84} MP5 {0.63 0.84} MP2 {0.84} MNY {0.42 0.84} MP6 {0.42}}]
     list [llength $points] [cinder::sweep::label [lindex $points end]]
-} -cleanup sweep_tgff -result {12 {MPS=1.26 MP3=1.26 MN12=0.84 MP5=0.84 MP2=0.84}}
+} -cleanup sweep_tgff -result {24 {MPS=1.26 MP3=1.26 MN12=0.84 MP5=0.84 MP2=0.84 MNY=0.84 MP6=0.42}}
 
 tcltest::test sweep-axis-5 {a swept device without an axis is an error} -setup sweep_lrff -body {
     cinder::sweep::points {MN9 {0.42} MP9 {0.42} MPS {1.26} MN12 {0.84}}
@@ -89,15 +89,16 @@ tcltest::test sweep-axis-5 {a swept device without an axis is an error} -setup s
 
 # Deck
 
-tcltest::test sweep-deck-1 {the LRFF deck names the cell and takes its five widths} -setup sweep_lrff -body {
+tcltest::test sweep-deck-1 {the LRFF deck names the cell and takes its seven widths} -setup sweep_lrff -body {
     set env(PDK_ROOT) /opt/pdk
-    set text [cinder::sweep::deck {tt_025C_1v80 tt 1.8 25} {{MPS 1.26 MP3 1.2 MN12 0.8 MP5 0.63 MP2 1.05}} "gmin=1e-15" 5p]
+    set text [cinder::sweep::deck {tt_025C_1v80 tt 1.8 25} {{MPS 1.26 MP3 1.2 MN12 0.8 MP5 0.63 MP2 1.05 MNY 0.63 MP6 0.42}} "gmin=1e-15" 5p]
     list [regexp -line {^\* cinder_lrff_1b clock-to-Q edges, tt_025C_1v80, 1 sizing points$} $text] \
-        [regexp -line {^\.subckt cinder_lrff_1b_sized D CLK Q VPWR VGND wps=1 wp3=1 wn12=1 wp5=1 wp2=1$} $text] \
+        [regexp -line {^\.subckt cinder_lrff_1b_sized D CLK Q VPWR VGND wps=1 wp3=1 wn12=1 wp5=1 wp2=1 wny=1 wp6=1$} $text] \
         [regexp -line {^XMPS S Y X VPWR sky130_fd_pr__pfet_01v8 W=\{wps\} L=0\.15$} $text] \
-        [regexp -line {^XMNY Y MB F VGND sky130_fd_pr__nfet_01v8 W=0\.42 L=0\.15$} $text] \
-        [regexp -line {^X0 d clk q0 vpwr 0 cinder_lrff_1b_sized wps=1.26 wp3=1.2 wn12=0.8 wp5=0.63 wp2=1.05$} $text]
-} -cleanup sweep_tgff -result {1 1 1 1 1}
+        [regexp -line {^XMNY Y MB F VGND sky130_fd_pr__nfet_01v8 W=\{wny\} L=0\.15$} $text] \
+        [regexp -line {^XMNF F CLK VGND VGND sky130_fd_pr__nfet_01v8 W=0\.42 L=0\.15$} $text] \
+        [regexp -line {^X0 d clk q0 vpwr 0 cinder_lrff_1b_sized wps=1.26 wp3=1.2 wn12=0.8 wp5=0.63 wp2=1.05 wny=0.63 wp6=0.42$} $text]
+} -cleanup sweep_tgff -result {1 1 1 1 1 1}
 
 # Edges of a pass
 
@@ -185,13 +186,13 @@ proc sweep_report {skewed_first} {
     set folder [file join $sweep_root build tests sweep]
     file mkdir $folder
     set path [file join $folder lrff_sizing.md]
-    set point {MPS 1.26 MP3 1.26 MN12 0.80 MP5 0.42 MP2 0.84}
+    set point {MPS 1.26 MP3 1.26 MN12 0.80 MP5 0.42 MP2 0.84 MNY 0.63 MP6 0.84}
     set edges {tt_025C_1v80 {1.50e-10 1.45e-10 3.39} ss_100C_1v60 {2.20e-10 2.08e-10 5.61}}
     set skewed [expr {$skewed_first ? {sf_025C_1v80 {1.6e-10 1.3e-10 20.69} fs_025C_1v80 {1.5e-10 1.4e-10 6.90}} \
         : {fs_025C_1v80 {1.5e-10 1.4e-10 6.90} sf_025C_1v80 {1.6e-10 1.3e-10 20.69}}}]
     set rows [list [dict create name cinder_lrff_1b_imbalance max 5 edges $edges] \
         [dict create name cinder_lrff_1b_imbalance_skewed max 20 edges $skewed]]
-    set grids {{coarse "0.42, 0.63, 0.84" "0.42, 0.84, 1.26" 243 10 {MPS=1.26 MP3=1.26 MN12=0.84 MP5=0.42 MP2=0.84} 6.00}}
+    set grids {{coarse "0.42, 0.63, 0.84" "0.42, 0.84, 1.26" 243 10 {MPS=1.26 MP3=1.26 MN12=0.84 MP5=0.42 MP2=0.84 MNY=0.63 MP6=0.84} 6.00}}
     set all [cinder::sweep::report $path $point $edges $rows $grids {tclsh sizing/sweep.tcl -cell cinder_lrff_1b} "gmin=1e-15"]
     set channel [open $path r]
     set text [read $channel]
@@ -209,7 +210,7 @@ tcltest::test sweep-report-2 {skewed corners get their own rows and limit} -setu
     lassign [sweep_report 1] all text
     list [regexp -line {^\| cinder_lrff_1b_imbalance_skewed \| sf_025C_1v80 \| 160\.0 \| 130\.0 \| 20\.69 \| 20 \| no \|$} $text] \
         [regexp -line {^\| cinder_lrff_1b_imbalance \| tt_025C_1v80 \| 150\.0 \| 145\.0 \| 3\.39 \| 5 \| yes \|$} $text] \
-        [regexp -line {^\| Pass \| MN12 \(um\) \| MPS, MP3, MP5, MP2 \(um\) \|} $text]
+        [regexp -line {^\| Pass \| MN12, MNY \(um\) \| MPS, MP3, MP5, MP2, MP6 \(um\) \|} $text]
 } -cleanup sweep_tgff -result {1 1 1}
 
 tcltest::test sweep-report-3 {worst skewed corner, larger first and second} -setup sweep_lrff -body {
@@ -332,7 +333,7 @@ tcltest::test sweep-dt-1 {the dual-threshold LRFF sweeps the LRFF's devices, wit
         lappend keys [dict keys [cinder::sweep::cdl_widths [file join $sweep_root cells $cell.cdl]]]
     }
     list [expr {[lindex $keys 0] eq [lindex $keys 1]}] [lindex $keys 1]
-} -cleanup sweep_tgff -result {1 {MPS MP3 MN12 MP5 MP2}}
+} -cleanup sweep_tgff -result {1 {MPS MP3 MN12 MP5 MP2 MNY MP6}}
 
 tcltest::test sweep-dt-2 {the dual-threshold LRFF's extracted sweep also needs today's CLK-low width} -body {
     cinder::sweep::main {-cell cinder_lrffdt_1b -extracted build/extracted/cinder_lrffdt_1b.spice}
