@@ -8,10 +8,10 @@ covers it, so we can see what is still open.
 
 Findings R1 to R11 come from the first design review, S1 to S3 from the
 second, D1 to D4 from the review of the dense template and T1 to T5 from the
-review of the LRFF repairs and the characterisation rules. T6, T7 and T9 are
-faults that our own benches showed later (``make d-return`` and ``make
-resimulate``), and T8 is a limit of the slow library that trial runs outside
-``make`` showed.
+review of the LRFF repairs and the characterisation rules. T6, T7, T9 and T10
+are faults that our own benches showed later (``make d-return``, ``make
+resimulate`` and ``make recheck``), and T8 is a limit of the slow library that
+trial runs outside ``make`` showed.
 Decks of the second review are in ``doc/review/`` and every command below is
 run from the project root.
 
@@ -60,15 +60,17 @@ run from the project root.
        tt_125C_1v80 and 21.51 % at fs_025C_1v80 (LRFF balance on the drawn
        cell, commit 1353786). The sweep on its extracted netlist (the LRFF
        sizing report names its command) picked widths at 6.33 % worst, and
-       the dual-threshold cell's sweep picked widths at 2.81 % worst. Both
-       cells are drawn at those widths, with MP3 and MPS in fingers and
-       MN9's own footer (T6), and ``make recheck`` on them reads 13.75 %
-       worst for the LRFF and 14.98 % for the dual-threshold cell (both
-       ss_100C_1v60), with both skewed rows within 20 % (LRFF and
-       dual-threshold LRFF balance on the drawn cell, commit 88eecfd). The
-       rows stay on the pending list; a second sweep on the redrawn
-       netlists is not run. The edges bench under the sign-off is not
-       built yet. The TCFF is not yet covered, part not built.
+       the dual-threshold cell's sweep picked widths at 2.81 % worst. Drawn
+       at those widths with MN9's own footer (T6), they read 13.75 % and
+       14.98 % worst (commit 88eecfd). Sweeps of the drawn netlists then
+       widened MNY and narrowed MP6 (T10), and ``make recheck`` on the cells
+       of commit 7011a32 reads 7.22 % worst for the LRFF (tt_125C_1v80) and
+       7.60 % for the dual-threshold cell (ss_100C_1v60), within 5 % at
+       ff_n40C_1v95 and tt_n40C_1v80, with both skewed rows within 20 %
+       (LRFF and dual-threshold LRFF balance on the drawn cell). The
+       corners that miss stay on the pending list, and ``make balance``
+       fails any other. The edges bench under the sign-off is not built
+       yet. The TCFF is not yet covered, part not built.
    * - R3
      - Routed rows leave gaps of one to three sites between slices, which
        puts n-wells closer than the kit's 1.27 um spacing. The kit's fill
@@ -366,6 +368,13 @@ run from the project root.
      - high
      - Every search trial judges Q 12 ns after its edge.
      - ``make resimulate``
+   * - T10
+     - MN9's own footer sped up the capture of 1 alone, and both LRFF
+       cells missed 5 % at ff_n40C_1v95 and tt_n40C_1v80.
+     - medium
+     - Sweeps widen MNY and narrow MP6 at today's CLK charge and CLK-low
+       width.
+     - ``make balance``
 
 S1. Short through the M repair
 ------------------------------

@@ -34,10 +34,10 @@ module cinder_lrff_1b (
 
     // cinder_tt_025C_1v80.lib at CLK and D transitions of 0.05 ns and 0.005 pF on Q
     specify
-        (posedge CLK => (Q +: D)) = (0.243, 0.273);
-        $setuphold (posedge CLK, posedge D, 0.407, -0.256, notifier);
-        $setuphold (posedge CLK, negedge D, 0.257, -0.058, notifier);
-        $width (posedge CLK, 0.198, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.243, 0.257);
+        $setuphold (posedge CLK, posedge D, 0.385, -0.227, notifier);
+        $setuphold (posedge CLK, negedge D, 0.315, -0.057, notifier);
+        $width (posedge CLK, 0.180, 0, notifier);
         $width (negedge CLK, 0.608, 0, notifier);
     endspecify
 endmodule

@@ -34,11 +34,11 @@ module cinder_lrffdt_1b (
 
     // cinder_tt_025C_1v80.lib at CLK and D transitions of 0.05 ns and 0.005 pF on Q
     specify
-        (posedge CLK => (Q +: D)) = (0.221, 0.246);
-        $setuphold (posedge CLK, posedge D, 0.430, -0.270, notifier);
-        $setuphold (posedge CLK, negedge D, 0.337, -0.060, notifier);
-        $width (posedge CLK, 0.171, 0, notifier);
-        $width (negedge CLK, 0.661, 0, notifier);
+        (posedge CLK => (Q +: D)) = (0.220, 0.234);
+        $setuphold (posedge CLK, posedge D, 0.411, -0.248, notifier);
+        $setuphold (posedge CLK, negedge D, 0.385, -0.060, notifier);
+        $width (posedge CLK, 0.154, 0, notifier);
+        $width (negedge CLK, 0.668, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -40,20 +40,20 @@ Setup and hold run at the smallest load, where a push-out is the largest share o
 
 ## Results
 
-The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` at commit 54eba13, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
+The figures below are at the reference point (50 ps CLK and D transitions, 5 fF) from `make -j2 lib verilog` on the cells of commit 7011a32, whose Liberty and models equal the committed ones. Times are in ps, capacitances in fF, leakage in nW as the mean of the eight states.
 
 | Cell | Corner | Clock-to-Q rise / fall | Setup D rise / fall | Hold D rise / fall | CLK high / low | CLK / D pin | Leakage | max_capacitance (fF) |
 |---|---|---|---|---|---|---|---|---|
 | cinder_tgff_1b | tt_025C_1v80 | 307.2 / 310.5 | 83 / 77 | -45 / -7 | 145 / 227 | 3.20 / 2.56 | 1.27 | 140 |
-| cinder_lrff_1b | tt_025C_1v80 | 243.3 / 273.4 | 407 / 257 | -256 / -58 | 198 / 608 | 7.63 / 2.83 | 0.92 | 45 |
-| cinder_lrffdt_1b | tt_025C_1v80 | 220.9 / 246.1 | 430 / 337 | -270 / -60 | 171 / 661 | 7.56 / 2.77 | 0.17 | 45 |
+| cinder_lrff_1b | tt_025C_1v80 | 243.1 / 256.7 | 385 / 315 | -227 / -57 | 180 / 608 | 7.64 / 2.83 | 0.74 | 45 |
+| cinder_lrffdt_1b | tt_025C_1v80 | 220.5 / 233.5 | 411 / 385 | -248 / -60 | 154 / 668 | 7.53 / 2.77 | 0.17 | 45 |
 | cinder_tgff_1b | ss_100C_1v60 | 451.4 / 447.4 | 145 / 130 | -80 / -2 | 215 / 339 | 3.13 / 2.54 | 7.39 | 140 |
-| cinder_lrff_1b | ss_100C_1v60 | 379.4 / 435.4 | 646 / 389 | -393 / -81 | 328 / 915 | 7.48 / 2.77 | 5.87 | 45 |
-| cinder_lrffdt_1b | ss_100C_1v60 | 337.6 / 392.1 | 733 / 539 | -441 / -102 | 276 / 1065 | 7.43 / 2.69 | 1.21 | 45 |
+| cinder_lrff_1b | ss_100C_1v60 | 379.3 / 397.2 | 608 / 481 | -340 / -80 | 294 / 915 | 7.51 / 2.79 | 4.86 | 45 |
+| cinder_lrffdt_1b | ss_100C_1v60 | 337.2 / 363.7 | 702 / 627 | -399 / -101 | 250 / 1072 | 7.31 / 2.70 | 1.22 | 45 |
 
-The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 915 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 256 ps before the edge and the LRFF still captures the 0 it held.
+The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 915 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 227 ps before the edge and the LRFF still captures the 0 it held. The LRFF cells' MP6 is narrow (0.42 um in the LRFF, 0.49 um in the dual-threshold cell), so that MB falls soon as M rises and a wide MNY does not lengthen the CLK-low width; MB then rises more slowly when D falls, which lengthens the setup for D falling: 481 ps at ss in the LRFF, against 389 ps in the Liberty of commit 54eba13, where MP6 was 0.84 um.
 
-In the run at commit 54eba13 each session's analysis took 238 to 329 s on one core, plus the time to read the model library, and the six sessions took 15 min 44 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), each setup and hold search now runs three trials more, and each trial runs 12 ns past its edge.
+In the run on the cells of commit 7011a32 each session's analysis took 168 to 215 s on one core, plus the time to read the model library, and the six sessions took 10 min 24 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The same sessions took 238 to 329 s at commit 54eba13, with other runs on the machine. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), each setup and hold search now runs three trials more, and each trial runs 12 ns past its edge.
 
 ## Checks
 
@@ -63,4 +63,4 @@ The published setup, hold and pulse widths are the passing side of each search, 
 
 The arcs check samples one grid point of each table. `make resimulate` (char/resimulate.tcl, part of `make test`) re-simulates every delay and transition at the smallest load, where Q's edges are fastest, at each CLK transition of the tables and both corners. It integrates by the trapezoidal rule at 2 ps steps and again at 1 ps, decides an entry only where halving the step moves it by at most 0.5 ps, and compares the 1 ps figure with the Liberty within 5 % or 2 ps. It also runs the LRFF's hold for D falling at ss with 500 ps CLK and D transitions, and the dual-threshold cell's hold for D falling at all four CLK and D transitions at both corners. Each is the characteriser's trial with Q judged 12 ns after the edge, at the published hold plus the error allowed, where the capture must pass, and less it, where it must fail, and a hold is decided only where both steps give the same verdicts. On the Liberty of commit 54eba13 all 105 rows pass. The largest difference of a table entry is 0.8 ps (the LRFF's rise transition at 150 ps CLK at ss, 101.1 ps in the table and 100.3 ps in the re-simulation), halving the step moves no entry by more than 0.1 ps, and every hold passes and fails where it must at both steps. The run took 12 min 27 s under `-jobs 2`. With `-constraints every` the bench runs every setup, hold and CLK width of the three cells in the same way. That run is not part of `make test` and has not been made.
 
-The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the five clocked gates (7.98 fF, figures of commit 4809b1a, against 7.63 fF in the Liberty of commit cb54e12).
+The hand checks are unit tests (tests/char_hand.test) on figures that `make char-hand` writes to tests/cases/char_hand.txt. A plain ngspice run of the extracted LRFF with PULSE sources, at 150 ps and 15 fF at tt, must agree with the committed Liberty's clock-to-Q rise and fall within 1 % or 2 ps, while the swapped edges must not. CLK's capacitance must lie within 0.8 to 1.5 times its extracted wiring plus the oxide and overlap of the five clocked gates (7.99 fF, figures of commit 7011a32, against 7.64 fF in the Liberty of the same cells).

@@ -135,9 +135,9 @@ A capture alone is not a safe width, because a master that is only partly writte
 
 At ss the LRFF needs 900 ps of CLK low, against 350 ps for the TGFF and 450 ps for dfxtp_1. The dual-threshold cell needs 1050 ps, because MP5 and MP2 in its chain are slow pfets. In every LRFF row the first capture of 1 comes 100 to 200 ps earlier than the rule allows, and it is late there.
 
-The LRFF rows are the cells redrawn at the swept widths, with MN9's own footer. Before the redraw (commit 1353786) the same bench read 850 ps for the LRFF and 1000 ps for the dual-threshold cell at ss, 550 and 650 ps at tt, and after 650 ps of CLK low at ss the LRFF's clock-to-Q was 572 ps against 375 ps settled. The sweeps kept only picks that met the rule after 850 and 1000 ps on the netlist of the old drawing with the widths scaled in place, but the redrawn cells need 50 ps more, so the redraw breaks that part of the sweep's rule. MP5 went from 0.84 to 0.63 um in the LRFF and to 0.70 um in the dual-threshold cell, which the sweep chose for CLK charge. dfxtp_1's netlist from `signoff extract` holds capacitance only, while ours hold wire resistance as well. A run writes every step's clock-to-Q into build/clock_low/clock_low.md.
+The LRFF rows are the cells redrawn at the swept widths, with MN9's own footer (commit 0821dae). The cells sized again since, with MNY wider and MP6 narrower (commit 7011a32), have not been run on this bench; their sweeps checked only that each still meets the rule after 900 and 1050 ps at ss. Before the redraw (commit 1353786) the same bench read 850 ps for the LRFF and 1000 ps for the dual-threshold cell at ss, 550 and 650 ps at tt, and after 650 ps of CLK low at ss the LRFF's clock-to-Q was 572 ps against 375 ps settled. The sweeps kept only picks that met the rule after 850 and 1000 ps on the netlist of the old drawing with the widths scaled in place, but the redrawn cells need 50 ps more, so the redraw breaks that part of the sweep's rule. MP5 went from 0.84 to 0.63 um in the LRFF and to 0.70 um in the dual-threshold cell, which the sweep chose for CLK charge. dfxtp_1's netlist from `signoff extract` holds capacitance only, while ours hold wire resistance as well. A run writes every step's clock-to-Q into build/clock_low/clock_low.md.
 
-A hand estimate agrees with the bench. We take the Elmore time constant of the chain, with each pfet's switching resistance 3/4 VDD/Idsat at ss (7.5 kΩ for MP3 at 1.26 um, 15.7 kΩ for MP5 at 0.63 um and 11.4 kΩ for MP2 at 0.84 um) and the capacitance of Y (7.2 fF) and M (8.3 fF) from the extracted netlist, counting wiring, gate oxide and junctions at zero bias. That gives 453 ps, and the 2.3 time constants (ln 10) that M needs to come within 10 % of VDD give 1040 ps, against the bench's 900 ps. On the drawing of commit 1353786 the same estimate gave 837 ps against the bench's 850 ps (10.7 kΩ for MP3, 11.4 kΩ for MP5 and MP2, 6.0 fF on Y and 6.9 fF on M). The unit test holds the two within a factor of 1.5 of each other, from the figures in tests/cases/clock_low_hand.txt, which `tclsh sizing/clock_low.tcl -hand` wrote for the cell as drawn now. We first tried the linear on-resistance, from the same kind of operating point with 50 mV across each pfet (5.4 kΩ for MP3 and 5.8 kΩ for MP5 and MP2), with M's capacitance alone. That gives a time constant of 117 ps and misses the bench by a factor of three even at 2.3 time constants, because Y must charge as well and over most of the swing each pfet carries less current than its linear on-resistance suggests.
+A hand estimate agrees with the bench. We take the Elmore time constant of the chain, with each pfet's switching resistance 3/4 VDD/Idsat at ss (7.5 kΩ for MP3 at 1.26 um, 15.7 kΩ for MP5 at 0.63 um and 11.4 kΩ for MP2 at 0.84 um) and the capacitance of Y (7.2 fF) and M (8.3 fF) from the extracted netlist, counting wiring, gate oxide and junctions at zero bias. That gives 453 ps, and the 2.3 time constants (ln 10) that M needs to come within 10 % of VDD give 1040 ps, against the bench's 900 ps. On the drawing of commit 1353786 the same estimate gave 837 ps against the bench's 850 ps (10.7 kΩ for MP3, 11.4 kΩ for MP5 and MP2, 6.0 fF on Y and 6.9 fF on M). The unit test holds the two within a factor of 1.5 of each other, from the figures in tests/cases/clock_low_hand.txt, which `tclsh sizing/clock_low.tcl -hand` wrote for the cell of commit 0821dae. We first tried the linear on-resistance, from the same kind of operating point with 50 mV across each pfet (5.4 kΩ for MP3 and 5.8 kΩ for MP5 and MP2), with M's capacitance alone. That gives a time constant of 117 ps and misses the bench by a factor of three even at 2.3 time constants, because Y must charge as well and over most of the swing each pfet carries less current than its linear on-resistance suggests.
 
 The TGFF and dfxtp_1 rows come from one run of `make clock-low` on 2026-12-20, on the cells drawn at commit 1353786, with sizing/clock_low.tcl not yet committed. That run took 67 minutes with two sessions at once, 19 to 24 minutes for each session of our cells and about 3 minutes for each of dfxtp_1, at 1.3 to 1.6 GB each. The LRFF rows come from `tclsh sizing/clock_low.tcl -cells "cinder_lrff_1b cinder_lrffdt_1b" -corners "tt_025C_1v80 ss_100C_1v60" -count 22 -first 200 -jobs 2` on the cells with MN9's own footer (its report names commit 7e62582; the cells are those of commit 0821dae), which steps CLK low from 200 to 1250 ps and took 21 minutes, and the hand figures from `tclsh sizing/clock_low.tcl -hand` after it.
 
@@ -158,7 +158,7 @@ The table gives every row of the requirement table at tt_025C_1v80 and ss_100C_1
 | no ratioed write | capture | pass, 12.5 % | pass, 11.2 % | pass, 8.6 % | pass, 6.9 % |
 | no DC path in a hold state | hold | pass, 0.73 against 1.87 nA | pass, 5.95 against 15.5 nA | pass | pass |
 | setup shorter than the TCFF's at equal sizes, capture 1 and 0 | setup | pass, 184 and 110 ps | pass, 312 and 158 ps | 270 and 136 ps | 452 and 196 ps |
-| balance within 5 % at the five corners | sizing sweep and recheck, extracted | miss, 6.33 % worst on the sweep, 13.75 % drawn | | not sized | |
+| balance within 5 % at the five corners | sizing sweep and recheck, extracted | miss, 7.22 % worst drawn (tt_125C_1v80), within 5 % at ss_100C_1v60, ff_n40C_1v95 and tt_n40C_1v80 | | not sized | |
 
 The figure beside a ratioed-write verdict is the current of the device that fights the write at S's midpoint, as a share of the writer's. The capture section of the study results explains why that and not the supply current decides the row.
 

@@ -71,7 +71,7 @@ Drawn and extracted, the LRFF is slower than its schematic. The CDL carries no d
 
 The sweep on the extracted netlist picked MPS and MP3 at 1.26 um (LRFF sizing report), and the dual-threshold cell's sweep picked MP3 and MP2 at 1.26 um and MPS at 1.05 um. The floorplan of commit 1353786 couldn't draw them: each split gate's contact sat at a height set for those widths, and MPS stopped at 0.88 um, MP3 at 0.89 um and MP2 and MP5 at 0.84 um before a contact left its window. The redraw with fingers draws every picked width. A floorplan with no split gate at all was also tried in the placement code's plan: pairing MNW with MPS, MN9 with MP3 and MN2 with MP2, each on one gate net, places in 29 sites. But every gate of its second run then stands beside a 1.26 um pfet, which leaves each contact between 1.065 and 1.45 um, and S and F each end on two straps in different rows. No set of wires for it was found, and it was not drawn.
 
-On the cells as drawn now, with MN9's own footer, the recheck reads 13.75 % worst for the LRFF and 14.98 % for the dual-threshold cell, both at ss_100C_1v60, and neither meets the 5 % row at any of its corners (LRFF and dual-threshold LRFF balance on the drawn cell, commit 88eecfd), against the 6.33 % and 2.81 % that the sweeps read at their picks. The sweeps scaled each device in place on the netlist of an older drawing, so they could not see the wiring of the redraw, whose lone fingers sit apart from their partners, nor MNF9, whose small F9 node makes the rise faster than it was through the shared F. The skewed rows pass, at 18.65 % and 16.80 % (fs_025C_1v80). The fall is the slow edge at every corner. The LRFF sweep's pick sat at the widths that one device could take in the cell's height (MPS and MP3 at 1.26 um, MN12 at 0.84 um); with fingers MPS and MP3 can be wider than that. A second sweep on the drawn netlists, with those bounds lifted, is not run.
+With MN9's own footer the drawn cells read 13.75 % worst for the LRFF and 14.98 % for the dual-threshold cell (commit 88eecfd), against the 6.33 % and 2.81 % that the sweeps read at their picks. Those sweeps scaled each device in place on the netlist of an older drawing, so they could not see the wiring of the redraw, whose lone fingers sit apart from their partners, nor MNF9, whose small F9 node makes the rise faster than it was through the shared F. Sweeps of the drawn netlists then widened MNY to 0.84 and 0.70 um and narrowed MP6 to 0.42 and 0.49 um (the sizing reports). To draw MNY that wide, its gate contact moves up to 1.60 um and the gate pitch beside MNF, now of unequal width, moves the second and third runs 0.045 um right, with Y's met2 strap and the M and S vias moved with them; both cells keep 33 sites. The recheck of those cells (commit 7011a32) reads 7.22 % worst for the LRFF (tt_125C_1v80) and 7.60 % for the dual-threshold cell (ss_100C_1v60), within 5 % at ff_n40C_1v95 and tt_n40C_1v80, and the skewed rows pass at 10.72 % and 10.90 % (fs_025C_1v80). The fall is the slow edge at every corner. MPS and MP3 sit at 1.26 um, the width that one device can take in the cell's height; with fingers they could be wider, and no sweep has lifted that bound.
 
 Not done:
 - The placement code does not stagger the nfet and pfet halves.
