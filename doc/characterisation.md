@@ -53,7 +53,7 @@ The figures below are at the reference point (50 ps CLK and D transitions, 5 fF)
 
 The LRFF cells' long setup for D rising and their CLK-low width have one cause. After D rises, M charges through MP3, MP5 and MP2 in series, so the cell needs 915 ps of CLK low at ss. That lies within the 800 ps to 1 ns that the design review's case T1 predicts, and agrees with the 900 ps that the CLK-low bench finds at 50 ps steps. The same slow master gives the negative holds: at tt, D may rise up to 227 ps before the edge and the LRFF still captures the 0 it held. The LRFF cells' MP6 is narrow (0.42 um in the LRFF, 0.49 um in the dual-threshold cell), so that MB falls soon as M rises and a wide MNY does not lengthen the CLK-low width; MB then rises more slowly when D falls, which lengthens the setup for D falling: 481 ps at ss in the LRFF, against 389 ps in the Liberty of commit 54eba13, where MP6 was 0.84 um.
 
-In the run on the cells of commit 7011a32 each session's analysis took 168 to 215 s on one core, plus the time to read the model library, and the six sessions took 10 min 24 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. The same sessions took 238 to 329 s at commit 54eba13, with other runs on the machine. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), each setup and hold search now runs three trials more, and each trial runs 12 ns past its edge.
+In the run on the cells of commit 7011a32 each session's analysis took 168 to 215 s on one core, plus the time to read the model library, and the six sessions took 10 min 24 s of wall time under `make -j2`, against the plan's 60 s per cell and corner. With the same characteriser the sessions took 238 to 329 s at commit 54eba13 and 202 to 265 s in `.ci/run` on commit 35c5348, so their time varies that much from run to run on this machine. The six sessions took 81 to 101 s at commit 0821dae on the same netlists. The finer integration alone makes the TGFF's table run at 0.5 fF and tt 2.4 times as long (6.1 against 2.6 s), each setup and hold search now runs three trials more, and each trial runs 12 ns past its edge.
 
 ## Checks
 
